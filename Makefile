@@ -40,9 +40,9 @@ mc:
 amp:
 	$(SIM) amp --corner $(CORNER)
 
-# The datasheet's curves (docs/*.png) from the last `signoff run signoff/meegap.toml`.
+# The datasheet's curves (doc/*.png) from the last `signoff run signoff/meegap.toml`.
 plots:
-	$(PYTHON) -m meegap.plots build/signoff/meegap/spec docs
+	$(PYTHON) -m meegap.plots build/signoff/meegap/spec doc
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 * Each supply is its own operating point, reached by a 200 us power-on transient (optran with no
 * Newton start, so it lands on the state the part powers up into). A `dc` sweep is not used:
 * Newton's method from the previous point fails at some supplies (tt, -40 C, RSEL 1) and ngspice
-* then falls back to transient operating points from the time-stepped state (docs/failures.md).
+* then falls back to transient operating points from the time-stepped state (doc/failures.md).
 .include spice/meegap.spice
 VDD vdd 0 {vdd}
 X1 vdd 0 rsel vref pb pb meegap_open

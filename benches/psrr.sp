@@ -6,7 +6,7 @@ ERS rsel 0 vdd 0 {rsel}
 X1 vdd 0 rsel vref pb pb meegap_open
 Cl vref 0 10p
 * optran: the operating point comes from a 200 us power-on transient with no Newton start, so it
-* is the state the part powers up into (Newton from a guess can land elsewhere: docs/failures.md).
+* is the state the part powers up into (Newton from a guess can land elsewhere: doc/failures.md).
 * Run by hand, the small-signal terms then belong to the transient's last step, so signoff runs
 * this deck through `python3 -m meegap.poweron`, which solves it again from a .nodeset of that
 * power-on state, its optran line replaced: Newton's method, or where that fails a transient op

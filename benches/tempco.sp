@@ -2,7 +2,7 @@
 * figure. Each temperature is its own operating point, reached by a 200 us power-on transient
 * (optran with no Newton start, so it lands on the regulating state from power-up): a `dc temp`
 * sweep is not used, as this ngspice, without HSPICE compatibility mode, leaves the npn13G2
-* (VBIC) partly at the sweep's first temperature (docs/failures.md).
+* (VBIC) partly at the sweep's first temperature (doc/failures.md).
 * Also V(S), the start-up node, and MSB's current into PB at 125 C (design-review F9).
 .include spice/meegap.spice
 VDD vdd 0 {vdd}

@@ -28,7 +28,7 @@ vtian pb pba dc 0 ac 1
 itian pb 0 dc 0 ac 0
 
 * optran: the operating point comes from a 200 us power-on transient with no Newton start, so it
-* is the state the part powers up into (Newton from a guess can land elsewhere: docs/failures.md).
+* is the state the part powers up into (Newton from a guess can land elsewhere: doc/failures.md).
 * Run by hand, the small-signal terms then belong to the transient's last step, so signoff runs
 * this deck through `python3 -m meegap.poweron`, which solves it again from a .nodeset of that
 * power-on state, its optran line replaced: Newton's method, or where that fails a transient op

@@ -4,7 +4,7 @@ The reference has more than one DC solution, and Newton's method from ngspice's 
 fail or land on another one; a failed operating point then silently becomes a transient one
 (optran). A transient operating point is the right state, but the small-signal terms that it
 leaves in the npn13G2 (VBIC) instances belong to its last time step, not to DC: an .ac run
-after it was off by up to a factor of 8 at low frequency (docs/failures.md). So each deck runs
+after it was off by up to a factor of 8 at low frequency (doc/failures.md). So each deck runs
 twice, in $SIGNOFF_DIR:
 
   BENCH_start.sp   the deck's circuit, with a 200 us power-on transient as its operating point

@@ -23,14 +23,14 @@
 * ninth unit supplies it, so the string still carries I (M3 = 9 units, M1 = M2 = 8, M5 = 1).
 * MC5 holds M5's drain at VTOP too, so I5 follows VDD as M3's units do.
 * A drain of M1 above VTOP could in principle hold a second state with M3 in triode; runs
-* started from VTOP, D1 and D2 near VDD return to the regulating point (docs/failures.md).
+* started from VTOP, D1 and D2 near VDD return to the regulating point (doc/failures.md).
 .subckt mg_core VDD VSS PB VA VB RSEL VREF
 * pfet_lv mirror unit: w 3 um, l 9 um (W/L 0.33), about 0.3 uA a unit at 27 C: moderate
 * inversion at long L (architecture.md, "Mirror"). VSG is 0.38-0.55 V over the corners, so PB
 * sits inside the amplifier's output range (VDD - 0.37..0.75 V); a unit of W/L 5 put PB within
 * 0.21 V of VDD hot, where the amplifier's output cascode leaves saturation, and a unit of W/L
 * 0.2 (3/15 um) left M3 at the edge of saturation hot (VSD 0.28 V against VDsat 0.27 V,
-* gds/I 0.29 /V), so the few mV between D1 and VTOP cost 10 dB of PSRR (docs/failures.md).
+* gds/I 0.29 /V), so the few mV between D1 and VTOP cost 10 dB of PSRR (doc/failures.md).
 * At W/L 0.33 gds/I is 0.12 /V at 125 C. 27 um^2 a unit: M3 against M1 about 0.4% (sigma).
 XM1 d1 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
 XM2 d2 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
@@ -48,7 +48,7 @@ XMC5 d5 vgc n5 d5 sg13_lv_pmos w=4u l=2u
 * M5b: the narrowest pfet at l 80 um, uncascoded: about 0.6% of MR's current. It breaks the
 * cascodes' own zero state: with PB pulled low at start-up and VTOP near VDD, MC5 alone carries
 * nothing and VGC would float up with VTOP, holding MC1/MC2 off; M5b pulls VGC down through
-* MN6/MN7 instead (docs/failures.md). Its share moves VREF by under 0.1% and the PSRR by
+* MN6/MN7 instead (doc/failures.md). Its share moves VREF by under 0.1% and the PSRR by
 * under 0.01 %/V. (At 5% of the unit and l 15 um it set MR 2.5% above I/8 and D1 1.7 mV
 * below VTOP.)
 XM5b n5 PB VDD VDD sg13_lv_pmos w=0.15u l=80u

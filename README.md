@@ -75,8 +75,8 @@ margin 74 deg in both ranges (`make typ`, loop bench).
 VREF against temperature and against supply at each corner, drawn by `make plots`
 (`meegap/plots.py`) from the same signoff run:
 
-![VREF against temperature](docs/vref_vs_temp.png)
-![VREF against supply](docs/vref_vs_vdd.png)
+![VREF against temperature](doc/vref_vs_temp.png)
+![VREF against supply](doc/vref_vs_vdd.png)
 
 Not built yet, and listed in `signoff/pending`: the model row, the drawn core and every
 extracted row, the layout fault and a second circuit fault, start-up at other ramps, per-sample
@@ -104,7 +104,7 @@ Python 3 with the packages of `requirements.txt`.
 
 ## Where to read on
 
-- `docs/failures.md`: each design failure met, with its cause and fix.
+- `doc/failures.md`: each design failure met, with its cause and fix.
 - `docs/review.md`: the review table (design review F1-F11, second review cases 1-3).
 - `doc/design_review.rst`: the second review's cases as they held for the plan.
 - `meegap/`: the measurement code (raw reader, box tempco, line, PSRR, Tian's loop probe,
