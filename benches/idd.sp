@@ -1,6 +1,4 @@
-* meegap idd: supply current after power-up. VDD ramps 0 -> {vdd} in 10 us, the reference
-* starts and settles, and post takes the mean I(VDD) and VREF over the last 10 us (transient,
-* not .op: a failed operating point would silently turn into a transient one).
+* meegap idd: supply current after power-up
 .include spice/meegap.spice
 VDD vdd 0 DC {vdd} PWL(0 0 10u {vdd})
 VRS rsel 0 DC {rsel*vdd} PWL(0 0 10u {rsel*vdd})

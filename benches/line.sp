@@ -1,10 +1,4 @@
-* meegap line: VREF over the row's 1.08..1.32 V supply sweep, in 20 mV steps, at the corner's
-* temperature and {rsel}; post gives the box-method line regulation. VDD starts at the corner's
-* {vdd}, which lies inside the sweep; each step of the sweep sets its own value.
-* Each supply is its own operating point, reached by a 200 us power-on transient (optran with no
-* Newton start, so it lands on the state the part powers up into). A `dc` sweep is not used:
-* Newton's method from the previous point fails at some supplies (tt, -40 C, RSEL 1) and ngspice
-* then falls back to transient operating points from the time-stepped state (doc/failures.md).
+* meegap line: VREF over 1.08..1.32 V
 .include spice/meegap.spice
 VDD vdd 0 {vdd}
 X1 vdd 0 rsel vref pb pb meegap_open
@@ -22,6 +16,7 @@ let vref = vector(13)
 let pb = vector(13)
 let vdd = vector(13)
 let k = 0
+* One power-on op a supply. Newton from the previous point fails at some supplies.
 foreach v 1.08 1.10 1.12 1.14 1.16 1.18 1.20 1.22 1.24 1.26 1.28 1.30 1.32
   alter VDD dc=$v
   op

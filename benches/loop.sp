@@ -1,7 +1,4 @@
-* meegap loop: the whole reference loop, opened between the amplifier's output (PBA) and the
-* mirror gates (PB) of meegap_open, probed by Tian's method (tian_probe.inc); post gives the
-* phase margin, the DC loop gain and the unity-gain frequency. VREF carries 10 pF; RSEL is a
-* CMOS level of VDD.
+* meegap loop: return ratio at the mirror gates
 .include spice/meegap.spice
 VDD vdd 0 {vdd}
 ERS rsel 0 vdd 0 {rsel}

@@ -1,9 +1,4 @@
-* meegap tempco: VREF at -40..125 C in 5 C steps at {vdd}, {rsel}; post gives the box-method
-* figure. Each temperature is its own operating point, reached by a 200 us power-on transient
-* (optran with no Newton start, so it lands on the regulating state from power-up): a `dc temp`
-* sweep is not used, as this ngspice, without HSPICE compatibility mode, leaves the npn13G2
-* (VBIC) partly at the sweep's first temperature (doc/failures.md).
-* Also V(S), the start-up node, and MSB's current into PB at 125 C (design-review F9).
+* meegap tempco: VREF over -40..125 C
 .include spice/meegap.spice
 VDD vdd 0 {vdd}
 VRS rsel 0 {rsel*vdd}
@@ -22,6 +17,8 @@ let vdd = vector(34)
 let vs = vector(34)
 let imsb = vector(34)
 let k = 0
+* One power-on op a temperature. A dc temp sweep leaves the npn13G2 partly at its
+* first temperature in this ngspice.
 foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105 110 115 120 125
   option temp=$t
   op
@@ -36,6 +33,7 @@ end
 setplot $store
 setscale temp vref pb vdd
 write tempco.raw temp vref pb vdd
+* start-up node and MSB leakage at 125 C
 let vs125mv = vs[33]*1000
 echo "vs_125c_mv = $&vs125mv"
 let imsb125na = imsb[33]*1e9

@@ -1,34 +1,172 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review table
+===================
 
-The second review of the plan (issue 4) was held by reading the plan and the specification;
-nothing was simulated there. Each case below was then run here on the shortest simulation that
-shows it. The project's review table, ``docs/review.md``, names the rows and tests for these
-cases and for the first review's F1-F11.
+Every case raised at the design reviews of meegap, with its severity, the fix or the reason for
+none, and the test or run that covers it. Severity is *high* where a binding row of the meegap
+specification would fail or pass on a wrong circuit, *medium* where a figure or a check would be
+wrong without a row changing, and *low* for the project's form. Rows are those of
+``signoff/meegap.toml`` and ``signoff/mg_core.toml``; figures are in the README's results table.
 
-Case 1: the plain mirror cannot reach 45 dB of PSRR hot at 1.08 V
-    Held for the plan. M3's drain sits at 0.8 V, so at 1.08 V it has 0.28 V across it, while
-    M1's drain sits at VA (0.45 V hot), and the loop only cancels what M1 shares. The fix in
-    ``spice/mg_core.spice``: pfet cascodes MC1 and MC2 hold M1's and M2's drains at VTOP, their
-    gate set by a pfet MR of the same finger at the same current density with its source on
-    VTOP; the cascodes and MR sit in wells tied to their sources. Equal VSD was not enough
-    while M3 sat at the edge of saturation: with mirror units of W/L 0.2 (VSD 0.28 V against
-    VDsat 0.27 V at tt, 125 C, gds/I 0.29 /V) the 1.7 mV left between D1 and VTOP still cost
-    the PSRR 40 dB at tt and 36 dB at slow, 125 C, 1.08 V. Units of W/L 0.33 (gds/I 0.12 /V
-    hot) and MR's current trimmed to I/8 within 0.6% give 52.0-66.9 dB over the row's 12
-    points at tt (``signoff sim signoff/meegap.toml psrr --corner tt``); the ``psrr`` row runs
-    at every corner, both ranges, -40/27/125 C, 1.08 and 1.32 V.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 33 25
 
-Case 2: no row holds VREF to 0.60 V or 0.80 V
-    Held for the plan: accuracy compares each sample with the typical VREF of the same netlist,
-    and tempco and line divide by the nominal, so a string made a few per cent short passes
-    every locked row. The fix: project rows ``vref_0v6`` (0.595-0.605 V) and ``vref_0v8``
-    (0.795-0.805 V) on ``idd.vref_v`` at tt, 27 C, 1.2 V, in ``signoff/meegap.toml``.
-
-Case 3: line, PSRR and start-up are never run on the extracted core
-    Held for the plan: the only row planned for the drawn core is ``core_tc``, an ideal-amplifier
-    temperature sweep. The core is not drawn yet (the next issue of the work order). Its rule,
-    written into the plan of that part (``docs/review.md``, row 4.3, and ``signoff/pending``,
-    key ``extracted-rows``): the analog configuration of the drawn core runs ``tempco``,
-    ``line``, ``psrr`` and ``startup`` on the whole ``meegap`` with the extracted ``mg_core`` in
-    place of its schematic, at the locked limits and conditions, besides ``core_tc``.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - F1
+     - M3 copies M1 at another drain voltage, so the loop cannot carry line regulation or PSRR
+     - high
+     - Cascodes MC1 and MC2 hold M1 and M2 at M3's drain voltage, with the gate set by MR at
+       the same current density (``spice/mg_core.spice``)
+     - rows ``line`` and ``psrr`` at tt, slow and fast
+   * - F2
+     - M3 runs out of headroom hot (slow, 125 C, 1.08 V), so VREF sags
+     - high
+     - Mirror units of W/L 0.33 (3/9 um) keep M3 out of the saturation edge hot, and equal VSD
+       lets the loop cancel what is left
+     - rows ``tempco`` at slow, ``line`` and ``psrr`` at slow, 125 C
+   * - F3
+     - The n/p pair handover fell inside the regulating common mode, so the offset moves with
+       temperature and supply
+     - high
+     - Switch reference low, so the handover ends below 0.32 V and the nMOS pair alone works in
+       regulation
+     - rows ``amp_handover`` and ``amp_gm_spread`` (bench ``amp``); ``make mc`` tempco and line
+       per sample (``doc/characterisation.md``)
+   * - F4
+     - Finite amplifier gain leaks supply into VREF
+     - medium
+     - Amplifier output referred to VDD, DC gain at least 60 dB at PB's whole range
+     - rows ``line``, ``amp_gain`` and ``amp_gain_top``
+   * - F5
+     - The model equation could not meet 2 mV
+     - high
+     - Each term of the model from a block simulation at the loop's own conditions and corner
+     - row ``model``: not built yet, listed in ``signoff/pending``
+   * - F6
+     - Process spread of VBE unbudgeted, and corners that cancelled it
+     - high
+     - Corners add the shifts (slow: hbt wcs with res bcs; fast: hbt bcs with res wcs); R2/R1 =
+       7.47 centres the slope between them
+     - row ``tempco`` at slow and fast; ``make corners`` at ``slow_mos`` and ``fast_mos``
+       (``doc/characterisation.md``)
+   * - F7
+     - The start-up verdict could not tell a regulating state from one settled elsewhere
+     - high
+     - ``degenerate`` is 0 only when the end state matches the steered operating point, V(S) is
+       low and VREF is flat over 20 us; a truncated raw file fails
+     - rows ``startup`` and ``degenerate``; cases ``startup_*`` in ``tests/cases/``;
+       ``make startup-ramps``
+   * - F8
+     - A dead operating point passed the DC and AC figures, and the phase margin was undefined
+       with no crossing
+     - high
+     - Plausibility before any figure; the phase margin needs a positive DC return ratio of at
+       least 20 dB, an unwrapped phase and a crossing
+     - cases ``*_dead``, ``loop_below_0db``, ``loop_inverted``, ``loop_two_crossings``,
+       ``loop_open_top`` (``tests/test_post.py``, ``tests/test_measure.py``)
+   * - F9
+     - MSB leaks into PB at 125 C
+     - medium
+     - MSB small and long, MSC much stronger than MSA
+     - rows ``msb_leak`` and ``start_node`` at every corner
+   * - F10
+     - The settling budget was wrong (the whole string drives the load in the 0.8 V range)
+     - medium
+     - Budget redone with the string's resistance and PB's slew at the worst corner
+     - row ``startup`` at every corner
+   * - F11
+     - Mismatch was sampled only cold and at 1.08 V
+     - medium
+     - ``make mc`` runs tempco and line on each of its samples
+     - ``make mc`` (``doc/characterisation.md``)
+   * - 4.1
+     - The plain mirror cannot reach 45 dB PSRR at 1.08 V and 125 C
+     - high
+     - The cascodes of F1
+     - row ``psrr`` at every corner
+   * - 4.2
+     - No row holds VREF at 0.60 V or 0.80 V, so a string a few per cent short passes
+     - high
+     - Rows on the absolute VREF at tt and in a band at every corner
+     - rows ``vref_0v6``, ``vref_0v8``, ``vref_band_*``
+   * - 4.3
+     - Line, PSRR and start-up never signed off on the extracted core
+     - high
+     - ``mg_core`` gets its layout and C extraction in ``signoff/meegap.toml``, so every row
+       there simulates the extracted core
+     - every row of ``signoff/meegap.toml``, its status saying extracted
+   * - R1
+     - The project did not stand alone (files sent the reader elsewhere)
+     - low
+     - The specification is cited by title and section, the design story is in ``doc/``
+     - none: a form fix, not a check
+   * - R2
+     - Two document folders, and the review table was prose
+     - low
+     - One folder, ``doc/``, and this table
+     - none: a form fix
+   * - R3
+     - File heads summarised ports, equations and steps
+     - low
+     - One short line at the top; the story moved to ``doc/benches.md``, ``doc/blocks.md`` and
+       ``doc/core.md``
+     - none: a form fix
+   * - R4
+     - The ngspice runner was hidden in the accuracy bench
+     - low
+     - ``meegap/ngspice.py`` runs ngspice for both command benches
+     - ``tests/test_ngspice.py``
+   * - R5
+     - No planted circuit fault was caught
+     - medium
+     - A start-up slip planted (``tests/faults/msc_gate_vss.patch``, MSC's gate on VSS). The
+       compensation fault ``cc_tenth`` stays a listed miss, because PB carries about 6 pF of
+       mirror gates besides the 5 pF and the margin stays above 50 deg
+     - the fault's run in ``signoff run signoff/meegap.toml`` (row ``degenerate``)
+   * - R6
+     - VREF overshoots towards the rail at power-up
+     - medium
+     - The startup bench prints the peak VREF and the time above 1.1 times nominal. No row
+       limits them, and none was lowered
+     - bench ``startup`` (``vref_peak_v``, ``over_us``); README results
+   * - R7
+     - Accuracy margin is thin (worst sample 3.6-3.7% against 4%)
+     - medium
+     - Mean, sigma and worst given; the drawn core's separate units simulate with their own
+       mismatch draws
+     - ``make mc`` (``doc/characterisation.md``); row ``accuracy``
+   * - R8
+     - No locked rows on the main function
+     - high
+     - Locked rows ``vref_0v6``, ``vref_0v8`` and ``vref_band_*``; the project's own copies dropped
+     - those rows
+   * - G1
+     - The locked VREF rows clashed with the project's own rows of the same names
+     - high
+     - The project's rows dropped before the lock was copied
+     - ``signoff run signoff/meegap.toml`` (a clash ends in SIGNOFF ERROR)
+   * - G2
+     - The extracted core loses ``selft=0`` on every npn13G2
+     - high
+     - See ``doc/core.md``, "Extraction"
+     - every extracted row; ``startup`` at slow, -40 C
+   * - G3
+     - A wrong Q2 count is caught by no row
+     - medium
+     - The second circuit fault leaves out one of R1's five branches instead
+     - not built yet, listed in ``signoff/pending``
+   * - G4
+     - The crossing corners could not run outside CI as planned
+     - medium
+     - A configuration outside ``signoff/``, ``char/corners.toml``, for ``make corners``
+     - ``make corners`` (``doc/characterisation.md``)
+   * - G5
+     - Core wire loads were never dropped by extraction, and MR and MC5 stood alone in their wells
+     - low
+     - Loads inside ``mg_core.spice`` as ``cparasitic``; MR and MC5 drawn like MC1 and MC2 with
+       dummy fingers
+     - LVS of ``signoff/mg_core.toml``; row ``psrr`` on the extracted core

@@ -1,9 +1,4 @@
-"""The figures of meegap's benches, as pure functions on numpy arrays (SI units in, SI units out).
-
-Definitions are those of the architecture ("Benches" and its "Definitions") and of the design
-review (F7, F8). Any input that a figure can't be judged on raises Unjudgeable with a one-line
-reason; nothing is clipped, padded or guessed.
-"""
+"""The benches' figures as pure functions on numpy arrays, SI units."""
 
 import numpy as np
 

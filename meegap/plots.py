@@ -1,14 +1,4 @@
-"""The datasheet's curves from a signoff run's raw files: `python3 -m meegap.plots RUN_FOLDER OUT_FOLDER`.
-
-RUN_FOLDER is a run's spec folder (build/signoff/meegap/spec after `signoff run
-signoff/meegap.toml`). It writes, into OUT_FOLDER, small PNG files:
-
-  vref_vs_temp.png   VREF against temperature (tempco bench, 1.08 V), each corner, both ranges
-  vref_vs_vdd.png    VREF against supply (line bench, 27 C), each corner, both ranges
-
-Each plot's title names the folder that it was read from. A missing run or vector stops with a
-one-line reason and exit 1: no plot is drawn from part of its data.
-"""
+"""The datasheet's curves from a signoff run's spec folder."""
 
 import re
 import sys

@@ -1,38 +1,4 @@
-"""A bench deck run from the state the reference powers up into: `python3 -m meegap.poweron BENCH DECK`.
-
-The reference has more than one DC solution, and Newton's method from ngspice's own guess can
-fail or land on another one; a failed operating point then silently becomes a transient one
-(optran). A transient operating point is the right state, but the small-signal terms that it
-leaves in the npn13G2 (VBIC) instances belong to its last time step, not to DC: an .ac run
-after it was off by up to a factor of 8 at low frequency (doc/failures.md). So each deck runs
-twice, in $SIGNOFF_DIR:
-
-  BENCH_start.sp   the deck's circuit, with a 200 us power-on transient as its operating point
-                   (optran, no Newton start); every node voltage is written to BENCH_start.raw
-  BENCH_run.sp     the deck as it is, with a .nodeset on every node at its power-on value and
-                   its own optran line replaced (below), so that each operating point (its .op
-                   and the one that .ac solves first) starts from that state
-
-The second run's optran line is `optran 1 0 0 100u 10m 0`: Newton's method first, and where it
-does not converge from that state (seen at slow, 125 C) no gmin or source stepping (ngspice's
-default fallback, which ran for minutes without an end at slow, 125 C, 1.32 V) but a transient
-operating point of coarse steps from the same .nodeset: the state is already settled, so the
-steps grow to 100 us, and the last step's terms are 500 times smaller than after 200 ns steps.
-Where that transient stops on 'timestep too small', the run is repeated with steps of 30 us
-(BENCH_run30.sp), then 10 us (BENCH_run10.sp). PSRR at tt, 125 C, 1.08 V, RSEL 1 against
-Newton's 51.980 dB: 51.969 (100 us), 51.949 (30 us), 51.475 dB (10 us). Every run's .op must
-land within 50 uV of the power-on state on VREF and PB; when no run is left, on any other
-ngspice error, or on an ngspice run of over 5 minutes, the command exits 1 with a one-line
-reason. The figures are then those of `python3 -m meegap.post BENCH` on the run folder, printed
-as `name = number`, and op_step_us (0: Newton's operating points; else the largest step of the
-transient ones, in us).
-
-signoff runs it once for each corner (a command bench), from the project's root, with
-SIGNOFF_DIR, SIGNOFF_HEADER (models, .temp, seed, .param vdd and the `at` parameters),
-SIGNOFF_NETLIST (the cells) and SIGNOFF_RSEL set. The deck is a plain ngspice deck: its
-`.include` lines of project files are resolved from the root (benches/*.inc are copied in
-place, so their .control block is the deck's); its title line is kept.
-"""
+"""A bench deck run from the state that the reference powers up into."""
 
 import argparse
 import os
@@ -40,8 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import post
-from .accuracy import _userinit, run_deck as run
+from . import ngspice, post
 from .measure import Unjudgeable, nominal_vref
 from .raw import RawError, canonical, read_one
 
@@ -106,7 +71,7 @@ def powered(bench, deck, folder, header, netlist, environment):
     circuit, control = split_control("\n".join(rest))
     start = [title, f'.include "{header}"', f'.include "{netlist}"', *circuit,
              ".control", "set filetype=binary", POWER_ON, "op", f"write {bench}_start.raw all", ".endc", ".end", ""]
-    run(folder, f"{bench}_start", "\n".join(start), environment)
+    ngspice.run(folder, f"{bench}_start", "\n".join(start), environment)
     plot = read_one(folder / f"{bench}_start.raw")
     if plot.points != 1:
         raise Unjudgeable(f"{bench}_start.raw has {plot.points} points, not one operating point")
@@ -129,7 +94,7 @@ def powered(bench, deck, folder, header, netlist, environment):
             if stale.name != f"{bench}_start.raw":
                 stale.unlink()
         try:
-            output = run(folder, f"{bench}_run{suffix}", "\n".join([*head, ".control", *replaced, ".endc", ".end", ""]), environment)
+            output = ngspice.run(folder, f"{bench}_run{suffix}", "\n".join([*head, ".control", *replaced, ".endc", ".end", ""]), environment)
         except Unjudgeable as error:
             if TOO_SMALL.search(str(error)) and suffix != SETTLED[-1][0]:
                 continue
@@ -162,7 +127,7 @@ def main(argv=None):
             if not path.exists():
                 raise Unjudgeable(f"the {what} {path} does not exist")
         nominal = nominal_vref(os.environ["SIGNOFF_RSEL"])
-        step = powered(args.bench, deck, folder, header, netlist, _userinit(folder))
+        step = powered(args.bench, deck, folder, header, netlist, ngspice.environment(folder))
         figures = [*post.BENCHES[args.bench](folder, nominal), ("op_step_us", step)]
     except (Unjudgeable, RawError) as error:
         print(f"poweron {args.bench}: {error}", file=sys.stderr)

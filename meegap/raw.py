@@ -1,15 +1,4 @@
-"""ngspice raw files: read (binary and ascii, real and complex, several plots a file) and write.
-
-A raw file holds one or more plots. Each plot has a text header (Title, Date, Plotname, Flags,
-No. Variables, No. Points, Variables) and then its data, either after "Binary:" (little-endian
-doubles, point by point, each variable one double, or two for a complex plot) or after "Values:"
-(text, one point after another: the point's index, then one value a variable, "re,im" when
-complex). The first variable is the plot's scale (temp-sweep, v-sweep, frequency, time; for an
-operating point, the first vector written).
-
-A file that ends before its stated number of variables or points is refused with RawError; so is
-anything after a plot's data that is not the start of another plot. Nothing is padded or guessed.
-"""
+"""ngspice raw files, binary and ascii, real and complex."""
 
 import re
 from dataclasses import dataclass, field

@@ -1,0 +1,98 @@
+# Testbenches
+
+Every bench simulates the whole reference, `meegap` or `meegap_open` of `spice/meegap.spice`,
+with 10 pF on VREF and RSEL at a CMOS level of VDD. signoff supplies the models, `.temp`, the
+seed and the cells, and substitutes `{vdd}` and `{rsel}`. Each deck writes binary raw files
+into its run folder and `python3 -m meegap.post BENCH` turns them into `name = number` lines.
+A figure that can't be judged (a missing vector, a failed measure, an implausible state) makes
+post exit 1 with a one-line reason, so the row fails instead of passing on a stale number.
+
+## Why no DC sweeps
+
+The reference has more than one DC solution, and Newton's method from ngspice's own guess can
+fail or land on the wrong one. A failed operating point then silently turns into a transient
+one. We therefore take every operating point from a 200 us power-on transient with no Newton
+start (`optran 0 0 0 200n 200u 0`), which lands on the state the part powers up into.
+
+Two sweeps are written as loops for this reason. `tempco` runs one power-on op a temperature
+(`option temp` in a `foreach`), because a `dc temp` sweep in this ngspice, without HSPICE
+compatibility mode, leaves the npn13G2 (VBIC) partly at the sweep's first temperature. `line`
+runs one power-on op a supply, because Newton from the previous point fails at some supplies
+(tt, -40 C, RSEL 1) and the fallback then starts from the time-stepped state.
+
+## Benches
+
+| Bench | Deck or command | Stimulus | Figures |
+|---|---|---|---|
+| `idd` | `benches/idd.sp` | VDD ramps 0 to `{vdd}` in 10 us, 90 us transient | mean I(VDD) and VREF over the last 10 us |
+| `tempco` | `benches/tempco.sp` | -40..125 C in 5 C steps | box-method tempco, V(S) and MSB's current at 125 C |
+| `line` | `benches/line.sp` | 1.08..1.32 V in 20 mV steps | box-method line regulation |
+| `psrr` | `python3 -m meegap.poweron psrr benches/psrr.sp` | 1 V AC on VDD, 10 Hz..100 MHz | PSRR at 1 kHz and at the lowest frequency |
+| `loop` | `python3 -m meegap.poweron loop benches/loop.sp` | Tian probe between PBA and PB | phase margin, DC loop gain, unity-gain frequency |
+| `startup` | `benches/startup.sp` | VDD ramp from 0 V | settling time, degenerate flag, peak VREF |
+| `accuracy` | `python3 -m meegap.accuracy` | one mismatch sample | VREF against the typical VREF |
+| `amp` | `benches/amp.sp` | the amplifier alone | gain, Gm spread, pair handover, offset, current |
+
+The box-method figures are (Vmax - Vmin) / (Vnom · span), in ppm/C for temperature and in %/V
+for supply, with Vnom the range's nominal 0.600 V or 0.800 V.
+
+## Plausibility
+
+Every bench that reads a settled state checks it before any figure is taken. VREF must lie
+within ±10% of nominal and PB between 0.05 V and VDD - 0.15 V at every point, and the loop's
+DC return ratio must be at least 20 dB. Without this a dead or latched reference could produce
+a small, passing tempco or PSRR.
+
+## Loop gain
+
+The loop of `meegap_open` is broken at one wire, from the amplifier's output (PBA) to the mirror
+gates (PB). Every loop of the reference closes through it. `benches/tian_probe.inc` inserts
+Tian's two-injection probe there (M. Tian, V. Visvanathan, J. Hantgan, K. Kundert, "Striving
+for small-signal stability", IEEE Circuits and Devices 17(1), 2001): a 0 V source `vtian` from
+PB to PBA and a 0 A source `itian` from PB to ground, so the operating point is that of the
+closed reference. Two AC runs over 0.1 Hz..1 GHz, 50 points a decade, inject 1 V in `vtian`
+and then 1 A in `itian`. With v1, v2 = v(pb) and i1, i2 = -i(vtian) of the two runs,
+
+    D = 2 (i1 v2 - v1 i2) + v1 + i2,    T = D / (1 - D)
+
+and T is the return ratio, large and positive at DC for a stable negative-feedback loop. The
+phase margin is 180 + phase(T) at |T| = 1, with the phase unwrapped from DC. The lowest point
+stands for DC, which holds while the dominant pole at PB lies well above 0.1 Hz. The sign
+conventions are tested on a synthetic two-pole loop (`tests/test_loop_ngspice.py`).
+
+## Small-signal runs from the power-on state
+
+A transient operating point is the right state, but the small-signal terms that it leaves in
+the npn13G2 instances belong to its last time step, not to DC. An `.ac` run after it was off by
+up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs `psrr` and
+`loop` twice in the run folder:
+
+1. `BENCH_start.sp`, the deck's circuit with the 200 us power-on transient as its operating
+   point, writing every node voltage.
+2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
+   optran line replaced by `optran 1 0 0 100u 10m 0`. Newton's method runs first. Where it does
+   not converge from that state (seen at slow, 125 C), a transient op of coarse steps follows
+   from the same `.nodeset` instead of gmin or source stepping, which ran for minutes without
+   an end at slow, 125 C, 1.32 V.
+
+Where that transient stops on "timestep too small", the run is repeated with 30 us steps and
+then 10 us steps. At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was
+51.969 dB (100 us), 51.949 dB (30 us) and 51.475 dB (10 us). Every run's op must land within
+50 uV of the power-on state on VREF and PB, else the bench fails. The command prints post's
+figures and `op_step_us` (0 for Newton's operating points, else the largest transient step).
+
+## Accuracy
+
+signoff runs `python3 -m meegap.accuracy` once for each mismatch sample at the row's corner.
+It writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 90 us to
+settle. `accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply
+and temperature). `accuracy_typ.sp` swaps the header's `.lib` sections for the kit's typical
+ones without mismatch, at 27 C and 1.2 V. The bench prints `in_band` (1 when the sample lies
+within 4% of the typical VREF), `vref_v`, `vref_typ_v` and `err_pct`. It exits 1 when ngspice
+fails, VREF has not settled (it moves more than 0.1% over the last 20 us) or lies outside the
+supply, or the typical VREF lies outside ±10% of nominal. A sample that ends far from typical,
+even a dead one, is a value (`in_band = 0`), not an error.
+
+Both command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
+the log, a non-zero exit or a run over 5 minutes. Run by hand, without signoff's start-up file,
+it writes one like it (one thread, the kit's OSDI models) into the run folder.
