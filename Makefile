@@ -1,16 +1,16 @@
-# meegap: make targets. Every simulation goes through `signoff` (a tool the project needs);
-# only its SIGNOFF PASS is a sign-off.
+# meegap make targets
 CONFIG  ?= signoff/meegap.toml
 CORNER  ?= slow
 SEED    ?= 1
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
+EXTRACTED = build/extracted/mg_core_selft0.spice
 
 .PHONY: typ test pytest signoff corners mc amp plots clean
 
 # The main job: the whole reference at 27 C and 1.2 V, tt, in both ranges: VREF, supply
 # current, loop gain and phase margin.
-typ:
+typ: $(EXTRACTED)
 	$(SIM) idd --corner tt
 	$(SIM) loop --corner tt --at rsel=0,1 --at temp=27 --at vdd=1.2
 
@@ -21,23 +21,42 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(EXTRACTED)
 	@set -e; for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; \
 	done
 
-# Every bench at one corner (CORNER=tt|slow|fast), over each row's supply and temperature.
-corners:
-	$(SIM) idd tempco line psrr loop startup --corner $(CORNER)
+# The blocks' own benches, and the whole reference's tempco and line, at one of the five corners
+# of char/corners.toml (tt, slow, fast, slow_mos, fast_mos), over -40..125 C and 1.08..1.32 V.
+# The table is printed even when a row is missed; the exit status is signoff's.
+CHAR = build/char
 
-# 40 mismatch samples of the accuracy row at its corner (slow, 1.08 V, -40 C), another draw
-# for each SEED.
-mc:
-	$(SIM) accuracy --samples 40 --seed $(SEED)
+corners:
+	@signoff sim char/corners.toml amp bias startup core_tc tempco line --corner $(CORNER) --samples 0 \
+	  -j 4 --out $(CHAR)/corners/$(CORNER); status=$$?; \
+	  cat $(CHAR)/corners/$(CORNER)/spec/table.md; exit $$status
+
+# The accuracy row's 40 mismatch samples (slow, 1.08 V, -40 C), then tempco and line of 40
+# samples at tt, 1.08 V; another draw for each SEED. One table of spreads and worst cases.
+mc: $(EXTRACTED)
+	@$(SIM) accuracy --samples 40 --seed $(SEED) -j 4 --out $(CHAR)/mc/accuracy; first=$$?; \
+	  signoff sim char/corners.toml mc_tempco mc_line --samples 40 --seed $(SEED) -j 4 \
+	    --out $(CHAR)/mc/tempco_line; second=$$?; \
+	  $(PYTHON) -m meegap.mc $(CHAR)/mc/accuracy $(CHAR)/mc/tempco_line || exit 1; \
+	  [ $$first -eq 0 ] && [ $$second -eq 0 ]
+
+# Start-up at tt, slow and fast with 1 us and 1 ms ramps, and a 10 us ramp that pauses for
+# 20 us at 0.8 V: settling, end state and overshoot of each run, in one table.
+.PHONY: startup-ramps
+startup-ramps: $(EXTRACTED)
+	@$(SIM) startup --corner tt,slow,fast --at ramp_us=1,1000 -j 4 --out $(CHAR)/ramps/ramp; first=$$?; \
+	  $(SIM) startup --corner tt,slow,fast --at pause_v=0.8 --at pause_us=20 -j 4 --out $(CHAR)/ramps/pause; second=$$?; \
+	  $(PYTHON) -m meegap.ramps $(CHAR)/ramps/ramp $(CHAR)/ramps/pause || exit 1; \
+	  [ $$first -eq 0 ] && [ $$second -eq 0 ]
 
 # The amplifier's own bench at one corner.
-amp:
+amp: $(EXTRACTED)
 	$(SIM) amp --corner $(CORNER)
 
 # The datasheet's curves (doc/*.png) from the last `signoff run signoff/meegap.toml`.
@@ -46,3 +65,30 @@ plots:
 
 clean:
 	rm -rf build
+
+# The drawn core: GDS and picture from the layout script, its DRC and LVS, and every bench of
+# CONFIG at CORNER on the extracted core.
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: layout lvs pex
+
+layout:
+	klayout -zz -r layout/mg_core.py
+
+lvs: layout
+	signoff run signoff/mg_core.toml --only drc,lvs
+
+# Magic writes the npn13G2 without selft, and the kit's default self-heating network stalls the
+# solver on the dummies, which carry no current. The netlist that the configurations name gets
+# selft=0 on every npn13G2, as in the schematic. The extraction runs with that name emptied,
+# because signoff extract refuses a configuration whose named netlist does not exist yet.
+$(EXTRACTED): build/gds/mg_core.gds spice/mg_core.spice
+	signoff extract -D selft0= signoff/mg_core.toml mg_core
+	sed -E '/^X.* npn13g2( |$$)/I{/selft=/!s/$$/ selft=0/}' build/extracted/mg_core.spice > $@
+
+build/gds/mg_core.gds: layout/mg_core.py
+	klayout -zz -r layout/mg_core.py
+
+pex: $(EXTRACTED)
+	$(SIM) idd tempco line psrr loop startup --corner $(CORNER) --out build/pex/$(CORNER)

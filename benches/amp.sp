@@ -1,26 +1,4 @@
-mg_amp bench: open-loop gain, Gm over common mode, pair handover, systematic offset, supply current, second pole
-* xamp is the error amplifier alone (spice/mg_amp.spice, cc at its default 5 pF), fed from an ideal
-* PTAT current into IBN and loaded with 3 pF from OUT to VDD (the core's mirror gates, node PB).
-* A slow DC servo on INP holds OUT at VDD - V(tgt); the differential input it needs is the systematic
-* offset. Small-signal runs see the servo open (its time constant is 1e12 s).
-* Figures ("name = number"):
-*   vos_uv               INP - INN that puts OUT at VDD - 0.55 V, CM 0.6 V
-*   iamp_ua              current from VDD less Ibias, at that point
-*   dvin_dvdd_uv_per_v   change of vos_uv per volt of VDD (VDD +-40 mV, OUT held at VDD - 0.55 V)
-*   vos_cm_span_uv       largest minus smallest vos over CM 0.38..0.78 V (step 20 mV)
-*   gain_db              DC differential gain (1 mHz) at OUT = VDD - 0.55 V; gain_top_db at
-*                        VDD - 0.37 V, gain_bot_db at VDD - 0.75 V
-*   f_dom_hz             -3 dB frequency of the open-loop gain (cc + 3 pF at OUT)
-*   p2_mhz               frequency where the open-loop phase reaches -135 degrees, 45 degrees beyond
-*                        the dominant pole's 90 (OUT is in phase with INP at DC); f_p2_hz in Hz
-*   gm_us                Gm = dI(OUT)/d(INP - INN) with OUT held at VDD - 0.55 V, CM 0.6 V (+-0.5 mV)
-*   gm_spread_pct        largest |Gm(CM)/Gm(0.6 V) - 1| over CM 0.05..0.8 V (step 10 mV), in %
-*   handover_v           CM above which the nMOS pair carries 95% of the tail current, the share
-*                        being I(nMOS tail) / (I(nMOS tail) + I(MP1) + I(MP2)); the last upward
-*                        crossing of 0.95 in CM 0..0.8 V
-*   out_start_v          OUT with INP = INN = 0 V and Ibias at 0.1 of nominal (0.1 uA at 27 C),
-*                        servo off; out_start_below_vdd_v is VDD minus it
-* A measure that finds no point stops the run with an error, so no figure is printed from a stale value.
+mg_amp bench: offset, gain, Gm over common mode, pair handover, supply current
 
 .param cm=0.6
 

@@ -1,30 +1,56 @@
-* meegap startup: .op at the final supply (a power-on transient, optran) as the regulating reference
-* point, then VDD ramps 0 -> {vdd} in 10 us and the run goes on to 100 us. VDD's PWL is flat at
-* {vdd} for the .op (with the ramp's PWL in place, the power-on .op came out at VREF = 0 V:
-* doc/failures.md) and is altered to the ramp before the tran. post gives settle_us (from the
-* end of the ramp until VREF stays within 1%) and degenerate (design-review F7). RSEL follows
-* VDD as a CMOS level of VDD.
+* meegap startup: power-up from a VDD ramp, settling and end state
 .include spice/meegap.spice
+.param ramp_us=10 pause_v=0 pause_us=0
+
+* VDD is flat at {vdd} for the .op and becomes the ramp before the tran. With the ramp's PWL
+* in place, the power-on .op came out at VREF = 0 V.
 VDD vdd 0 DC {vdd} PWL(0 {vdd} 10u {vdd})
 ERS rsel 0 vdd 0 {rsel}
 X1 vdd 0 rsel vref pb pb meegap_open
 Cl vref 0 10p
-* optran: the operating point comes from a 200 us power-on transient with no Newton start, so it
-* is the state the part powers up into (Newton from a guess can land elsewhere: doc/failures.md).
+
+* ramp settings, read back in .control
+Vramp ramp 0 {ramp_us}
+Vpausev pausev 0 {pause_v}
+Vpauset pauset 0 {pause_us}
+
 .control
 set filetype=binary
+
+* regulating point: a power-on transient with no Newton start
 optran 0 0 0 200n 200u 0
 op
 let va = v(x1.va)
 let vb = v(x1.vb)
 let s = v(x1.xstart.s)
-write startup_op.raw v(vref) v(pb) va vb s
-destroy all
-* the 10 us ramp from 0 V to the supply of the .op
 let vfinal = @vdd[dc]
-alter @vdd[pwl] = [ 0 0 10e-6 $&vfinal ]
+let ramp_s = @vramp[dc]*1e-6
+let pause_v = @vpausev[dc]
+let pause_s = @vpauset[dc]*1e-6
+let stop_s = ramp_s + pause_s + 90e-6
+write startup_op.raw v(vref) v(pb) va vb s stop_s
+
+* ramp from 0 V, with a flat step at pause_v if asked
+let step_s = 20e-9*stop_s/100e-6
+let t1 = ramp_s*pause_v/vfinal
+let t2 = t1 + pause_s
+let t3 = ramp_s + pause_s
+set vf = $&vfinal
+set tr = $&ramp_s
+set pv = $&pause_v
+set ta = $&t1
+set tb = $&t2
+set tc = $&t3
+set ts = $&step_s
+set te = $&stop_s
+destroy all
+if $pv > 0
+  alter @vdd[pwl] = [ 0 0 $ta $pv $tb $pv $tc $vf ]
+else
+  alter @vdd[pwl] = [ 0 0 $tr $vf ]
+end
 save v(vref) v(vdd) v(pb) v(x1.va) v(x1.vb) v(x1.xstart.s)
-tran 20n 100u
+tran $ts $te
 let va = v(x1.va)
 let vb = v(x1.vb)
 let s = v(x1.xstart.s)

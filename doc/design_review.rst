@@ -81,7 +81,8 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
    * - F11
      - Mismatch was sampled only cold and at 1.08 V
      - medium
-     - ``make mc`` runs tempco and line on each of its samples
+     - ``make mc`` runs tempco and line on each of its samples. Line holds in every sample;
+       tempco exceeds 60 ppm/C in 3 of 40 samples in each range, listed in ``signoff/pending``
      - ``make mc`` (``doc/characterisation.md``)
    * - 4.1
      - The plain mirror cannot reach 45 dB PSRR at 1.08 V and 125 C
@@ -152,8 +153,10 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
    * - G2
      - The extracted core loses ``selft=0`` on every npn13G2
      - high
-     - See ``doc/core.md``, "Extraction"
-     - every extracted row; ``startup`` at slow, -40 C
+     - ``make pex`` writes Magic's netlist with ``selft=0`` on every npn13G2, and both
+       configurations name it (``doc/core.md``, "Sign-off"). Without it tempco stalled at slow,
+       -35 C (``doc/failures.md``, entry 23)
+     - every row of both configurations on that netlist; ``startup`` at slow, -40 C
    * - G3
      - A wrong Q2 count is caught by no row
      - medium

@@ -1,20 +1,4 @@
-"""Figures of one bench run from the raw files that its deck wrote: `python3 -m meegap.post BENCH`.
-
-Run from the project's root after each run of a deck (signoff's `post`). It reads the run folder
-$SIGNOFF_DIR and the range $SIGNOFF_RSEL (0: 0.600 V, 1: 0.800 V), prints each figure as a line
-`name = number`, and exits 1 with a one-line reason on stderr when it can't judge the input:
-a missing or truncated raw file, a missing vector, a value that is not a number, or a failed
-plausibility test (design review F8). --dir and --rsel stand in for the two variables by hand.
-
-| bench   | raw files (vectors)                                              | figures |
-|---------|------------------------------------------------------------------|---------|
-| tempco  | tempco.raw: .dc temp, or one .op a temperature (scale temp)      | tc_ppm vref_min_v vref_max_v |
-| line    | line.raw: .dc of VDD, or one .op a supply (scale supply)         | line_pct_per_v |
-| psrr    | psrr_op.raw: .op (v(vref) v(pb) v(vdd)); psrr.raw: .ac (v(vref) v(vdd)) | psrr_1k_db psrr_dc_db |
-| loop    | loop_op.raw: .op; tian_v.raw, tian_i.raw: benches/tian_probe.inc | pm_deg gain_db ugf_hz |
-| startup | startup_op.raw: .op (v(vref) v(pb) v(va) v(vb) v(s)); startup.raw: tran 0..100 us | settle_us degenerate |
-| idd     | idd.raw: tran (v(vref) v(pb) v(vdd) i(vdd))                      | idd_ua vref_v |
-"""
+"""Figures of one bench run, from the raw files that its deck wrote."""
 
 import argparse
 import os
@@ -26,7 +10,9 @@ import numpy as np
 from . import measure as m
 from .raw import RawError, canonical, read_one
 
-STARTUP_STOP_S = 100e-6     # the startup bench's transient runs 0..100 us
+STARTUP_STOP_S = 100e-6     # the startup bench's transient, unless startup_op.raw states stop_s
+OVERSHOOT = 1.10            # over_us: time above 1.1 x nominal
+RAMP_START = 0.01           # the ramp starts when v(vdd) passes 1% of its final value
 
 
 def _plot(folder, name, scale=None, complex_=False):
@@ -42,7 +28,7 @@ def _plot(folder, name, scale=None, complex_=False):
     return plot
 
 
-def _op(folder, name, *vectors, optional=()):
+def operating_point(folder, name, *vectors, optional=()):
     """The values of an operating point's node voltages; those in optional only where the file has them."""
     plot = _plot(folder, name)
     if plot.points != 1:
@@ -67,7 +53,7 @@ def line(folder, nominal):
 
 
 def psrr(folder, nominal):
-    op = _op(folder, "psrr_op.raw", "vref", "pb", "vdd")
+    op = operating_point(folder, "psrr_op.raw", "vref", "pb", "vdd")
     m.check_plausible(op["vref"], op["pb"], op["vdd"], nominal)
     plot = _plot(folder, "psrr.raw", "frequency", complex_=True)
     at_1k, at_dc = m.psrr_db(plot.scale, plot.vector("v(vref)"), plot.vector("v(vdd)"))
@@ -75,7 +61,7 @@ def psrr(folder, nominal):
 
 
 def loop(folder, nominal):
-    op = _op(folder, "loop_op.raw", "vref", "pb", "vdd")
+    op = operating_point(folder, "loop_op.raw", "vref", "pb", "vdd")
     m.check_plausible(op["vref"], op["pb"], op["vdd"], nominal)
     voltage = _plot(folder, "tian_v.raw", "frequency", complex_=True)
     current = _plot(folder, "tian_i.raw", "frequency", complex_=True)
@@ -88,34 +74,64 @@ def loop(folder, nominal):
     return [("pm_deg", found["pm_deg"]), ("gain_db", found["gain_db"]), ("ugf_hz", found["ugf_hz"])]
 
 
+def time_above(time, values, level):
+    """Time that values spends above level, with straight lines between samples."""
+    above = values - level
+    first, second = above[:-1], above[1:]
+    step = np.diff(time)
+    share = np.where((first >= 0) & (second >= 0), 1.0, 0.0)
+    crossing = (first >= 0) != (second >= 0)
+    span = np.abs(first) + np.abs(second)
+    share[crossing] = np.maximum(first, second)[crossing] / span[crossing]
+    return float(np.sum(share * step))
+
+
+def overshoot(time, vref, vdd, nominal):
+    """Peak VREF and the time above 1.1 x nominal, both from the start of the ramp."""
+    final = float(vdd[-1])
+    started = np.flatnonzero(vdd > RAMP_START * final)
+    if final <= 0 or started.size == 0:
+        raise m.Unjudgeable(f"v(vdd) ends at {final:.4g} V: no supply ramp")
+    k = max(int(started[0]) - 1, 0)
+    return float(np.max(vref[k:])), time_above(time[k:], vref[k:], OVERSHOOT * nominal)
+
+
 def startup(folder, nominal):
-    op = _op(folder, "startup_op.raw", "vref", "pb", "va", "vb", "s", optional=("vdd",))
+    op = operating_point(folder, "startup_op.raw", "vref", "pb", "va", "vb", "s", optional=("vdd", "stop_s"))
+    stop = op.get("stop_s", STARTUP_STOP_S)
     run = _plot(folder, "startup.raw", "time")
     time = run.scale
-    if time[-1] < STARTUP_STOP_S * (1 - 1e-9):
+    if time[-1] < stop * (1 - 1e-9):
         raise m.Unjudgeable(f"{run.path}: the transient ends at {time[-1] * 1e6:.4g} us, before the bench's "
-                            f"{STARTUP_STOP_S * 1e6:g} us: it stopped early")
+                            f"{stop * 1e6:g} us: it stopped early")
     vref, vdd = run.vector("v(vref)"), run.vector("v(vdd)")
     final_vdd = float(vdd[-1])
     op_vdd = op.get("vdd", final_vdd)
-    # The .op is the regulating point that the end state must match (F7): it must be one.
+
+    # The .op is itself a power-on state. If it does not regulate, the part powers up into a
+    # degenerate state whatever the transient shows, so that is a verdict, not a refusal.
     try:
         m.check_plausible(op["vref"], op["pb"], op_vdd, nominal)
+        dead_op = []
     except m.Unjudgeable as error:
-        raise m.Unjudgeable(f"startup_op.raw is not a regulating point, so no end state can be matched to it: {error}") from None
+        dead_op = [f"the power-on .op does not regulate: {error}"]
     vectors = {name: run.vector(f"v({name})") for name in ("pb", "va", "vb", "s")}
     for name, values in vectors.items():
         m.finite(f"v({name})", values)
+
     settle, settled = m.settle_time(time, vref, vdd, nominal)
+    peak, over = overshoot(time, vref, vdd, nominal)
     end = {"vref": float(vref[-1]), **{name: float(values[-1]) for name, values in vectors.items()}}
     tail = vref[time >= time[-1] - m.TAIL_S]
-    flag, reasons = m.degenerate(end, op, final_vdd, end["s"], tail)
+    _, reasons = m.degenerate(end, op, final_vdd, end["s"], tail)
+    reasons = dead_op + reasons
+    flag = int(bool(reasons))
     if not settled:
         print(f"post startup: VREF never settled within 1% (final {vref[-1]:.6g} V); settle_us is the time left after the ramp",
               file=sys.stderr)
     for reason in reasons:
         print(f"post startup: degenerate: {reason}", file=sys.stderr)
-    return [("settle_us", settle * 1e6), ("degenerate", flag)]
+    return [("settle_us", settle * 1e6), ("degenerate", flag), ("vref_peak_v", peak), ("over_us", over * 1e6)]
 
 
 def idd(folder, nominal):

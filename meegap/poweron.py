@@ -101,7 +101,7 @@ def powered(bench, deck, folder, header, netlist, environment):
             raise
         step = step_us if TRANSIENT_OP.search(output) else 0
         break
-    found = post._op(folder, OP_FILES[bench], "vref", "pb")
+    found = post.operating_point(folder, OP_FILES[bench], "vref", "pb")
     for node, value in found.items():
         if abs(value - state[node]) > MATCH_V:
             raise Unjudgeable(f"{bench}_run{suffix}.sp: the .op puts {node} at {value:.6f} V, "

@@ -1,17 +1,14 @@
-* meegap: the top levels. meegap_open has the loop opened between the amplifier's output
-* (PBA) and the mirror gates (PB), for the loop bench; meegap closes it.
-* Wire loads (cparasitic, the kit's) on PB, VA and VB stand in for wiring until mg_core is
-* drawn; estimates for the planned layout (architecture.md, "Layout"): PB runs over 27 mirror
-* units and two cascodes, VA and VB over the npn array and the resistor row.
+* meegap: top levels, meegap_open with the loop cut between PBA and PB, and meegap
 .subckt meegap_open VDD VSS RSEL VREF PBA PB
 xcore VDD VSS PB VA VB RSEL VREF mg_core
-* the amplifier: INP = VB, INN = VA (loop polarity: architecture.md, "Block diagram")
+* INP = VB, INN = VA
 xamp VDD VSS VB VA PBA IBN mg_amp
 xbias VDD VSS VA IBN BUP mg_bias
 xstart VDD VSS PB BUP mg_start
-xcpb PB VSS cparasitic c=200f
-xcva VA VSS cparasitic c=150f
-xcvb VB VSS cparasitic c=150f
+* route from the amplifier to the core
+xcpb PB VSS cparasitic c=60f
+xcva VA VSS cparasitic c=80f
+xcvb VB VSS cparasitic c=110f
 .ends meegap_open
 
 .subckt meegap VDD VSS RSEL VREF

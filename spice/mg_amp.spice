@@ -1,21 +1,7 @@
-* mg_amp: error amplifier of the meegap bandgap (IHP SG13G2, sg13_lv devices)
-*
-* Complementary subthreshold input pairs whose tails sum to Ibias through a current switch, folded into
-* one summing stage whose mirror is referenced to VDD, so OUT (the core's node PB) follows a VDD step
-* with no change at the inputs. Compensation: cc from OUT to VDD.
-*
-*   IBN  bias input: the PTAT current Ibias (1.0 uA at 27 C) from mg_bias, into a cascoded nMOS diode
-*        (MB0C on MB0): V(IBN) is 0.41 V tt, 0.57 V slow (ss, -40 C), 0.20 V fast (ff, 125 C).
-*        With Ibias = 0 (before start-up) every current here is zero and OUT is not driven.
-*   INP  OUT rises when INP rises above INN.
-*   OUT  high-impedance output; no systematic offset when OUT sits at the mirror node D1
-*        (VDD - 0.51..0.57 V); DC gain 61-83 dB for VDD - OUT = 0.37..0.75 V over the corners.
-*
-* Operating point at 27 C, Ibias = 1 uA, CM 0.6 V: tail 1.01 uA (all in the nMOS pair), fixed top
-* sources 0.45 uA each, mirror 0.40 uA each, bottom sinks 0.35 uA each; 3.3 uA from VDD besides Ibias.
-*
-* Device notes: finger widths stay at or under 5 um (the kit's lv models stop scaling with width beyond
-* that, so wide devices use ng); ratioed devices share one unit and differ by m. The kit's nMOS have a
+* mg_amp: error amplifier of meegap, complementary subthreshold pairs sharing one tail
+
+* Fingers stay at or under 5 um wide, as the kit's lv models stop scaling with width beyond
+* that, and ratioed devices share one unit and differ by m. The kit's nMOS have a
 * low output resistance in weak inversion (DIBL), so nMOS mirrors from IBN are cascoded, the switch
 * current's copy sits at the tail's VDS, and the gain-setting nMOS cascodes are regulated.
 

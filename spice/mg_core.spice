@@ -1,66 +1,28 @@
-* mg_core: the Banba core of meegap, with its mirror, output string and RSEL switch.
-* Ports: VDD VSS PB (mirror gates, driven by mg_amp) VA VB (the amplifier's inputs, INN = VA,
-* INP = VB) RSEL (0: VREF = 0.600 V, 1: 0.800 V) VREF.
-*
-* I = VBE1/R2 + dVBE/R1 in each branch; M3 copies I into the string RS, so
-* VTOP = (RS/R2) * (VBE1 + (R2/R1) * VT ln 8) = 0.8 V in both ranges, and the 0.6 V tap is
-* 15 of the string's 20 units. Every resistor is the same rhigh unit (w 2 um, l 22 um,
-* about 15.8 kOhm at 27 C), each unit its own instance, so VREF rests on unit ratios:
-*   R1  = 3 units + 5 parallel branches of 2 units (3.4)    R2a = R2b = 25 + the same (25.4)
-*   R2/R1 = 7.47 centres the slope between the slow and fast corners (architecture.md, F6);
-*   RS/R2 = 0.787 puts VTOP at 0.800 V at 27 C, tt
-*   RS  = 20 units, 0.6 V tap after 15 of them from VSS
-* Branch current about 2.3 uA at 27 C, tt (about 4.5 uA at slow, 125 C).
-*
-* Mirror (design-review F1, F2; second review of the plan, case 1): M3 sits at VTOP = 0.8 V, so
-* its VSD is only 0.28 V at 1.08 V, where a pfet_lv's gds/I is 4-6 %/V hot whatever its L.
-* M1 and M2 are therefore held at the same drain voltage by the cascodes MC1 and MC2, whose gate
-* VGC = VTOP - VSG(MR): MR is one finger of the cascodes' 4/2 um at I/8, the same current density
-* as each of MC1's eight fingers, so V(D1) = V(D2) = VTOP within a few mV across PVT. Equal VSD
-* gives equal gds/I, which the loop then cancels (line, PSRR, and the hot sag of F2).
-* MC1, MC2, MR and MC5 each sit in an n-well of their own tied to their source: no body effect,
-* so D1 - VTOP does not move with VDD. MR's current, I/8 from M5, leaves through MN6/MN7; M3's
-* ninth unit supplies it, so the string still carries I (M3 = 9 units, M1 = M2 = 8, M5 = 1).
-* MC5 holds M5's drain at VTOP too, so I5 follows VDD as M3's units do.
-* A drain of M1 above VTOP could in principle hold a second state with M3 in triode; runs
-* started from VTOP, D1 and D2 near VDD return to the regulating point (doc/failures.md).
+* mg_core: Banba core of meegap with its mirror, cascodes, output string and RSEL switch
 .subckt mg_core VDD VSS PB VA VB RSEL VREF
-* pfet_lv mirror unit: w 3 um, l 9 um (W/L 0.33), about 0.3 uA a unit at 27 C: moderate
-* inversion at long L (architecture.md, "Mirror"). VSG is 0.38-0.55 V over the corners, so PB
-* sits inside the amplifier's output range (VDD - 0.37..0.75 V); a unit of W/L 5 put PB within
-* 0.21 V of VDD hot, where the amplifier's output cascode leaves saturation, and a unit of W/L
-* 0.2 (3/15 um) left M3 at the edge of saturation hot (VSD 0.28 V against VDsat 0.27 V,
-* gds/I 0.29 /V), so the few mV between D1 and VTOP cost 10 dB of PSRR (doc/failures.md).
-* At W/L 0.33 gds/I is 0.12 /V at 125 C. 27 um^2 a unit: M3 against M1 about 0.4% (sigma).
+* mirror unit 3/9 um: moderate inversion, VSG 0.38-0.55 V keeps PB in the amplifier's
+* output range; W/L 5 pushed PB too close to VDD hot, 3/15 um left M3 at its saturation edge
 XM1 d1 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
 XM2 d2 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
-* M3: 8 units for the string plus one for MR's current
+* M3: 8 units for the string, one for MR's current
 XM3 vtop PB VDD VDD sg13_lv_pmos w=3u l=9u m=9
-* cascodes: 8 fingers of 4/2 um, weak inversion at I (VSD 0.05-0.4 V)
+* cascodes hold D1 and D2 at VTOP, so M1, M2 and M3 see one VSD
 XMC1 d1 vgc VA d1 sg13_lv_pmos w=4u l=2u m=8
 XMC2 d2 vgc VB d2 sg13_lv_pmos w=4u l=2u m=8
-* MR: one cascode finger at I/8, so VGC = VTOP - VSG(finger at I/8)
+* MR: one cascode finger at I/8, the density of each MC1 finger
 XMR vtop vgc vgc vtop sg13_lv_pmos w=4u l=2u
-* M5: one mirror unit (I/8), so that M3's ninth unit supplies MR's current; held at VTOP by
-* MC5 (one finger, like MR), so I5 follows VDD as M3's units do.
+* M5: one unit (I/8) for MR, held at VTOP by MC5 so it follows VDD as M3 does
 XM5 d5 PB VDD VDD sg13_lv_pmos w=3u l=9u
 XMC5 d5 vgc n5 d5 sg13_lv_pmos w=4u l=2u
-* M5b: the narrowest pfet at l 80 um, uncascoded: about 0.6% of MR's current. It breaks the
-* cascodes' own zero state: with PB pulled low at start-up and VTOP near VDD, MC5 alone carries
-* nothing and VGC would float up with VTOP, holding MC1/MC2 off; M5b pulls VGC down through
-* MN6/MN7 instead (doc/failures.md). Its share moves VREF by under 0.1% and the PSRR by
-* under 0.01 %/V. (At 5% of the unit and l 15 um it set MR 2.5% above I/8 and D1 1.7 mV
-* below VTOP.)
+* M5b: about 0.6% of MR's current; it breaks the cascodes' own zero state at start-up
+* (a 0.15/15 um device set MR 2.5% high)
 XM5b n5 PB VDD VDD sg13_lv_pmos w=0.15u l=80u
-* MN6/MN7: 1/16 um, narrow and long, in strong inversion, so VGS(MN6) sits near VGC and the
-* copy matches within a few % over PVT (a 4% error moves VTOP 0.5%)
+* MN6/MN7: strong inversion, so the I/8 copy holds within a few % over PVT
 XMN6 n5 n5 VSS VSS sg13_lv_nmos w=1u l=16u
 XMN7 vgc n5 VSS VSS sg13_lv_nmos w=1u l=16u
 *
-* Q1: 9 npn13G2 units, Q2: 72, each its own instance (each draws its own IS mismatch;
-* a copy made with m would share one draw). Diode-connected, collector on the base.
-* selft=0: at 0.1-0.3 uA a unit there is no self-heating, and the self-heating node
-* stalls the solver at zero current.
+* Q1 9 units, Q2 72, each its own instance so each draws its own IS mismatch.
+* selft=0: nothing heats at 0.3 uA a unit, and the thermal node stalls the solver at zero current.
 XQ1_0 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_2 VA VA VSS VSS npn13G2 Nx=1 selft=0
@@ -143,7 +105,7 @@ XQ2_69 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_70 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_71 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 *
-* R1: VB to Q2's emitters, 3 units, then 5 parallel branches of 2 units (0.4 unit): 3.4 units
+* R1: 3.4 units (3, then five pairs in parallel); R2/R1 = 7.47 centres the slope between corners
 XR1_0 VB r1_0 VSS rhigh w=2u l=22u
 XR1_1 r1_0 r1_1 VSS rhigh w=2u l=22u
 XR1_2 r1_1 r1_2 VSS rhigh w=2u l=22u
@@ -157,7 +119,7 @@ XR1_g3a r1_2 r1_g3 VSS rhigh w=2u l=22u
 XR1_g3b r1_g3 e2 VSS rhigh w=2u l=22u
 XR1_g4a r1_2 r1_g4 VSS rhigh w=2u l=22u
 XR1_g4b r1_g4 e2 VSS rhigh w=2u l=22u
-* R2a: VA to VSS, 25 units, then 5 parallel branches of 2 units: 25.4 units
+* R2a: 25.4 units
 XR2a_0 VA r2a_0 VSS rhigh w=2u l=22u
 XR2a_1 r2a_0 r2a_1 VSS rhigh w=2u l=22u
 XR2a_2 r2a_1 r2a_2 VSS rhigh w=2u l=22u
@@ -193,7 +155,7 @@ XR2a_g3a r2a_24 r2a_g3 VSS rhigh w=2u l=22u
 XR2a_g3b r2a_g3 VSS VSS rhigh w=2u l=22u
 XR2a_g4a r2a_24 r2a_g4 VSS rhigh w=2u l=22u
 XR2a_g4b r2a_g4 VSS VSS rhigh w=2u l=22u
-* R2b: VB to VSS, as R2a
+* R2b: as R2a
 XR2b_0 VB r2b_0 VSS rhigh w=2u l=22u
 XR2b_1 r2b_0 r2b_1 VSS rhigh w=2u l=22u
 XR2b_2 r2b_1 r2b_2 VSS rhigh w=2u l=22u
@@ -229,7 +191,7 @@ XR2b_g3a r2b_24 r2b_g3 VSS rhigh w=2u l=22u
 XR2b_g3b r2b_g3 VSS VSS rhigh w=2u l=22u
 XR2b_g4a r2b_24 r2b_g4 VSS rhigh w=2u l=22u
 XR2b_g4b r2b_g4 VSS VSS rhigh w=2u l=22u
-* RS: VTOP to VSS, 20 units; rs_4 is the 0.6 V tap (15 units above VSS)
+* RS: 20 units, RS/R2 = 0.787 puts VTOP at 0.800 V; rs_4 is the 0.6 V tap
 XRS_0 vtop rs_0 VSS rhigh w=2u l=22u
 XRS_1 rs_0 rs_1 VSS rhigh w=2u l=22u
 XRS_2 rs_1 rs_2 VSS rhigh w=2u l=22u
@@ -251,12 +213,10 @@ XRS_17 rs_16 rs_17 VSS rhigh w=2u l=22u
 XRS_18 rs_17 rs_18 VSS rhigh w=2u l=22u
 XRS_19 rs_18 VSS VSS rhigh w=2u l=22u
 *
-* RSEL inverter: minimum devices, it switches only once
+* RSEL inverter
 XINVp rselb RSEL VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XINVn rselb RSEL VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-* Transmission gates into VREF; they carry no DC current, only the load's charge.
-* The pfet carries 0.8 V (VSG 0.8 V when on); the nfet helps at 0.6 V. w 2 um keeps
-* Ron well under 50 kOhm at 1.08 V.
+* transmission gates: no DC current; w 2 um keeps Ron under 50 kOhm at 1.08 V
 XT1p VREF rselb vtop VDD sg13_lv_pmos w=2u l=0.13u
 XT1n VREF RSEL vtop VSS sg13_lv_nmos w=2u l=0.13u
 XT0p VREF RSEL rs_4 VDD sg13_lv_pmos w=2u l=0.13u

@@ -12,6 +12,11 @@ from conftest import CASES, ROOT, figures, post_here, run_ngspice, run_post
 
 SETTLE_CLEAN_US = (10 + 3 * math.log(100)) - 9.99      # exponential with tau 3 us from 10 us; ramp ends at 9.99 us
 LEFT_US = 100 - 9.99
+SLOW_PEAK_V = 0.6 * (1 - math.exp(-90 / 25))
+# overshoot case: up through 0.66 V at 10 + 2 (0.66 / 0.72) us, down through it at 18 us, into the 1% band at 18.9 us
+OVER_US = 18 - (10 + 2 * 0.66 / 0.72)
+# 1 ms ramp: ends at 999 us (99.9%), VREF settles with tau 3 us from 1 ms
+SETTLE_LONG_US = (1000 + 3 * math.log(100)) - 999
 
 # case folder: (bench, {figure: (value, absolute tolerance)})
 PASSING = {
@@ -21,11 +26,14 @@ PASSING = {
     "psrr_known": ("psrr", {"psrr_1k_db": (60 - 10 * math.log10(101), 1e-4), "psrr_dc_db": (60 - 10 * math.log10(1.0001), 1e-4)}),
     "loop_two_pole": ("loop", {"pm_deg": (51.9002, 0.01), "gain_db": (60, 1e-4), "ugf_hz": (786151, 10)}),
     "loop_two_crossings": ("loop", {"pm_deg": (38.952, 0.1), "gain_db": (60, 1e-4), "ugf_hz": (3.2609e6, 1e3)}),
-    "startup_clean": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (0, 0)}),
-    "startup_fast": ("startup", {"settle_us": (0, 0), "degenerate": (0, 0)}),
-    "startup_dead": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0)}),
-    "startup_slow": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0)}),
-    "startup_off_point": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (1, 0)}),
+    "startup_clean": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (0, 0), "vref_peak_v": (0.6, 1e-9), "over_us": (0, 0)}),
+    "startup_fast": ("startup", {"settle_us": (0, 0), "degenerate": (0, 0), "vref_peak_v": (0.6, 1e-9), "over_us": (0, 0)}),
+    "startup_dead": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0), "vref_peak_v": (1e-4, 1e-12), "over_us": (0, 0)}),
+    "startup_slow": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0), "vref_peak_v": (SLOW_PEAK_V, 1e-6), "over_us": (0, 0)}),
+    "startup_off_point": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (1, 0), "vref_peak_v": (0.636, 1e-9), "over_us": (0, 0)}),
+    "startup_overshoot": ("startup", {"settle_us": (18.9 - 9.99, 1e-6), "degenerate": (0, 0), "vref_peak_v": (0.72, 1e-9), "over_us": (OVER_US, 1e-4)}),
+    "startup_held": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0), "vref_peak_v": (0.8, 1e-9), "over_us": (90 - 3 * math.log(0.8 / 0.14), 0.01)}),
+    "startup_long_ramp": ("startup", {"settle_us": (SETTLE_LONG_US, 0.01), "degenerate": (0, 0), "vref_peak_v": (0.6, 1e-9), "over_us": (0, 0)}),
     "idd_known": ("idd", {"idd_ua": (12.5, 1e-6), "vref_v": (0.6, 1e-5)}),
 }
 
@@ -44,6 +52,7 @@ FAILING = {
     "loop_open_top": ("loop", "at the top of the sweep"),
     "loop_dead": ("loop", "implausible operating point: VREF"),
     "startup_short": ("startup", "stopped early"),
+    "startup_long_short": ("startup", "before the bench's 1090 us: it stopped early"),
     "startup_truncated": ("startup", "truncated"),
     "idd_dead": ("idd", "implausible operating point: VREF"),
 }
@@ -72,7 +81,7 @@ def test_input_it_cannot_judge_exits_nonzero(case):
     assert "\n" not in reason and words in reason and reason.startswith(f"post {bench}: ")
 
 
-@pytest.mark.parametrize("case", ["tempco_parabola", "loop_two_pole", "startup_clean", "idd_known"])
+@pytest.mark.parametrize("case", ["tempco_parabola", "loop_two_pole", "startup_clean", "startup_overshoot", "idd_known"])
 def test_command_line_prints_the_figures(case):
     bench, expected = PASSING[case]
     done = run_post(bench, CASES / case)
@@ -137,8 +146,44 @@ def test_startup_degenerate_reasons_go_to_stderr():
     assert not any(line.lower().startswith(("error", "fatal")) for line in err.splitlines())
 
 
+def test_startup_that_never_regulates_is_degenerate_with_its_reason():
+    code, out, err = post_here("startup", CASES / "startup_held")
+    assert code == 0 and figures(out)["degenerate"] == 1
+    assert "the power-on .op does not regulate: implausible operating point: VREF = 0.8 V" in err
+    assert "V(S) ends at 0.4 V" in err
+
+
 def test_post_prints_numbers_that_parse():
     code, out, _ = post_here("loop", CASES / "loop_two_pole")
     for line in out.splitlines():
         name, _, value = line.partition(" = ")
         assert name.isidentifier() and np.isfinite(float(value))
+
+
+def test_time_above_counts_each_crossing():
+    """Two pulses through the level, one of them cut by the last sample; unequal so a swap shows."""
+    from meegap.post import time_above
+
+    time = np.array([0, 1, 2, 3, 4, 5, 6.0])
+    values = np.array([0, 2, 2, 0, 0, 0, 4.0])
+    # first pulse: above 1 from 0.5 to 2.5 (2.0); second: from 5.25 to 6 (0.75)
+    assert time_above(time, values, 1.0) == pytest.approx(2.75, abs=1e-12)
+    assert time_above(time[::-1] * -1 + 6, values[::-1], 1.0) == pytest.approx(2.75, abs=1e-12)
+    assert time_above(time, values, 5.0) == 0
+
+
+def test_startup_peak_counts_only_after_the_ramp_starts(tmp_path):
+    """A spike on VREF before VDD moves is not the power-up peak."""
+    from meegap.raw import read_one, write
+
+    for name in ("startup_op.raw", "startup.raw"):
+        (tmp_path / name).write_bytes((CASES / "startup_overshoot" / name).read_bytes())
+    run = read_one(tmp_path / "startup.raw")
+    data = run.data.copy()
+    vdd = data[:, run.names.index("v(vdd)")]
+    data[:, run.names.index("v(vdd)")] = np.where(data[:, 0] < 2e-6, 0.0, np.clip((data[:, 0] - 2e-6) / 8e-6, 0, 1) * vdd[-1])
+    data[data[:, 0] == 1e-6, run.names.index("v(vref)")] = 0.9
+    write(tmp_path / "startup.raw", [(run.title, run.plotname, list(zip(run.names, run.kinds)), data)])
+    code, out, err = post_here("startup", tmp_path)
+    assert code == 0, err
+    assert figures(out)["vref_peak_v"] == pytest.approx(0.72, abs=1e-9)

@@ -1,0 +1,599 @@
+# mg_core layout: the kit's PCells placed one at a time, joined by straight metal.
+import os
+import pya
+
+KIT = "SG13_dev"
+GDS = "build/gds/mg_core.gds"
+PNG = "doc/mg_core_layout.png"
+
+ly = pya.Layout()
+ly.dbu = 0.001
+top = ly.create_cell("mg_core")
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
+    "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal3.pin": (30, 2),
+    "Metal4.pin": (50, 2),
+}
+layer = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    cell.shapes(layer[name]).insert(pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+STATIC = {}
+
+
+def pcell(name, params):
+    """One PCell variant as a static cell of its own."""
+    values = {parameter: str(value) for parameter, value in params.items()}
+    key = (name, tuple(sorted(values.items())))
+    if key not in STATIC:
+        variant = ly.create_cell(name, KIT, values)
+        static = ly.cell(ly.convert_cell_to_static(variant.cell_index()))
+        tag = "_".join(parameter + value for parameter, value in values.items()).replace(".", "p")
+        static.name = f"{name}_{tag}"
+        STATIC[key] = static
+    return STATIC[key]
+
+
+def place(cell, device, x, y):
+    cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(x, y)))
+
+
+def shapes_of(device, name):
+    boxes = []
+    iterator = device.begin_shapes_rec(layer[name])
+    while not iterator.at_end():
+        boxes.append(iterator.shape().dbbox().transformed(iterator.dtrans()))
+        iterator.next()
+    return boxes
+
+
+# Rows and their pins
+
+class Row:
+    """Devices of one row in a cell of their own; pins face the channels above and below."""
+
+    def __init__(self, name):
+        self.cell = ly.create_cell(name)
+        self.pins = {"top": [], "bottom": []}
+        self.taps = {"top": [], "bottom": []}
+        self.ties = []
+
+    def pin(self, side, x, y, net, via=True):
+        self.pins[side].append((x, y, net, via))
+        if via:
+            rect(self.cell, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def columns(boxes):
+    """One box for each x position; the PCells draw some shapes twice."""
+    kept = []
+    for box in sorted(boxes, key=lambda b: b.left):
+        if not kept or abs(box.left - kept[-1].left) > 0.01:
+            kept.append(box)
+    return kept
+
+
+def mos(row, kind, w, l, ng, x, y, strips, gates, sides):
+    """A pfet_lv or nfet_lv; the PCell draws no gate contact, so each finger gets a tab below."""
+    device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    place(row.cell, device, x, y)
+    strip_boxes = columns(shapes_of(device, "Metal1"))
+    gate_boxes = columns(shapes_of(device, "GatPoly"))
+    assert len(strip_boxes) == ng + 1 and len(gate_boxes) == ng, (kind, w, l, ng)
+
+    for box, net, side in zip(strip_boxes, strips, sides):
+        xs = x + box.center().x
+        if side == "top":
+            end = y + box.top
+            rect(row.cell, "Metal1", xs - 0.13, end - 0.3, xs + 0.13, end + 0.3)
+            row.pin("top", xs, end + 0.145, net)
+        else:
+            end = y + box.bottom
+            rect(row.cell, "Metal1", xs - 0.13, end - 0.3, xs + 0.13, end + 0.3)
+            row.pin("bottom", xs, end - 0.145, net)
+
+    for box, net in zip(gate_boxes, gates):
+        xc = x + box.center().x
+        yg = y + box.bottom
+        rect(row.cell, "GatPoly", xc - 0.15, yg - 0.55, xc + 0.15, yg + 0.01)
+        rect(row.cell, "Cont", xc - 0.08, yg - 0.45, xc + 0.08, yg - 0.29)
+        rect(row.cell, "Metal1", xc - 0.15, yg - 0.7, xc + 0.15, yg - 0.24)
+        row.pin("bottom", xc, yg - 0.585, net)
+
+
+def tap(row, kind, x, y, width, net, side):
+    """A ptap1 or ntap1 strip, 1 um high; stubs of its net that cross it are tied to it."""
+    strip = pcell(kind, {"w": f"{width}u", "l": "1u"})
+    place(row.cell, strip, x, y)
+    row.taps[side].append((net, y + 0.5, x + 0.3, x + width - 0.3))
+    if kind == "ptap1":
+        row.ties.append(pya.DBox(x, y, x + width, y + 1.0))
+    return strip
+
+
+def mos_turned(row, kind, w, l, x, y, bottom, gate, top, dummy=False):
+    """A single-finger device turned by 90 degrees: strips run along x, the gate tab sits right."""
+    device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1})
+    turned = device.dbbox().transformed(pya.DTrans(1, False, 0, 0))
+    turn = pya.DTrans(1, False, x - turned.left, y - turned.bottom)
+    row.cell.insert(pya.DCellInstArray(device.cell_index(), turn))
+    strips = sorted({(round(b.bottom, 3), round(b.top, 3), round(b.left, 3), round(b.right, 3))
+                     for b in (box.transformed(turn) for box in shapes_of(device, "Metal1"))})
+    assert len(strips) == 2, strips
+    poly = shapes_of(device, "GatPoly")[0].transformed(turn)
+    middle = (strips[0][2] + strips[0][3]) / 2
+    for (y0, y1, x0, x1), net, side in ((strips[0], bottom, "bottom"), (strips[1], top, "top")):
+        yc = (y0 + y1) / 2
+        rect(row.cell, "Metal1", middle - 0.3, yc - 0.13, middle + 0.3, yc + 0.13)
+        if not (dummy and side == "bottom"):
+            row.pin(side, middle, yc, net)
+    yc = poly.center().y
+    xr = poly.right
+    rect(row.cell, "GatPoly", xr - 0.01, yc - 0.15, xr + 0.55, yc + 0.15)
+    rect(row.cell, "Cont", xr + 0.29, yc - 0.08, xr + 0.45, yc + 0.08)
+    rect(row.cell, "Metal1", xr + 0.24, yc - 0.15, xr + 0.7, yc + 0.15)
+    if dummy:
+        # every terminal strapped to the upper strip in Metal1
+        low, high = strips[0], strips[1]
+        rect(row.cell, "Metal1", xr + 0.24, low[0], xr + 0.7, high[1])
+        for y0, y1, x0, x1 in (low, high):
+            rect(row.cell, "Metal1", x1 - 0.1, y0, xr + 0.7, y1)
+    else:
+        rect(row.cell, "Via1", xr + 0.375, yc - 0.095, xr + 0.565, yc + 0.095)
+        row.pins["bottom"].append((xr + 0.47, yc, gate, True))
+    return turned.width(), turned.height()
+
+
+# Netlist of the resistor string, unit by unit
+
+def chain(prefix, first, series, branches, last):
+    """Units (name, in net, out net, entry side) of a series chain ending in parallel pairs.
+
+    The units snake: each enters on the side where the one before it left."""
+    flip = {"top": "bottom", "bottom": "top"}
+    units = []
+    node, entry = first, "top"
+    for index in range(series):
+        nxt = f"{prefix}_{index}"
+        units.append((f"{prefix}_{index}", node, nxt, entry))
+        node, entry = nxt, flip[entry]
+    for index in range(branches):
+        middle = f"{prefix}_g{index}"
+        units.append((f"{prefix}_g{index}a", node, middle, entry))
+        units.append((f"{prefix}_g{index}b", middle, last, flip[entry]))
+    return units
+
+
+def rename_last(units, last):
+    name, start, _, entry = units[-1]
+    units[-1] = (name, start, last, entry)
+    return units
+
+
+GROUPS = {
+    "r1": chain("r1", "VB", 3, 5, "e2"),
+    "r2a": chain("r2a", "VA", 25, 5, "VSS"),
+    "r2b": chain("r2b", "VB", 25, 5, "VSS"),
+    "rs": rename_last(chain("rs", "vtop", 20, 0, None), "VSS"),
+}
+
+
+def common_centroid(counts, per_row, weight_y=10):
+    """Deal the groups over the rows, then swap units until each group's centroid is the array's."""
+    total = sum(counts.values())
+    sequence, placed = [], {group: 0 for group in counts}
+    for position in range(total):
+        lag = {g: counts[g] * (position + 1) / total - placed[g] for g in counts}
+        group = max(counts, key=lambda g: (lag[g], counts[g]))
+        sequence.append(group)
+        placed[group] += 1
+    spots = [(index, row) for row, count in enumerate(per_row) for index in range(count)][:total]
+    mean_x = sum(x for x, _ in spots) / total
+    mean_y = sum(y for _, y in spots) / total
+
+    def error(seq):
+        cost = 0.0
+        for group in counts:
+            members = [spots[i] for i, g in enumerate(seq) if g == group]
+            cost += abs(sum(x for x, _ in members) - counts[group] * mean_x)
+            cost += weight_y * abs(sum(y for _, y in members) - counts[group] * mean_y)
+        return cost
+
+    best = error(sequence)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(total):
+            for j in range(i + 1, total):
+                if sequence[i] == sequence[j]:
+                    continue
+                sequence[i], sequence[j] = sequence[j], sequence[i]
+                trial = error(sequence)
+                if trial < best - 1e-9:
+                    best, improved = trial, True
+                else:
+                    sequence[i], sequence[j] = sequence[j], sequence[i]
+    rows, start = [], 0
+    for count in per_row:
+        rows.append(sequence[start:start + count])
+        start += count
+    return rows, best
+
+
+# npn array: 9 x 9 in common centroid inside a ring of dummies
+
+NPN_PITCH_X = 8.5
+NPN = pcell("npn13G2", {"Nx": 1})
+npn_rows = []
+drawn = {"Q1": 0, "Q2": 0}
+for r in range(11):
+    row = Row(f"npn_row{r}")
+    for c in range(11):
+        cx = 3.35 + c * NPN_PITCH_X
+        cy = 3.33
+        place(row.cell, NPN, cx, cy)
+        if r in (0, 10) or c in (0, 10):
+            kind = "dummy"
+        elif 4 <= r <= 6 and 4 <= c <= 6:
+            kind = "Q1"
+        else:
+            kind = "Q2"
+        node = {"dummy": "VSS", "Q1": "VA", "Q2": "e2"}[kind]
+        # collector to base, beside the emitter
+        rect(row.cell, "Metal1", cx + 0.62, cy - 1.2, cx + 0.87, cy + 1.2)
+        row.pin("top", cx + 0.6, cy + 1.145, node)
+        if kind != "dummy":
+            drawn[kind] += 1
+        row.pin("top", cx, cy + 0.5, "VSS", via=False)
+    tap(row, "ptap1", 0.3, 7.51, 11 * NPN_PITCH_X - 2.4, "VSS", "top")
+    npn_rows.append(row)
+assert drawn == {"Q1": 9, "Q2": 72}, drawn
+
+# rhigh rows: 103 units in common centroid over two rows, two dummies at each end
+
+RES_PITCH = 3.0
+RES = pcell("rhigh", {"w": "2u", "l": "22u"})
+unit_rows, _ = common_centroid({g: len(u) for g, u in GROUPS.items()}, [52, 51])
+res_rows = []
+slot_of = {group: [] for group in GROUPS}
+for number, groups in enumerate(unit_rows):
+    row = Row(f"rhigh_row{number}")
+    slots = ["dummy"] * 2 + groups + ["dummy"] * (2 + 52 - len(groups))
+    for slot, group in enumerate(slots):
+        place(row.cell, RES, slot * RES_PITCH, 0.61)
+        slot_of.setdefault(group, []).append((number, slot))
+    res_rows.append(row)
+
+# each group's chain snakes along the first row and back along the second
+for group, units in GROUPS.items():
+    spots = sorted(slot_of[group], key=lambda spot: (spot[0], spot[1] if spot[0] == 0 else -spot[1]))
+    for (number, slot), (name, net_in, net_out, entry) in zip(spots, units):
+        nets = {entry: net_in, "bottom" if entry == "top" else "top": net_out}
+        res_rows[number].pin("top", slot * RES_PITCH + 1.0, 0.61 + 22.28, nets["top"])
+        res_rows[number].pin("bottom", slot * RES_PITCH + 1.0, 0.61 - 0.28, nets["bottom"])
+for number, slot in slot_of["dummy"]:
+    for side, y in (("top", 0.61 + 22.28), ("bottom", 0.61 - 0.28)):
+        res_rows[number].pin(side, slot * RES_PITCH + 1.0, y, "VSS")
+RES_WIDTH = 56 * RES_PITCH
+
+# Cascodes: four wells, each tied to its device's source; MR and MC5 carry seven dummy fingers
+
+cas_row = Row("cascode_row")
+CAS_WELL = 24.0
+WELL_MARGIN = 1.6
+# MR's and MC5's own finger sits at the left end of the eight, so that the seven dummies beside
+# it have every terminal on the well's net and LVS drops them.
+cascodes = [
+    # strip nets (9), finger gates (8), well net
+    (["n5"] + ["d5"] * 8, ["vgc"] + ["d5"] * 7, "d5"),
+    (["d1", "VA"] * 4 + ["d1"], ["vgc"] * 8, "d1"),
+    (["vgc"] + ["vtop"] * 8, ["vgc"] + ["vtop"] * 7, "vtop"),
+    (["d2", "VB"] * 4 + ["d2"], ["vgc"] * 8, "d2"),
+]
+x = 0.0
+for strips, gates, well in cascodes:
+    sides = ["top" if net in ("d1", "d2", "d5", "vtop") else "bottom" for net in strips]
+    mos(cas_row, "pmos", 32, 2, 8, x + WELL_MARGIN, 1.5, strips, gates, sides)
+    tap(cas_row, "ntap1", x + WELL_MARGIN, 1.5 + 4 + 0.9, 19.66, well, "top")
+    rect(cas_row.cell, "NWell", x + WELL_MARGIN - 1.0, 1.5 - 0.31, x + WELL_MARGIN + 20.66, 1.5 + 4 + 2.14)
+    x += CAS_WELL
+
+# MN6 and MN7 side by side, a substrate tie above them
+x += 3.0
+nfet_start = x
+mos(cas_row, "nmos", 1, 16, 1, x, 1.5, ["VSS", "n5"], ["n5"], ["top", "bottom"])
+x += 17.5
+mos(cas_row, "nmos", 1, 16, 1, x, 1.5, ["VSS", "vgc"], ["n5"], ["top", "bottom"])
+x += 16.7
+tap(cas_row, "ptap1", nfet_start, 1.5 + 4 + 0.9, x - nfet_start, "VSS", "top")
+CAS_WIDTH = x
+
+# M5b and the RSEL switch: pfets in a VDD well, nfets beside it under a substrate tie
+
+switch_row = Row("switch_row")
+x = 1.0
+mos(switch_row, "pmos", 0.15, 80, 1, x, 1.5, ["VDD", "n5"], ["PB"], ["top", "bottom"])
+x += 82.0
+for source, drain, gate, width in [("VDD", "rselb", "RSEL", 0.5), ("vtop", "VREF", "rselb", 2),
+                                   ("rs_4", "VREF", "RSEL", 2)]:
+    mos(switch_row, "pmos", width, 0.13, 1, x, 1.5, [source, drain], [gate], ["top", "top"])
+    x += 2.0
+tap(switch_row, "ntap1", 0.0, 1.5 + 2 + 0.9, x - 0.5, "VDD", "top")
+rect(switch_row.cell, "NWell", -0.4, 1.5 - 0.4, x + 0.3, 1.5 + 2 + 2.14)
+x += 4.0
+nfet_start = x
+for source, drain, gate, width in [("VSS", "rselb", "RSEL", 0.5), ("vtop", "VREF", "RSEL", 2),
+                                   ("rs_4", "VREF", "rselb", 2)]:
+    mos(switch_row, "nmos", width, 0.13, 1, x, 1.5, [source, drain], [gate], ["top", "top"])
+    x += 2.0
+tap(switch_row, "ptap1", nfet_start - 0.5, 1.5 + 2 + 0.9, x - nfet_start, "VSS", "top")
+SWITCH_WIDTH = x
+
+# Mirror row: 26 units interleaved about the centre, one dummy at each end, one VDD well.
+# The units are turned so that the row is 126 um long rather than 294 um.
+
+MIRROR_PITCH = 4.5
+half = list("ABCCBAABCCBA")
+units = ["dummy"] + half + ["C", "D"] + half[::-1] + ["dummy"]
+drain_net = {"A": "d1", "B": "d2", "C": "vtop", "D": "d5"}
+assert units.count("A") == 8 and units.count("B") == 8 and units.count("C") == 9
+mirror_row = Row("mirror_row")
+for slot, unit in enumerate(units):
+    x = slot * MIRROR_PITCH
+    if unit == "dummy":
+        width, height = mos_turned(mirror_row, "pmos", 3, 9, x, 0.0, "VDD", "VDD", "VDD", dummy=True)
+    else:
+        width, height = mos_turned(mirror_row, "pmos", 3, 9, x, 0.0, drain_net[unit], "PB", "VDD")
+MIRROR_WIDTH = (len(units) - 1) * MIRROR_PITCH + width
+tap(mirror_row, "ntap1", 0.3, height + 0.6, MIRROR_WIDTH - 0.6, "VDD", "top")
+rect(mirror_row.cell, "NWell", 0.0, 0.0, MIRROR_WIDTH, height + 1.84)
+
+# Stacking: rows and the channels between them
+
+TRACK_PITCH = 0.9
+TRACK_WIDTH = 0.4
+STUB_HALF = 0.13
+
+
+class Channel:
+    def __init__(self, name, row, side, offset):
+        self.name, self.row, self.side, self.offset = name, row, side, offset
+        self.pins = row.pins[side]
+        self.taps = row.taps[side]
+        self.direction = 1 if side == "top" else -1
+        self.extra = {}
+        self.tracks = {}
+        self.start = None
+
+    def nets(self):
+        return sorted({pin[2] for pin in self.pins})
+
+    def span(self, net):
+        xs = [pin[0] + self.offset for pin in self.pins if pin[2] == net] + self.extra.get(net, [])
+        return min(xs) - 0.3, max(xs) + 0.3
+
+    def assign(self):
+        ends = []
+        for net in sorted(self.nets(), key=lambda n: self.span(n)[0]):
+            left, right = self.span(net)
+            for index, end in enumerate(ends):
+                if end + 0.8 < left:
+                    ends[index] = right
+                    self.tracks[net] = index
+                    break
+            else:
+                self.tracks[net] = len(ends)
+                ends.append(right)
+        self.count = len(ends)
+
+    def height(self):
+        return 0.7 + self.count * TRACK_PITCH
+
+    def track_y(self, net):
+        return self.start + self.direction * (0.7 + self.tracks[net] * TRACK_PITCH)
+
+
+layout_rows = npn_rows + res_rows + [cas_row, switch_row, mirror_row]
+npn_width = 10 * NPN_PITCH_X + 6.7
+widths = {row.cell.name: npn_width for row in npn_rows}
+widths.update({row.cell.name: RES_WIDTH for row in res_rows})
+widths.update({"cascode_row": CAS_WIDTH, "switch_row": SWITCH_WIDTH, "mirror_row": MIRROR_WIDTH})
+widest = max(widths.values())
+RING = 1.0
+X0 = RING + 3.0
+row_x = {name: round(X0 + (widest - width) / 2, 2) for name, width in widths.items()}
+
+channels = []
+for row in layout_rows:
+    offset = row_x[row.cell.name]
+    for side in ("bottom", "top"):
+        if row.pins[side]:
+            channels.append(Channel(f"{row.cell.name}.{side}", row, side, offset))
+
+# spines: one Metal4 line for each net that spans channels, VA and VB side by side
+spine_x = {}
+net_channels = {}
+for channel in channels:
+    for net in channel.nets():
+        net_channels.setdefault(net, []).append(channel)
+spine_nets = sorted((n for n, chs in net_channels.items() if len(chs) > 1),
+                    key=lambda n: (n not in ("VA", "VB"), n))
+taken = []
+
+
+def free(x):
+    return all(abs(x - other) >= 1.2 for other in taken)
+
+
+for net in spine_nets:
+    xs = sorted(pin[0] + ch.offset for ch in net_channels[net] for pin in ch.pins if pin[2] == net)
+    if net == "VB":
+        x = spine_x["VA"] + 1.2
+    else:
+        x = round(xs[len(xs) // 2], 1)
+        step = 0
+        while not free(x + step):
+            step = -step if step > 0 else -step + 0.4
+        x += step
+    spine_x[net] = x
+    taken.append(x)
+    for channel in net_channels[net]:
+        channel.extra.setdefault(net, []).append(x)
+for channel in channels:
+    channel.assign()
+
+# vertical stack
+y = RING + 2.0
+row_y = {}
+for row in layout_rows:
+    box = row.cell.dbbox()
+    below = [c for c in channels if c.row is row and c.side == "bottom"]
+    if below:
+        below[0].start = y + below[0].height()
+        y = below[0].start + 0.3
+    row_y[row.cell.name] = y - box.bottom
+    place(top, row.cell, row_x[row.cell.name], row_y[row.cell.name])
+    y = row_y[row.cell.name] + box.top + 0.3
+    above = [c for c in channels if c.row is row and c.side == "top"]
+    if above:
+        channel = above[0]
+        channel.start = y
+        y += channel.height() + 0.3
+
+# stubs, tracks and tie vias
+for channel in channels:
+    offset_x = channel.offset
+    offset_y = row_y[channel.row.cell.name]
+    for net, index in channel.tracks.items():
+        left, right = channel.span(net)
+        ty = channel.track_y(net)
+        rect(top, "Metal3", left, ty - TRACK_WIDTH / 2, right, ty + TRACK_WIDTH / 2)
+    xs = sorted(pin[0] + offset_x for pin in channel.pins)
+    for a, b in zip(xs, xs[1:]):
+        assert b - a >= 0.5 or abs(b - a) < 1e-6, (channel.name, a, b)
+    for px, py, net, via in channel.pins:
+        px += offset_x
+        py += offset_y
+        ty = channel.track_y(net)
+        start = py - channel.direction * (0.145 if via else 0.0)
+        rect(top, "Metal2", px - STUB_HALF, start, px + STUB_HALF, ty + channel.direction * 0.145)
+        rect(top, "Via2", px - 0.095, ty - 0.095, px + 0.095, ty + 0.095)
+    for net, ty, left, right in channel.taps:
+        ty += offset_y
+        crossings = 0
+        for px, py, pin_net, via in channel.pins:
+            px += offset_x
+            if pin_net == net and left + offset_x <= px <= right + offset_x:
+                rect(top, "Via1", px - 0.095, ty - 0.095, px + 0.095, ty + 0.095)
+                crossings += 1
+        assert crossings, (channel.name, net)
+
+# substrate-tie ring
+ties = [box.moved(row_x[row.cell.name], row_y[row.cell.name]) for row in layout_rows for box in row.ties]
+core_box = top.dbbox()
+ring_left, ring_bottom = 0.0, 0.0
+ring_right = core_box.right + 3.0
+ring_top = core_box.top + 2.0
+for x0, y0, width, height in [
+        (ring_left, ring_bottom, ring_right - ring_left, RING),
+        (ring_left, ring_top, ring_right - ring_left, RING),
+        (ring_left, ring_bottom + RING + 0.6, RING, ring_top - ring_bottom - RING - 1.2),
+        (ring_right - RING, ring_bottom + RING + 0.6, RING, ring_top - ring_bottom - RING - 1.2)]:
+    strip = pcell("ptap1", {"w": f"{round(width, 3)}u", "l": f"{round(height, 3)}u"})
+    place(top, strip, x0, y0)
+    ties.append(pya.DBox(x0, y0, x0 + width, y0 + height))
+for x0 in (ring_left, ring_right - RING):
+    for y0 in (ring_bottom, ring_top):
+        rect(top, "Metal1", x0 + 0.08, y0 + 0.08, x0 + RING - 0.08,
+             y0 + RING + 1.5 if y0 == ring_bottom else y0 - 1.5)
+
+# spines, with the VSS spine carried down to the ring at both ends
+for net, x in spine_x.items():
+    ys = [ch.track_y(net) for ch in net_channels[net]]
+    if net in ("VA", "VB"):
+        ys = [ch.track_y(n) for n in ("VA", "VB") for ch in net_channels[n]]
+    low, high = min(ys), max(ys)
+    if net == "VSS":
+        low, high = ring_bottom + 0.5, ring_top + 0.5
+        for ry in (low, high):
+            rect(top, "Via1", x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
+            rect(top, "Metal2", x - 0.2, ry - 0.2, x + 0.2, ry + 0.2)
+            rect(top, "Via2", x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
+            rect(top, "Metal3", x - 0.2, ry - 0.2, x + 0.2, ry + 0.2)
+            rect(top, "Via3", x - 0.095, ry - 0.095, x + 0.095, ry + 0.095)
+    rect(top, "Metal4", x - 0.2, low - 0.3, x + 0.2, high + 0.3)
+    for channel in net_channels[net]:
+        ty = channel.track_y(net)
+        rect(top, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+
+# ports, labelled on metal in the top cell
+for net in ("VDD", "VSS", "PB", "VA", "VB", "RSEL", "VREF"):
+    if net in spine_x:
+        x = spine_x[net]
+        ys = [ch.track_y(net) for ch in net_channels[net]]
+        y = max(ys)
+        pin = "Metal4.pin"
+    else:
+        channel = net_channels[net][0]
+        left, right = channel.span(net)
+        x, y = (left + right) / 2, channel.track_y(net)
+        pin = "Metal3.pin"
+    rect(top, pin, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    top.shapes(layer[pin]).insert(pya.DText(net, pya.DTrans(x, y)))
+
+# Figures of the drawn layout
+
+def region(name):
+    return pya.Region(top.begin_shapes_rec(layer[name]))
+
+
+nplus = (region("Activ") - region("pSD") - region("NWell")).merged()
+worst = 0.0
+for polygon in nplus.each():
+    for point in polygon.each_point_hull():
+        px, py = point.x * ly.dbu, point.y * ly.dbu
+        nearest = min(((max(box.left - px, 0, px - box.right)) ** 2
+                       + (max(box.bottom - py, 0, py - box.top)) ** 2) ** 0.5 for box in ties)
+        worst = max(worst, nearest)
+print(f"largest distance from N+ outside a well to a substrate tie: {worst:.1f} um")
+
+WIDE = {"Metal1": 0.3, "Metal2": 0.39, "Metal3": 0.39, "Metal4": 0.39}
+for name, limit in WIDE.items():
+    metal = region(name).merged()
+    half_width = int(limit / 2 / ly.dbu) + 1
+    wide = metal.sized(-half_width).sized(half_width) & metal
+    pairs = metal.space_check(int(2.0 / ly.dbu)).interacting(wide)
+    least = min((pair.distance() * ly.dbu for pair in pairs.each()), default=None)
+    shown = "none within 2 um" if least is None else f"{least:.2f} um"
+    print(f"least space beside a wide {name} line: {shown}")
+
+for group in GROUPS:
+    spots = slot_of[group]
+    x = sum(slot for _, slot in spots) / len(spots) * RES_PITCH
+    y = sum(number for number, _ in spots) / len(spots)
+    print(f"{group} centroid: x {x:.2f} um, row {y:.3f}")
+print(f"cell {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+
+# GDS and picture
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+ly.write(GDS, options)
+
+view = pya.LayoutView()
+view.load_layout(GDS, "sg13g2")
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"].split(":")[0], "tech", "sg13g2.lyp"))
+view.max_hier()
+for properties in view.each_layer():
+    if properties.source_layer in (63, 51, 52, 26, 40) or properties.source_datatype != 0:
+        properties.visible = False
+view.zoom_fit()
+os.makedirs(os.path.dirname(PNG), exist_ok=True)
+outline = top.dbbox()
+view.save_image(PNG, 640, round(640 * outline.height() / outline.width()))
+print(f"wrote {GDS} and {PNG}")

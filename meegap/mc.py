@@ -1,0 +1,86 @@
+"""Spread of the mismatch samples of `make mc`: `python3 -m meegap.mc ACCURACY_OUT TEMPCO_LINE_OUT`."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from .measure import Unjudgeable
+from .runs import read
+
+SAMPLES = 40
+TEMPCO_MAX = 60.0           # ppm/C, the specification's tempco row
+LINE_MAX = 1.0              # %/V, the specification's line row
+BAND_PCT = 4.0              # accuracy: within 4% of typical
+
+
+def worst(values, key=abs):
+    """The value of values with the largest key; on a tie, the first."""
+    values = list(values)
+    return values[max(range(len(values)), key=lambda index: (key(values[index]), -index))]
+
+
+def spread(values):
+    """(mean, sigma, least, greatest) of at least two values; sigma with n - 1."""
+    values = np.asarray(values, float)
+    if values.size < 2:
+        raise Unjudgeable(f"{values.size} samples can't give a spread")
+    return float(values.mean()), float(values.std(ddof=1)), float(values.min()), float(values.max())
+
+
+def conditions(run):
+    settings = {key: value for key, value in run.settings.items() if key != "sample"}
+    words = [run.corner] + [f"{key} {value:g}" for key, value in sorted(settings.items())]
+    return ", ".join(words)
+
+
+def groups(runs, figure, expected):
+    """{conditions: [value of each sample]}; every run must carry the figure and each group `expected` samples."""
+    found = {}
+    for run in runs:
+        if "sample" not in run.settings:
+            raise Unjudgeable(f"{run.folder.name} is not a mismatch sample (no _sample_N in its name)")
+        if run.missing([figure]):
+            raise Unjudgeable(f"{run.folder.name} gave no {figure}: {run.why()}")
+        found.setdefault(conditions(run), []).append(run.figures[figure])
+    for name, values in found.items():
+        if len(values) != expected:
+            raise Unjudgeable(f"{name}: {len(values)} samples of {figure}, not {expected}")
+    return found
+
+
+def rows(accuracy, tempco, line):
+    """Markdown lines of the table."""
+    lines = ["| Figure | Conditions | Samples | Mean | Sigma | Least | Greatest | Worst | Limit | Outside |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for title, found, limit, outside in (("Accuracy error (%)", accuracy, f"within {BAND_PCT:g}%", lambda value: abs(value) > BAND_PCT),
+                                         ("Tempco (ppm/C)", tempco, f"at most {TEMPCO_MAX:g}", lambda value: value > TEMPCO_MAX),
+                                         ("Line regulation (%/V)", line, f"at most {LINE_MAX:g}", lambda value: value > LINE_MAX)):
+        for name, values in sorted(found.items()):
+            mean, sigma, least, greatest = spread(values)
+            bad = sum(1 for value in values if outside(value))
+            lines.append(f"| {title} | {name} | {len(values)} | {mean:.4g} | {sigma:.3g} | {least:.4g} | {greatest:.4g} "
+                         f"| {worst(values):.4g} | {limit} | {bad} |")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meegap.mc", description=__doc__.split(":")[0])
+    parser.add_argument("accuracy", help="out folder of `signoff sim signoff/meegap.toml accuracy --samples N`")
+    parser.add_argument("tempco_line", help="out folder of `signoff sim char/corners.toml mc_tempco mc_line --samples N`")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help=f"samples in each group (default {SAMPLES})")
+    args = parser.parse_args(argv)
+    try:
+        accuracy = groups(read(args.accuracy, "accuracy"), "err_pct", args.samples)
+        tempco = groups(read(args.tempco_line, "mc_tempco"), "tc_ppm", args.samples)
+        line = groups(read(args.tempco_line, "mc_line"), "line_pct_per_v", args.samples)
+        lines = rows(accuracy, tempco, line)
+    except Unjudgeable as error:
+        print(f"mc: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

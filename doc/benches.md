@@ -29,8 +29,9 @@ runs one power-on op a supply, because Newton from the previous point fails at s
 | `line` | `benches/line.sp` | 1.08..1.32 V in 20 mV steps | box-method line regulation |
 | `psrr` | `python3 -m meegap.poweron psrr benches/psrr.sp` | 1 V AC on VDD, 10 Hz..100 MHz | PSRR at 1 kHz and at the lowest frequency |
 | `loop` | `python3 -m meegap.poweron loop benches/loop.sp` | Tian probe between PBA and PB | phase margin, DC loop gain, unity-gain frequency |
-| `startup` | `benches/startup.sp` | VDD ramp from 0 V | settling time, degenerate flag, peak VREF |
+| `startup` | `benches/startup.sp` | VDD ramp from 0 V (`ramp_us`, `pause_v`, `pause_us`; 10 us by default) | settling time, degenerate flag, peak VREF, time above 1.1 × nominal |
 | `accuracy` | `python3 -m meegap.accuracy` | one mismatch sample | VREF against the typical VREF |
+| `bias` | `benches/bias.sp` | VA from nine npn13G2 fed VT ln 8 / R1, -40..125 C | Ibias, BUP, V(S), the block's current |
 | `amp` | `benches/amp.sp` | the amplifier alone | gain, Gm spread, pair handover, offset, current |
 
 The box-method figures are (Vmax - Vmin) / (Vnom · span), in ppm/C for temperature and in %/V
@@ -41,7 +42,8 @@ for supply, with Vnom the range's nominal 0.600 V or 0.800 V.
 Every bench that reads a settled state checks it before any figure is taken. VREF must lie
 within ±10% of nominal and PB between 0.05 V and VDD - 0.15 V at every point, and the loop's
 DC return ratio must be at least 20 dB. Without this a dead or latched reference could produce
-a small, passing tempco or PSRR.
+a small, passing tempco or PSRR. The startup bench is the exception: a power-on `.op` that does
+not regulate gives degenerate = 1 with its reason, since it is itself a power-up result.
 
 ## Loop gain
 

@@ -101,3 +101,38 @@ while the transistor amplifier was being designed.
    they are fixed sources; the diode-side cascode went into triode; the offset moved with the
    common mode; the sinks were starved at low common mode, so MPC feeds their diode while the
    pMOS pair is on; the switch's diode MSD put MSW in triode until it was made W/L 3.2.
+
+## mg_bias and mg_start at the crossing corners
+
+17. **The start-up node S sat at 43 mV in regulation when cold.** Bias bench, slow_mos, -40 C,
+   1.32 V (`make corners CORNER=slow_mos`, 2026-12-25). The whole reference then ended its
+   start-up with S at 41 mV, close to the 50 mV limit of the degenerate verdict. Cause: BUP
+   (0.29-0.31 V) was too low to turn MSC on hard when cold. Fix: MB4 in `mg_bias` from 0.5/8 um
+   to 0.5/32 um, which keeps BUP at 0.31 V or more. S is now at most 5.9 mV.
+18. **A wider MSC stopped the reference starting when hot.** The first attempt at entry 17
+   (MSC 16/0.5 um, MB4 at 16 um) left 16 of 20 start-up runs at 125 C in a state that did not
+   regulate. Cause: MSC's own leakage beat MSA, so S never rose. Fix: MSC kept at 4/0.5 um and
+   only MB4 changed.
+19. **A start-up fault came out as an error, not a failure.** With MSC's gate on VSS
+   (`tests/faults/msc_gate_vss.patch`) the power-on `.op` does not regulate either, and post
+   refused to judge the run, which signoff counts as a crash. Fix: `post startup` reports
+   degenerate = 1 with the reason in that case (case `tests/cases/startup_held`).
+
+## The drawn core
+
+20. **LVS refused the core's wire loads.** The `cparasitic` instances moved into `mg_core.spice`
+   failed LVS as ideal elements that can't be drawn. Fix: the schematic holds devices only, and
+   `meegap_open` keeps the route loads (PB 60 fF, VA 80 fF, VB 110 fF). The limit of the tool is
+   listed in `signoff/pending`.
+21. **Via1 pads too short on the turned mirror units.** DRC V1.c1 at 54 places (0.035 um of
+   Metal1 beside the via). Fix: pads lengthened to 0.6 um along the strip.
+22. **Tie-ring corners short of the sides.** DRC M1.b at 4 places: the corner straps ended
+   0.02 um before the side strips. Fix: straps lengthened.
+23. **Self-heating on the extracted dummy npn stalled tempco.** Extracted core, slow, 1.08 V,
+   RSEL 1: "temperature limiting function received NaN" at -35 C on dummy npn units, then
+   "Transient op failed, timestep too small". Cause: Magic writes the npn13G2 without `selft`,
+   so the kit's self-heating network returns on units that carry no current. Fix: `make pex`
+   writes `build/extracted/mg_core_selft0.spice` with `selft=0` on every npn13G2, and both
+   configurations name it. The failing point then gave 36.76 ppm/C.
+24. **The first floorplan left half the cell empty.** One rhigh row and an unturned mirror row
+   gave 74,635 um². Fix: two rhigh rows and mirror units turned by 90 degrees, 45,032 um².

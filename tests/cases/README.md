@@ -21,11 +21,14 @@ Every case is in the 0.600 V range (RSEL = 0). The expected figures and messages
 | loop_two_pole | T = 1000 / ((1 + s/1k)(1 + s/1M)) seen through the probe | pm_deg 51.90, ugf_hz 786 k |
 | loop_two_crossings | a one-pole loop with a resonant peak: two downward crossings | the smaller margin, 38.95 deg |
 | loop_below_0db, loop_inverted, loop_open_top, loop_dead | \|T\| < 1 everywhere; T(DC) < 0; \|T\| > 1 at 1 GHz; dead .op | exit 1, each its own reason |
-| startup_clean | VREF settles with tau 3 us after a 10 us ramp | settle_us 13.83, degenerate 0 |
+| startup_clean | VREF settles with tau 3 us after a 10 us ramp | settle_us 13.83, degenerate 0, vref_peak_v 0.6, over_us 0 |
 | startup_fast | VREF settled before the ramp ends | settle_us 0, degenerate 0 |
 | startup_dead, startup_slow | stuck at 0; still creeping at 100 us | settle_us = time left (90.01), degenerate 1 |
-| startup_off_point | settles 6% off the .op (F7's leaking start-up) | degenerate 1 |
-| startup_short, startup_truncated | a run that stopped at 40 us; a cut file | exit 1 |
+| startup_off_point | settles 6% off the .op, as with a start-up that still leaks into PB | degenerate 1 |
+| startup_overshoot | VREF up to 1.2 x nominal at 12 us, back to nominal by 19 us | settle_us 8.91, vref_peak_v 0.72, over_us 6.167 |
+| startup_held | the .op and the run both end at 0.8 V with S at 0.4 V (a start-up that never lets go) | degenerate 1, with the .op's reason |
+| startup_long_ramp | a 1 ms ramp whose .op file states stop_s = 1.09 ms | settle_us 14.82 |
+| startup_short, startup_truncated, startup_long_short | a run that stopped at 40 us; a cut file; 100 us against a stated 1.09 ms | exit 1 |
 | idd_known | i(vdd) from -12 to -13 uA over the last 10 us, uneven steps | idd_ua = 12.5 |
 | idd_dead | VREF = 0.1 mV | exit 1, implausible |
 | raw_two_plots | a .dc and an .ac plot in one file, binary and ascii | read alike |

@@ -1,0 +1,167 @@
+# mg_core: the core
+
+mg_core is the Banba core of meegap. Two diode-connected npn13G2 groups, Q1 (9 units) and Q2
+(72 units, so 8 times Q1), carry equal currents set by a pfet_lv mirror. Each branch current is
+I = VBE1/R2 + ΔVBE/R1, with ΔVBE = VT ln 8. A third mirror leg, M3, copies I into the tapped
+string RS, so
+
+    VTOP = (RS/R2) · (VBE1 + (R2/R1) · VT ln 8) = 0.800 V
+
+in both ranges, and the 0.6 V range takes the tap 15 units up the 20-unit string. The amplifier
+(mg_amp, outside the core) drives the mirror gates PB so that VA = VB. VREF is outside the loop,
+so the load capacitance never touches stability.
+
+Every resistor is the same rhigh unit (w 2 um, l 22 um, about 15.8 kOhm at 27 C), each unit its
+own instance, so VREF rests on unit ratios:
+
+| Resistor | Units | Built from |
+|---|---|---|
+| R1 (VB to Q2) | 3.4 | 3 in series, then five pairs in parallel |
+| R2a (VA to VSS), R2b (VB to VSS) | 25.4 each | 25 in series, then five pairs in parallel |
+| RS (VTOP to VSS) | 20 | 20 in series, 0.6 V tap (rs_4) 15 units above VSS |
+
+R2/R1 = 7.47 centres the output's slope between the slow and fast corners, and RS/R2 = 0.787
+puts VTOP at 0.800 V at 27 C, tt. The branch current is about 2.3 uA at 27 C, tt, and about
+4.5 uA at slow, 125 C.
+
+## Mirror and cascodes
+
+The mirror unit is a pfet_lv of 3/9 um (W/L 0.33), about 0.3 uA a unit at 27 C, so it runs in
+moderate inversion at long L. VSG is 0.38-0.55 V over the corners, which keeps PB inside the
+amplifier's output range (VDD - 0.37 V to VDD - 0.75 V). A unit of W/L 5 put PB within 0.21 V of
+VDD when hot, and a unit of 3/15 um left M3 at the edge of saturation when hot (VSD 0.28 V
+against VDsat 0.27 V), which cost 10 dB of PSRR. At W/L 0.33 gds/I is 0.12 /V at 125 C, and
+with 27 um² a unit M3 matches M1 to about 0.4% (one sigma).
+
+M3's drain sits at VTOP, so at 1.08 V it has only 0.28 V across it. M1 and M2 are therefore held
+at the same drain voltage by the cascodes MC1 and MC2 (eight fingers of 4/2 um each), whose gate
+is VGC = VTOP - VSG(MR). MR is one finger of the same 4/2 um run at I/8, the current density of
+each cascode finger, so D1 and D2 sit within a few mV of VTOP across PVT. Equal VSD gives equal
+gds/I, which the loop then cancels in line regulation, PSRR and the hot sag. MC1, MC2, MR and
+MC5 each sit in an n-well of their own tied to their source, so there is no body effect and
+D1 - VTOP does not move with VDD.
+
+MR's current comes from M5, one mirror unit (I/8): M5 feeds MN6, and MN7 copies the current out
+of VGC. M3 has a ninth unit that supplies MR, so the string still carries I (M1 = M2 = 8 units,
+M3 = 9, M5 = 1). MC5 holds M5's drain at VTOP too, so M5 follows VDD as M3's units do. MN6 and
+MN7 are 1/16 um in strong inversion, so the copy holds within a few % over PVT (a 4% error
+moves VTOP by 0.5%).
+
+The cascodes have a zero state of their own: with PB pulled low at start-up and VTOP near VDD,
+MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. M5b, a 0.15/80 um
+pfet with no cascode, feeds MN6 about 0.6% of MR's current and pulls VGC down. Its share moves
+VREF by under 0.1%. A drain of M1 above VTOP could in principle hold a second state with M3 in
+triode; runs started from VTOP, D1 and D2 near VDD return to the regulating point
+(doc/failures.md).
+
+The RSEL inverter uses minimum devices. The two transmission gates carry no DC current, only
+the load's charge. The pfet passes 0.8 V and the nfet helps at 0.6 V; w 2 um keeps the on
+resistance under 50 kOhm at 1.08 V.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | 1.08-1.32 V, also every VDD well |
+| VSS | ground | 0 V, the substrate tie and the only ground |
+| PB | in | mirror gates, driven by mg_amp |
+| VA | out | Q1 node, the amplifier's INN |
+| VB | out | R1 and R2b node, the amplifier's INP |
+| RSEL | in | 0: VREF = 0.600 V, 1: VREF = 0.800 V |
+| VREF | out | the reference, into up to 10 pF |
+
+## Layout
+
+`layout/mg_core.py` draws the cell with the kit's PCells (SG13_dev) and straight metal. `make
+layout` writes `build/gds/mg_core.gds` and the picture below (it is generated, so it is
+committed with its script). Each row of devices has a channel of Metal3 tracks above and below
+it. Metal2 stubs drop from each device terminal to its net's track, and Metal4 lines join a
+net's tracks across channels. A Metal2 stub that crosses a tap strip of its own net is tied to
+it with a Via1.
+
+![mg_core layout](mg_core_layout.png)
+
+From the bottom up (the cell is 174.3 x 258.4 um, 45032 um²):
+
+| Group | Placement |
+|---|---|
+| Q1, Q2 | 11 x 11 npn13G2 array at 8.5 um pitch. Q1 is the centre 3 x 3, Q2 the rest of the inner 9 x 9, and a ring of dummies with every terminal on VSS surrounds them. A ptap strip runs above each row of units. |
+| R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
+| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. MN6 and MN7 sit side by side to the right under a ptap strip. |
+| M5b, RSEL switch | M5b and the three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
+| M1, M2, M3, M5 | One row of 28 units turned by 90 degrees at 4.5 um pitch in one VDD well, in the order `- ABCCBAABCCBA CD ABCCBAABCCBA -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD). |
+
+VA and VB have Metal4 lines side by side over the same length. Their extracted wiring
+differs (VA 65 fF, VB 36 fF) because VA also runs over the three rows of the npn array that hold
+Q1, while VB meets Q2 through R1. A substrate-tie ring surrounds the cell, and the VSS line is
+tied to it at both ends. Every port is labelled in the top cell, on Metal4 where the net has a
+Metal4 line and on Metal3 for RSEL and VREF.
+
+The resistor centroids, as printed by the script (x from the rows' left edge, row 0 or 1):
+
+| Group | x (um) | Row |
+|---|---|---|
+| R1 | 81.69 | 0.538 |
+| R2a | 81.77 | 0.486 |
+| R2b | 81.77 | 0.486 |
+| RS | 81.75 | 0.500 |
+
+R1 has 13 units, so its split over the two rows (7 and 6) can't put its row centroid closer
+than 0.04 of a row to the others.
+
+The script also prints two figures of its own layout. They are measurements, and signoff's DRC
+judges the rules. From `make layout` on 2026-12-25:
+
+| Figure | Value |
+|---|---|
+| Largest distance from N+ outside a well to a substrate tie | 4.9 um |
+| Least space beside a wide Metal1 line (over 0.3 um) | 0.24 um |
+| Least space beside a wide Metal2 line (over 0.39 um) | 0.23 um |
+| Least space beside a wide Metal3 line (over 0.39 um) | 0.50 um |
+| Least space beside a wide Metal4 line (over 0.39 um) | 0.80 um |
+
+## Sign-off
+
+`signoff/mg_core.toml` runs DRC, LVS, C-only extraction and one row, `core_tc`: the tempco
+bench (`benches/tempco.sp`) at 1.2 V in both ranges, on the extracted core with the schematics
+of mg_amp, mg_bias and mg_start. Results of `signoff run signoff/mg_core.toml --out
+build/layout/run -j 3`, 2026-12-25 (4 min 15 s), verdict SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| DRC | clean in the kit's main, maximal and extra decks |
+| LVS | 201 devices and 7 ports match (34 devices and 19 nets after merging) |
+| Extraction | 1511 fF of wiring (PB 137 fF, VA 65 fF, VB 36 fF, Q2's node 269 fF) |
+| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 20 nets in the layout against 19, the open emitter on a net of its own |
+
+| core_tc (limit 60 ppm/C) | tt | slow | fast |
+|---|---|---|---|
+| RSEL 0 | 15.55 | 37.56 | 47.67 |
+| RSEL 1 | 15.60 | 37.40 | 47.84 |
+
+Magic's extraction writes the npn13G2 without `selft`, so the kit's self-heating network comes
+back in every extracted unit, the 40 dummies included, while the schematic sets `selft=0`. The
+dummies carry no current, and there the thermal node stalls the solver. The whole reference on
+Magic's netlist failed the tempco bench at slow, 1.08 V, RSEL 1: at -35 C ngspice reported "The
+temperature limiting function received NaN", a singular matrix at dummy npn units and "Transient
+op failed, timestep too small" (`signoff sim` on a scratch copy of `signoff/meegap.toml` with
+the drawn core, 2026-12-25). An earlier run of the same bench on a slightly different drawing
+had converged, so convergence with self-heating can't be relied on. `make pex` therefore
+writes `build/extracted/mg_core_selft0.spice`, Magic's netlist with `selft=0` added to every
+npn13G2 line, and `signoff/mg_core.toml` names it with `extracted`. signoff checks that this
+netlist matches the schematic and holds at least half of Magic's capacitance.
+
+With that netlist the whole reference converges at slow on the drawn core (the other blocks as
+schematics; scratch copy of `signoff/meegap.toml`, `signoff sim ... --corner slow`,
+2026-12-25):
+
+| Bench at slow | Points | Worst |
+|---|---|---|
+| tempco (1.08 and 1.32 V, both ranges) | 4 | 37.82 ppm/C |
+| startup (-40 and 125 C, 1.08 and 1.32 V, both ranges) | 8 | settles in 27.19 us, degenerate 0 |
+
+LVS refuses the kit's `cparasitic` wire loads in the schematic, so `spice/mg_core.spice` holds
+devices only. The core's own wiring comes from extraction, and `meegap_open` keeps only the
+route from the amplifier to the core (the earlier estimates of 200/150/150 fF less the
+extracted wiring of PB, VA and VB). Schematic runs therefore carry no load for the core's
+own wiring.
