@@ -21,11 +21,20 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side (the core's DRC is single-threaded), each into its own log,
+# printed in turn; any verdict that fails fails the target.
 signoff: $(EXTRACTED)
-	@set -e; for c in signoff/*.toml; do \
+	@mkdir -p build/logs; jobs=""; \
+	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; \
-	done
+	  log=build/logs/$$(basename $$c .toml).log; \
+	  signoff run $$c > $$log 2>&1 & jobs="$$jobs $$!:$$c:$$log"; \
+	done; \
+	status=0; for job in $$jobs; do \
+	  pid=$${job%%:*}; rest=$${job#*:}; \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $${rest%%:*}"; cat $${rest#*:}; \
+	done; exit $$status
 
 # The blocks' own benches, and the whole reference's tempco and line, at one of the five corners
 # of char/corners.toml (tt, slow, fast, slow_mos, fast_mos), over -40..125 C and 1.08..1.32 V.

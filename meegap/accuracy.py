@@ -14,7 +14,7 @@ from .raw import RawError, read_one
 
 BAND = 0.04                 # the row: within 4% of the typical VREF
 TYP_TEMP, TYP_VDD = 27, 1.2
-RAMP_S, STOP_S, STEP_S = 10e-6, 100e-6, 0.1e-6
+RAMP_S, STOP_S, STEP_S = 10e-6, 100e-6, 1e-6    # 1 us steps: 40% faster than 0.1 us; a slow sample moved 4 nV
 TAIL_S, FLAT = 20e-6, 0.001
 LOAD_F = 10e-12
 TYPICAL = {"cornermoslv.lib": "mos_tt", "cornermoshv.lib": "mos_tt", "cornerres.lib": "res_typ",

@@ -12,7 +12,10 @@ from .raw import RawError, canonical, read_one
 
 ROOT = Path(__file__).resolve().parents[1]
 POWER_ON = "optran 0 0 0 200n 200u 0"       # 200 us from 0 V, no Newton start (as the decks' own)
-SETTLED = (("", "optran 1 0 0 100u 10m 0", 100),    # Newton from the .nodeset, else a coarse transient op from it
+# Newton from the .nodeset, else a transient op of coarse steps from it. Where Newton fails it
+# can leave NaN behind, so the transient op is tried again on its own, then with finer steps.
+# On the extracted core 100 us steps stopped on 'timestep too small' after 2-4 minutes.
+SETTLED = (("", "optran 1 0 0 30u 5m 0", 30),
            ("30", "optran 0 0 0 30u 5m 0", 30),     # where that stops on 'timestep too small'
            ("10", "optran 0 0 0 10u 2m 0", 10))
 TOO_SMALL = re.compile(r"timestep too small", re.I)

@@ -72,14 +72,17 @@ up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs
 1. `BENCH_start.sp`, the deck's circuit with the 200 us power-on transient as its operating
    point, writing every node voltage.
 2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
-   optran line replaced by `optran 1 0 0 100u 10m 0`. Newton's method runs first. Where it does
-   not converge from that state (seen at slow, 125 C), a transient op of coarse steps follows
-   from the same `.nodeset` instead of gmin or source stepping, which ran for minutes without
-   an end at slow, 125 C, 1.32 V.
+   optran line replaced by `optran 1 0 0 30u 5m 0`. Newton's method runs first. Where it does
+   not converge from that state (seen at slow and fast, 125 C), a transient op of 30 us steps
+   follows from the same `.nodeset` instead of gmin or source stepping, which ran for minutes
+   without an end at slow, 125 C, 1.32 V.
 
-Where that transient stops on "timestep too small", the run is repeated with 30 us steps and
-then 10 us steps. At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was
-51.969 dB (100 us), 51.949 dB (30 us) and 51.475 dB (10 us). Every run's op must land within
+A failed Newton can leave NaN in the node voltages, so where that transient stops on "timestep
+too small" the run is repeated with the transient op alone at 30 us steps, then at 10 us steps.
+At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was 51.969 dB (100 us steps),
+51.949 dB (30 us) and 51.475 dB (10 us). We no longer start at 100 us, because on the
+extracted core those runs stopped on "timestep too small" only after 2-4 minutes, where the
+30 us runs took 5 s (`.ci/run`, 2026-12-25). Every run's op must land within
 50 uV of the power-on state on VREF and PB, else the bench fails. The command prints post's
 figures and `op_step_us` (0 for Newton's operating points, else the largest transient step).
 
