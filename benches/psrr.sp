@@ -8,7 +8,7 @@ Cl vref 0 10p
 * small-signal terms belong to the last time step, so meegap.poweron replaces this optran line.
 .control
 set filetype=binary
-optran 0 0 0 200n 200u 0
+optran 0 0 0 200n 100u 0
 op
 write psrr_op.raw v(vref) v(pb) v(vdd)
 ac dec 20 10 100Meg

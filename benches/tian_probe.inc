@@ -7,7 +7,7 @@ itian pb 0 dc 0 ac 0
 .control
 set filetype=binary
 save v(vref) v(pb) v(vdd) i(vtian)
-optran 0 0 0 200n 200u 0
+optran 0 0 0 200n 100u 0
 op
 write loop_op.raw v(vref) v(pb) v(vdd)
 ac dec 50 0.1 1g

@@ -11,7 +11,7 @@ from .measure import Unjudgeable, nominal_vref
 from .raw import RawError, canonical, read_one
 
 ROOT = Path(__file__).resolve().parents[1]
-POWER_ON = "optran 0 0 0 200n 200u 0"       # 200 us from 0 V, no Newton start (as the decks' own)
+POWER_ON = "optran 0 0 0 200n 100u 0"       # 100 us from 0 V, no Newton start, as the decks have it
 # Newton from the .nodeset, else a transient op of coarse steps from it. Where Newton fails it
 # can leave NaN behind, so the transient op is tried again on its own, then with finer steps.
 # On the extracted core 100 us steps stopped on 'timestep too small' after 2-4 minutes.

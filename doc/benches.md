@@ -11,8 +11,10 @@ post exit 1 with a one-line reason, so the row fails instead of passing on a sta
 
 The reference has more than one DC solution, and Newton's method from ngspice's own guess can
 fail or land on the wrong one. A failed operating point then silently turns into a transient
-one. We therefore take every operating point from a 200 us power-on transient with no Newton
-start (`optran 0 0 0 200n 200u 0`), which lands on the state the part powers up into.
+one. We therefore take every operating point from a 100 us power-on transient with no Newton
+start (`optran 0 0 0 200n 100u 0`), which lands on the state the part powers up into. VREF is
+the same after 100 us as after 1 ms (`doc/failures.md`, entry 11); the startup and bias benches
+keep 200 us.
 
 Two sweeps are written as loops for this reason. `tempco` runs one power-on op a temperature
 (`option temp` in a `foreach`), because a `dc temp` sweep in this ngspice, without HSPICE
@@ -69,7 +71,7 @@ the npn13G2 instances belong to its last time step, not to DC. An `.ac` run afte
 up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs `psrr` and
 `loop` twice in the run folder:
 
-1. `BENCH_start.sp`, the deck's circuit with the 200 us power-on transient as its operating
+1. `BENCH_start.sp`, the deck's circuit with the 100 us power-on transient as its operating
    point, writing every node voltage.
 2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
    optran line replaced by `optran 1 0 0 30u 5m 0`. Newton's method runs first. Where it does

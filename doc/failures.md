@@ -65,7 +65,10 @@ while the transistor amplifier was being designed.
    point silently becomes a transient one, by default 10 us of 100 ns steps; at tt, -40 C it
    ended with VREF at 0.8567 V against 0.7941 V settled (10 pF still charging). Fix: every deck
    sets `optran 0 0 0 200n 200u 0`; VREF is then the same for 100 us to 1 ms at all 36
-   corner, supply, range and temperature points tried.
+   corner, supply, range and temperature points tried. The tempco, line, psrr and loop benches
+   later moved to 100 us to keep CI under 25 minutes; tempco and line at slow gave the same
+   tempco to 0.001 ppm/C and line within 0.0001 %/V (`signoff sim signoff/meegap.toml tempco line --corner slow`,
+   2026-12-25).
 12. **A `dc temp` sweep left the npn13G2 partly at its first temperature.** Without HSPICE
    compatibility mode (signoff's start-up file sets none), a diode-connected npn13G2 swept
    -40..125 C was 0.5 mV off at 125 C against an operating point run at 125 C, and the whole
