@@ -38,32 +38,60 @@ The worst value over each row's conditions at each corner (tt: 27 C, 1.2 V unles
 them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap bcs, hbt bcs,
 1.32 V, 125 C; each at -40/27/125 C and 1.08/1.32 V as the row asks). Source: *extracted core*
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
-three blocks as schematics; *schematic* means every block a schematic. Run A is `signoff run
-signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both inside `.ci/run` on a
-clean clone, RUN_DATE (commit RUN_COMMIT); each run's `spec/table.md` holds every value.
+three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
+Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
+inside `.ci/run` on a clean clone, 2026-12-25 (commit ab38ccc); each run's `spec/table.md` holds every value.
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-ROWS
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A |
+| Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
+| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6004 | — | — | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8005 | — | — | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.5997 | 0.6101 | 0.5889 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6013 | 0.6138 | 0.5937 | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.7996 | 0.8135 | 0.7852 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8017 | 0.8184 | 0.7915 | extracted core | A |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.07037 | 0.04085 | 0.06067 | extracted core | A |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 52.35 | 57.57 | 54.19 | extracted core | A |
+| Supply current, settled after power-up | ≤ 30 | uA | 12.94 | — | — | extracted core | A |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 71.14 | 73.41 | 68.93 | extracted core | A |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 28.22 | 27.18 | 29.04 | extracted core | A |
+| Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A |
+| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 3.656 | 2.704 | 4.54 | schematic (bias alone) | A |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005367 | 0.002418 | 0.01271 | extracted core | A |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8577 | 0.6459 | 1.083 | extracted core | A |
+| Amplifier DC gain, OUT at VDD - 0.55 V | ≥ 60 | dB | 69.26 | 69.8 | 68.14 | schematic (amplifier alone) | A |
+| Amplifier DC gain, OUT at VDD - 0.37 V (PB's highest point, fast and hot) | ≥ 60 | dB | 61.5 | 61.59 | 61.07 | schematic (amplifier alone) | A |
+| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 13.02 | 13.58 | 13.87 | schematic (amplifier alone) | A |
+| CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A |
+| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -2.044 .. 5.477 | 2.281 .. 17.46 | -8.16 .. -5.068 | schematic (amplifier alone) | A |
+| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.324 | — | — | schematic (amplifier alone) | A |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 15.6 | 37.56 | 47.84 | extracted core | B |
+| Model against the transistors, VREF over temperature | ≤ 2 | mV | not built | not built | not built | — | — |
 
 Every binding row is met, on the extracted core, except the model row, which is not built. The
 stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
-schematic", because three blocks are not drawn. At slow, 125 C, Newton's method does not
-converge from the power-on state, so PSRR and phase margin there come from a settled transient
-operating point of 30-100 us steps (`doc/benches.md`). The planted faults:
+schematic", because three blocks are not drawn. On the extracted core Newton's method converges
+from the power-on state only at -40 C, so PSRR and phase margin at 27 C and 125 C come from a
+settled transient operating point of 30 us steps (10 us at one point), printed as `op_step_us`
+(`doc/benches.md`). The planted faults:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 59-75 deg, a listed miss |
+| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-74 deg, a listed miss |
 | MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
 
-Figures without a row (same runs, startup and tempco benches; characterisation runs in
+Figures without a row (the startup bench of run A, and `make mc`, whose runs are in
 `doc/characterisation.md`):
 
 | Figure | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-PEAKS
+| Peak VREF at power-up, 10 us ramp | 1.307 V | 1.304 V | 1.308 V | extracted core | A |
+| Time above 1.1 × nominal after the ramp starts | 19.8 us | 20.68 us | 18.53 us | extracted core | A |
 | Accuracy samples: mean, sigma, worst error | | +1.5%, 0.9%, +3.75% | | extracted core | `make mc SEED=1`, 2026-12-25 |
 | Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst | 32.4, 19.7, 87.9 ppm/C | | | schematic | `make mc SEED=1`, 2026-12-25 |
 | Line of 40 samples at tt, 1.08 V: worst | 0.051 %/V | | | schematic | `make mc SEED=1`, 2026-12-25 |
@@ -94,8 +122,8 @@ ramps and a 10 us ramp that pauses for 20 us at 0.8 V, at tt, slow and fast), `m
 (the accuracy row's 40 mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in
 one table) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it
 installs what it uses, builds the core's GDS and netlist, runs `make test` and prints
-`signoff/pending`. On a clean clone with an empty HOME it took CI_TIME on 8 cores, RUN_DATE
-(commit RUN_COMMIT).
+`signoff/pending`. On a clean clone with an empty HOME it took 1242 s (20.7 min) on 8 cores, 2026-12-25
+(commit ab38ccc).
 
 ## Sign-off
 

@@ -75,7 +75,7 @@ up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs
    point, writing every node voltage.
 2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
    optran line replaced by `optran 1 0 0 30u 5m 0`. Newton's method runs first. Where it does
-   not converge from that state (seen at slow and fast, 125 C), a transient op of 30 us steps
+   not converge from that state (on the extracted core, at 27 C and 125 C), a transient op of 30 us steps
    follows from the same `.nodeset` instead of gmin or source stepping, which ran for minutes
    without an end at slow, 125 C, 1.32 V.
 
