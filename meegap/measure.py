@@ -14,6 +14,8 @@ TAIL_S = 20e-6                            # F7: the last 20 us (never-settled te
 FLAT_BAND = 0.001                         # F7: VREF flat within 0.1% over the tail
 MATCH_OP = 0.005                          # F7: end state within 0.5% of the .op
 S_MAX_V = 0.050                           # F7: V(S) <= 50 mV at the end
+OVERSHOOT = 1.10                          # over_us: time above 1.1 x nominal
+RAMP_START = 0.01                         # the ramp starts when v(vdd) passes 1% of its final value
 IDD_WINDOW_S = 10e-6                      # idd: the last 10 us
 
 
@@ -295,3 +297,25 @@ def supply_current(time, current, vdd):
         raise Unjudgeable(f"the supply delivers {consumed * 1e6:.4g} uA, none or negative: i(vdd) must be that of a source "
                           "written 'vdd vdd 0', which ngspice gives as negative while it feeds the circuit")
     return consumed, (start, stop)
+
+
+def time_above(time, values, level):
+    """Time that values spends above level, with straight lines between samples."""
+    above = values - level
+    first, second = above[:-1], above[1:]
+    step = np.diff(time)
+    share = np.where((first >= 0) & (second >= 0), 1.0, 0.0)
+    crossing = (first >= 0) != (second >= 0)
+    span = np.abs(first) + np.abs(second)
+    share[crossing] = np.maximum(first, second)[crossing] / span[crossing]
+    return float(np.sum(share * step))
+
+
+def overshoot(time, vref, vdd, nominal):
+    """Peak VREF and the time above 1.1 x nominal, both from the start of the ramp."""
+    final = float(vdd[-1])
+    started = np.flatnonzero(vdd > RAMP_START * final)
+    if final <= 0 or started.size == 0:
+        raise Unjudgeable(f"v(vdd) ends at {final:.4g} V: no supply ramp")
+    k = max(int(started[0]) - 1, 0)
+    return float(np.max(vref[k:])), time_above(time[k:], vref[k:], OVERSHOOT * nominal)

@@ -11,8 +11,6 @@ from . import measure as m
 from .raw import RawError, canonical, read_one
 
 STARTUP_STOP_S = 100e-6     # the startup bench's transient, unless startup_op.raw states stop_s
-OVERSHOOT = 1.10            # over_us: time above 1.1 x nominal
-RAMP_START = 0.01           # the ramp starts when v(vdd) passes 1% of its final value
 
 
 def _plot(folder, name, scale=None, complex_=False):
@@ -74,28 +72,6 @@ def loop(folder, nominal):
     return [("pm_deg", found["pm_deg"]), ("gain_db", found["gain_db"]), ("ugf_hz", found["ugf_hz"])]
 
 
-def time_above(time, values, level):
-    """Time that values spends above level, with straight lines between samples."""
-    above = values - level
-    first, second = above[:-1], above[1:]
-    step = np.diff(time)
-    share = np.where((first >= 0) & (second >= 0), 1.0, 0.0)
-    crossing = (first >= 0) != (second >= 0)
-    span = np.abs(first) + np.abs(second)
-    share[crossing] = np.maximum(first, second)[crossing] / span[crossing]
-    return float(np.sum(share * step))
-
-
-def overshoot(time, vref, vdd, nominal):
-    """Peak VREF and the time above 1.1 x nominal, both from the start of the ramp."""
-    final = float(vdd[-1])
-    started = np.flatnonzero(vdd > RAMP_START * final)
-    if final <= 0 or started.size == 0:
-        raise m.Unjudgeable(f"v(vdd) ends at {final:.4g} V: no supply ramp")
-    k = max(int(started[0]) - 1, 0)
-    return float(np.max(vref[k:])), time_above(time[k:], vref[k:], OVERSHOOT * nominal)
-
-
 def startup(folder, nominal):
     op = operating_point(folder, "startup_op.raw", "vref", "pb", "va", "vb", "s", optional=("vdd", "stop_s"))
     stop = op.get("stop_s", STARTUP_STOP_S)
@@ -120,7 +96,7 @@ def startup(folder, nominal):
         m.finite(f"v({name})", values)
 
     settle, settled = m.settle_time(time, vref, vdd, nominal)
-    peak, over = overshoot(time, vref, vdd, nominal)
+    peak, over = m.overshoot(time, vref, vdd, nominal)
     end = {"vref": float(vref[-1]), **{name: float(values[-1]) for name, values in vectors.items()}}
     tail = vref[time >= time[-1] - m.TAIL_S]
     _, reasons = m.degenerate(end, op, final_vdd, end["s"], tail)

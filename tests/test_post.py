@@ -162,7 +162,7 @@ def test_post_prints_numbers_that_parse():
 
 def test_time_above_counts_each_crossing():
     """Two pulses through the level, one of them cut by the last sample; unequal so a swap shows."""
-    from meegap.post import time_above
+    from meegap.measure import time_above
 
     time = np.array([0, 1, 2, 3, 4, 5, 6.0])
     values = np.array([0, 2, 2, 0, 0, 0, 4.0])
