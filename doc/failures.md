@@ -139,3 +139,9 @@ while the transistor amplifier was being designed.
    configurations name it. The failing point then gave 36.76 ppm/C.
 24. **The first floorplan left half the cell empty.** One rhigh row and an unturned mirror row
    gave 74,635 um². Fix: two rhigh rows and mirror units turned by 90 degrees, 45,032 um².
+25. **Power-on operating points of 100 us steps failed slowly on the extracted core.** In the
+   psrr and loop benches at 27 C and 125 C, Newton's method from the power-on `.nodeset` failed
+   with NaN in the node voltages, and the transient op of 100 us steps then stopped on "timestep
+   too small" only after 2-4 minutes (`.ci/run`, 2026-12-25, commit 97d773e). Fix: the coarse op
+   starts at 30 us steps and is retried alone after a failed Newton, which takes about 5 s
+   (`meegap/poweron.py`).
