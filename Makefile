@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG)
 EXTRACTED = build/extracted/mg_core_selft0.spice
 
-.PHONY: typ test pytest signoff corners mc amp plots clean
+.PHONY: typ test pytest signoff corners mc amp plots model datasheet clean
 
 # The main job: the whole reference at 27 C and 1.2 V, tt, in both ranges: VREF, supply
 # current, loop gain and phase margin.
@@ -71,6 +71,20 @@ amp: $(EXTRACTED)
 # The datasheet's curves (doc/*.png) from the last `signoff run signoff/meegap.toml`.
 plots:
 	$(PYTHON) -m meegap.plots build/signoff/meegap/spec doc
+
+# The Verilog-A model at one corner: the model bench in both ranges (block simulations, fit,
+# model against the transistors), then model/meegap_$(CORNER).mod with the dense sweeps' figures
+# (1 C steps; 10 mV supply steps at -40, 27 and 125 C).
+MODEL = build/model/$(CORNER)
+
+model: $(EXTRACTED)
+	$(SIM) model --corner $(CORNER) --at rsel=0,1 -j 2 --out $(MODEL)
+	$(PYTHON) -m meegap.model card $(MODEL)/spec/model $(CORNER) model/meegap_$(CORNER).mod -j 4
+
+# The datasheet (doc/datasheet.md, doc/datasheet_*.png) from the last runs of signoff/meegap.toml
+# and signoff/mg_core.toml and the model cards; it fails when the runs' inputs differ from HEAD.
+datasheet:
+	$(PYTHON) -m meegap.datasheet
 
 clean:
 	rm -rf build

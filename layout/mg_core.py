@@ -583,6 +583,8 @@ print(f"cell {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 os.makedirs(os.path.dirname(GDS), exist_ok=True)
 options = pya.SaveLayoutOptions()
 options.write_context_info = False
+# no timestamps, so the same script writes the same GDS
+options.gds2_write_timestamps = False
 ly.write(GDS, options)
 
 view = pya.LayoutView()

@@ -13,9 +13,11 @@ from .raw import RawError, read_one  # noqa: E402
 
 CORNERS = ("slow", "tt", "fast")
 STYLE = {"slow": "tab:blue", "tt": "tab:green", "fast": "tab:red"}
+TEMPCO_RUNS = r"(?P<corner>\w+?)_rsel_(?P<rsel>[\d.]+)_vdd_1\.08"
+LINE_RUNS = r"(?P<corner>\w+?)_rsel_(?P<rsel>[\d.]+)_temp_27(\.0)?"
 
 
-def _runs(folder, bench, pattern):
+def runs_of(folder, bench, pattern):
     """{(corner, rsel): path of the raw file} for the run folders of a bench that match pattern."""
     found = {}
     for run in sorted((folder / bench).glob("*")):
@@ -25,7 +27,8 @@ def _runs(folder, bench, pattern):
     return found
 
 
-def _figure(runs, scale, xlabel, title, path):
+def vref_figure(runs, xlabel, title):
+    """VREF of each corner against the sweep, one panel a range; RawError if a corner's run is missing."""
     missing = [(corner, rsel) for corner in CORNERS for rsel in (0, 1) if (corner, rsel) not in runs]
     if missing:
         raise RawError(f"{title}: no run for {', '.join(f'{c} rsel={r}' for c, r in missing)}")
@@ -41,6 +44,10 @@ def _figure(runs, scale, xlabel, title, path):
         axes[index].legend(fontsize=8)
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
+    return figure
+
+
+def save(figure, path):
     figure.savefig(path)
     plt.close(figure)
 
@@ -55,11 +62,10 @@ def main(argv=None):
         if not folder.is_dir():
             raise RawError(f"the run folder {folder} does not exist")
         out.mkdir(parents=True, exist_ok=True)
-        tempco = _runs(folder, "tempco", r"(?P<corner>\w+?)_rsel_(?P<rsel>[\d.]+)_vdd_1\.08")
-        _figure(tempco, "temp", "temperature (C)", f"VREF at 1.08 V, 10 pF (tempco bench, {folder})",
-                out / "vref_vs_temp.png")
-        line = _runs(folder, "line", r"(?P<corner>\w+?)_rsel_(?P<rsel>[\d.]+)_temp_27(\.0)?")
-        _figure(line, "supply", "VDD (V)", f"VREF against supply at 27 C, 10 pF (line bench, {folder})", out / "vref_vs_vdd.png")
+        tempco = runs_of(folder, "tempco", TEMPCO_RUNS)
+        save(vref_figure(tempco, "temperature (C)", f"VREF at 1.08 V, 10 pF (tempco bench, {folder})"), out / "vref_vs_temp.png")
+        line = runs_of(folder, "line", LINE_RUNS)
+        save(vref_figure(line, "VDD (V)", f"VREF against supply at 27 C, 10 pF (line bench, {folder})"), out / "vref_vs_vdd.png")
     except RawError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -33,6 +33,7 @@ runs one power-on op a supply, because Newton from the previous point fails at s
 | `loop` | `python3 -m meegap.poweron loop benches/loop.sp` | Tian probe between PBA and PB | phase margin, DC loop gain, unity-gain frequency |
 | `startup` | `benches/startup.sp` | VDD ramp from 0 V (`ramp_us`, `pause_v`, `pause_us`; 10 us by default) | settling time, degenerate flag, peak VREF, time above 1.1 × nominal |
 | `accuracy` | `python3 -m meegap.accuracy` | one mismatch sample | VREF against the typical VREF |
+| `model` | `python3 -m meegap.model` | block decks and the whole reference, -40..125 C in 5 C steps, at the corner's supply | largest difference between the Verilog-A model's VREF and the transistors' (`doc/model.md`) |
 | `bias` | `benches/bias.sp` | VA from nine npn13G2 fed VT ln 8 / R1, -40..125 C | Ibias, BUP, V(S), the block's current |
 | `amp` | `benches/amp.sp` | the amplifier alone | gain, Gm spread, pair handover, offset, current |
 

@@ -145,3 +145,22 @@ while the transistor amplifier was being designed.
    too small" only after 2-4 minutes (`.ci/run`, 2026-12-25, commit 97d773e). Fix: the coarse op
    starts at 30 us steps and is retried alone after a failed Newton, which takes about 5 s
    (`meegap/poweron.py`).
+26. **The model's offset term missed the loop's own by about 38 uV.** The first model bench took
+   the amplifier's offset with its output unloaded: +4 to +42 uV, while the whole reference held
+   VB - VA at -30 to -3 uV at tt. The model then read 0.25-0.41 mV high (`signoff sim
+   signoff/meegap.toml model --corner tt --at rsel=1`, 2026-12-25). Cause: the mirror's gate
+   current, about 0.3 nA, flows out of PB, and the amplifier holds PB with some 20 uA/V only.
+   Fix: the amplifier deck loads its output with the mirror deck's gate current at PB. The mean
+   error fell to 0.04-0.15 mV.
+27. **The amplifier deck's operating point failed at slow.** With INP - INN = PB - OUT (a gain of
+   one around the amplifier) Newton's method and every stepping failed, and the transient op
+   stopped on "timestep too small". Fix: a gain of 0.01 in that feedback. OUT lands within a
+   few mV of PB, which moves the offset by about 1 uV.
+28. **The core's groups settled on a second solution partway through a temperature loop.** With
+   one ngspice run stepping `option temp` through -40..125 C and a sweep at each temperature,
+   delta VBE fell from 50.9 to 42.4 mV between 5 C and 20 C at slow (tt from 35 C), with Q2
+   sourcing current into R1, and the model missed by 47-63 mV. Runs of three temperatures, and
+   each temperature on its own, gave the right solution. Cause: each sweep starts from the state
+   of the last one, and the npn13G2 groups have a second, unphysical solution. Fix: the branches
+   are fed a swept current rather than a swept voltage, and each temperature of the block decks
+   is its own ngspice run. All six points of the model row then met, worst 0.446 mV.
