@@ -30,6 +30,7 @@ BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19     # k/q, V/K
 I_SWEEP = (0.25e-6, 12e-6, 0.025e-6)   # the branch current, every corner
 VSG_SWEEP = (0.25, 0.80, 0.002)     # mirror gate drive
 POWER_ON = "optran 0 0 0 200n 100u 0"
+POWER_ON_RETRIES = (POWER_ON, "optran 0 0 0 100n 100u 0", "optran 0 0 0 1u 200u 0")
 SETTLED_V = 0.02                    # the amplifier's output against the loop's PB
 RON_OHM = 20e3                      # transmission gate, for the output resistance only
 
@@ -240,7 +241,7 @@ def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
     ])
 
 
-def reference_deck(header, netlist, top, vdd, rsel, temps=TEMPS_C, name="reference"):
+def reference_deck(header, netlist, top, vdd, rsel, temps=TEMPS_C, name="reference", power_on=POWER_ON):
     """The whole reference, one power-on operating point a temperature, as the tempco bench runs it."""
     return "\n".join([
         "* meegap model: the whole reference over temperature",
@@ -254,7 +255,7 @@ def reference_deck(header, netlist, top, vdd, rsel, temps=TEMPS_C, name="referen
         ".control",
         "set filetype=binary",
         "set appendwrite",
-        POWER_ON,
+        power_on,
         *_temps_loop(["op", f"write {name}.raw v(vref) v(pb) v(x1.va) v(x1.vb) i(vdd)"], temps),
         ".endc",
         ".end",
@@ -454,8 +455,8 @@ def parallel_units(lines, top, bottom):
 
 def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=TEMPS_C, suffix=""):
     """VREF of the whole reference and of the model over temps: (reference, model, supply current)."""
-    reference = read_points(_plots(folder, f"reference{suffix}", reference_deck(header, netlist, top, vdd, rsel, temps, f"reference{suffix}"),
-                                   environment, len(temps)), temps, "the whole reference")
+    reference = read_points(powered(folder, f"reference{suffix}", lambda points, name, power_on: reference_deck(
+        header, netlist, top, vdd, rsel, points, name, power_on), temps, environment), temps, "the whole reference")
     osdi = compile_model(folder)
     card = model_card(params)
     model = read_points(_plots(folder, f"model{suffix}", model_deck(osdi.name, card, vdd, rsel, temps, f"model{suffix}"), environment, len(temps)),
@@ -465,6 +466,34 @@ def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=
     idd = np.array([-reference[t]["vdd#branch"] for t in temps])
     _finite("VREF", vref, vmodel, idd)
     return vref, vmodel, idd, reference
+
+
+def powered(folder, name, deck, points, environment, chunk=len(TEMPS_C)):
+    """One plot a point of the whole reference, in runs of chunk points.
+
+    Where a run fails, each of its points runs alone, with finer power-on steps if need be: a
+    1 C sweep at slow stopped once on 'timestep too small' at a point that ran alone.
+    """
+    plots = []
+    for start in range(0, len(points), chunk):
+        part = tuple(points[start:start + chunk])
+        tag = name if len(points) <= chunk else f"{name}_{start:03d}"
+        try:
+            plots += _plots(folder, tag, deck(part, tag, POWER_ON), environment, len(part))
+            continue
+        except Unjudgeable as error:
+            first = error
+        for index, point in enumerate(part):
+            for step, power_on in enumerate(POWER_ON_RETRIES):
+                alone = f"{tag}_p{index:03d}_s{step}"
+                try:
+                    plots += _plots(folder, alone, deck((point,), alone, power_on), environment, 1)
+                    break
+                except Unjudgeable:
+                    continue
+            else:
+                raise Unjudgeable(f"{name} at {point:g}: no power-on op held, alone or with finer steps ({first})")
+    return plots
 
 
 def read_points(plots, temps, what):
@@ -528,13 +557,14 @@ def write_outputs(folder, params, terms, vref, vmodel, reference):
 # make model: the card of one corner, and the dense sweeps
 
 DENSE_TEMPS_C = tuple(range(-40, 126))
+DENSE_CHUNK = 42                    # temperatures a run, so that four runs share a range
 DENSE_VDD = tuple(round(1.08 + 0.01 * step, 2) for step in range(25))
 SUPPLY_TEMPS_C = (-40, 27, 125)
 CARD_KEYS = ("t0", "vg0", "vbe0", "eta_x", "dv0", "dv1", "dv2", "k0", "k1", "k2", "vos0", "vos1", "vos2",
              "r21", "rs2", "tap0", "rs", "ron", "idd")
 
 
-def supply_deck(header, netlist, top, rsel, temp, name, model=None):
+def supply_deck(header, netlist, top, rsel, temp, name, model=None, supplies=DENSE_VDD, power_on=POWER_ON):
     """The whole reference, or the model (osdi, card), one operating point a supply at one temperature."""
     if model:
         circuit = [model[1], "n1 vdd 0 rsel vref meegap_fit"]
@@ -542,15 +572,15 @@ def supply_deck(header, netlist, top, rsel, temp, name, model=None):
     else:
         circuit = [f'.include "{header}"', f'.include "{netlist}"', f'.include "{top}"',
                    "x1 vdd 0 rsel vref pb pb meegap_open", "cl vref 0 10p"]
-        start = [POWER_ON]
+        start = [power_on]
     body = []
-    for vdd in DENSE_VDD:
+    for vdd in supplies:
         body += [f"alter vdd = {vdd:g}", f"alter vrs = {rsel * vdd:g}", "op", f"write {name}.raw v(vref)"]
     return "\n".join([
         f"* meegap model: VREF over supply at {temp:g} C",
         *circuit,
-        f"vdd vdd 0 {DENSE_VDD[0]:g}",
-        f"vrs rsel 0 {rsel * DENSE_VDD[0]:g}",
+        f"vdd vdd 0 {supplies[0]:g}",
+        f"vrs rsel 0 {rsel * supplies[0]:g}",
         ".control",
         *start,
         "set filetype=binary",
@@ -609,21 +639,31 @@ def dense(folder, header, netlist, top, vdd, params, jobs):
     environment = ngspice.environment(folder)
     osdi = compile_model(folder)
     card = model_card(params)
-    decks = {}
+    jobs_of = {}
     for rsel in (0, 1):
-        decks[f"ref_t{rsel}"] = (reference_deck(header, netlist, top, vdd, rsel, DENSE_TEMPS_C, f"ref_t{rsel}"), len(DENSE_TEMPS_C))
-        decks[f"mod_t{rsel}"] = (model_deck(osdi.name, card, vdd, rsel, DENSE_TEMPS_C, f"mod_t{rsel}"), len(DENSE_TEMPS_C))
+        for start in range(0, len(DENSE_TEMPS_C), DENSE_CHUNK):
+            part = DENSE_TEMPS_C[start:start + DENSE_CHUNK]
+            jobs_of[f"ref_t{rsel}_{start:03d}"] = (lambda name, rsel=rsel, part=part: powered(
+                folder, name, lambda points, tag, power_on: reference_deck(header, netlist, top, vdd, rsel, points, tag, power_on),
+                part, environment, DENSE_CHUNK))
+        jobs_of[f"mod_t{rsel}"] = (lambda name, rsel=rsel: _plots(
+            folder, name, model_deck(osdi.name, card, vdd, rsel, DENSE_TEMPS_C, name), environment, len(DENSE_TEMPS_C)))
         for temp in SUPPLY_TEMPS_C:
             tag = f"{rsel}_{temp + 40}"
-            decks[f"ref_v{tag}"] = (supply_deck(header, netlist, top, rsel, temp, f"ref_v{tag}"), len(DENSE_VDD))
-            decks[f"mod_v{tag}"] = (supply_deck(header, netlist, top, rsel, temp, f"mod_v{tag}", (osdi.name, card)), len(DENSE_VDD))
+            jobs_of[f"ref_v{tag}"] = (lambda name, rsel=rsel, temp=temp: powered(
+                folder, name, lambda points, label, power_on: supply_deck(header, netlist, top, rsel, temp, label, None, points, power_on),
+                DENSE_VDD, environment, len(DENSE_VDD)))
+            jobs_of[f"mod_v{tag}"] = (lambda name, rsel=rsel, temp=temp: _plots(
+                folder, name, supply_deck(header, netlist, top, rsel, temp, name, (osdi.name, card)), environment, len(DENSE_VDD)))
 
     def one(name):
-        text, count = decks[name]
-        return name, np.array([plot.vector("v(vref)")[0] for plot in _plots(folder, name, text, environment, count)])
+        return name, np.array([plot.vector("v(vref)")[0] for plot in jobs_of[name](name)])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        vref = dict(pool.map(one, sorted(decks, key=lambda name: not name.startswith("ref_t"))))
+        done = dict(pool.map(one, sorted(jobs_of, key=lambda name: not name.startswith("ref_t"))))
+    vref = {name: value for name, value in done.items() if not name.startswith("ref_t")}
+    for rsel in (0, 1):
+        vref[f"ref_t{rsel}"] = np.concatenate([done[name] for name in sorted(done) if name.startswith(f"ref_t{rsel}_")])
     figures = []
     for rsel in (0, 1):
         nominal = NOMINAL_V[rsel]
