@@ -164,3 +164,9 @@ while the transistor amplifier was being designed.
    of the last one, and the npn13G2 groups have a second, unphysical solution. Fix: the branches
    are fed a swept current rather than a swept voltage, and each temperature of the block decks
    is its own ngspice run. All six points of the model row then met, worst 0.446 mV.
+29. **The dense sweep at slow stopped on "timestep too small".** `make model CORNER=slow` ran
+   -40..125 C in 1 C steps as one ngspice run a range, and a power-on op failed partway (the same
+   op ran alone). Fix: the whole reference runs in runs of 42 temperatures, and a run that fails
+   is redone point by point, with 100 ns steps where 200 ns fail. At slow (2026-12-25, commit
+   f6bba2e) most runs of 42 failed somewhere and two points needed 100 ns steps; tt and fast
+   needed none.
