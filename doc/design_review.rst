@@ -44,8 +44,11 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
    * - F5
      - The model equation could not meet 2 mV
      - high
-     - Each term of the model from a block simulation at the loop's own conditions and corner
-     - row ``model``: not built yet, listed in ``signoff/pending``
+     - Each term of the model from a block simulation at the loop's own conditions and corner:
+       ΔVBE in VT with a quadratic in T, Vos with the amplifier loaded by the mirror's gate
+       current, k31 from the mirror at its own drain voltages, Q3 attached to the groups
+     - row ``model`` at tt, slow and fast, both ranges (``doc/model.md``); the dense sweeps of
+       ``make model`` in ``model/meegap_*.mod``
    * - F6
      - Process spread of VBE unbudgeted, and corners that cancelled it
      - high
@@ -161,7 +164,8 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - A wrong Q2 count is caught by no row
      - medium
      - The second circuit fault leaves out one of R1's five branches instead
-     - not built yet, listed in ``signoff/pending``
+     - ``tests/faults/r1_branch_open.patch``, caught by row ``vref_0v8``; its ratio in the model
+       is checked by ``tests/test_model.py``
    * - G4
      - The crossing corners could not run outside CI as planned
      - medium

@@ -162,3 +162,16 @@ def test_verilog_a_model_equals_the_equation(tmp_path):
         vref = np.array([plot.vector("v(vref)")[0] for plot in read(tmp_path / f"m{rsel}.raw")])
         expected = (0.75 if rsel == 0 else 1.0) * model.vtop_model(np.array(temps) + model.KELVIN, params)
         assert vref == pytest.approx(expected, abs=2e-6)   # gmin across the output resistance
+
+
+def test_r1_fault_moves_the_models_ratio(tmp_path):
+    assert shutil.which("patch"), "patch is missing: this test can't run, and fails"
+    for name in ("spice/mg_core.spice", "layout/mg_core.py"):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    patch = (ROOT / "tests" / "faults" / "r1_branch_open.patch").read_text()
+    done = subprocess.run(["patch", "-p1", "-s"], input=patch, cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    groups = model.core_groups((tmp_path / "spice" / "mg_core.spice").read_text())
+    r21 = model.parallel_units(groups["r2b"], "VB", "VSS") / model.parallel_units(groups["r1"], "VB", "e2")
+    assert r21 == pytest.approx(7.257, abs=1e-3)

@@ -84,6 +84,7 @@ settled transient operating point of 30 us steps (10 us at one point), printed a
 | Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-74 deg, a listed miss |
 | MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
+| One of R1's five parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `vref_0v8` |
 
 Figures without a row (the startup bench of run A, and `make mc`, whose runs are in
 `doc/characterisation.md`):
