@@ -38,6 +38,7 @@ BLOCK_BENCHES = {"amp": "amplifier", "bias": "bias generator"}
 FIGURE_LINE = re.compile(r"^\*\s*figure\s+(?P<name>\w+)\s*=\s*(?P<value>\S+)\s+(?P<unit>[^:]+?)\s*:\s*(?P<about>.+?)\s*$")
 RUN_LINE = re.compile(r"^\*\s*run:\s*(?P<command>.+),\s*(?P<date>[^,]+),\s*commit\s+(?P<commit>[0-9a-fA-F]+)\s*$")
 SIZE, DPI = (8, 3.2), 90
+SUPPLY_WORDS = re.compile(r",\s*[0-9.]+ V(?=,)")      # a card's own supply, in its figures' words
 
 
 class DatasheetError(ValueError):
@@ -867,9 +868,10 @@ def write_sheet(sheet, root, meegap_run, core_run, models, allow_dirty):
               f"({model.about}, {model.limit} {model.unit}) compares it with the transistors in the model bench of {a}. "
               "The cards' own dense sweeps give:", ""]
     first = sheet.cards[0]
-    lines += table(["Figure", *(card.corner for card in sheet.cards), "Unit", "About"],
-                   [[f"`{name}`", *(card.figures[name][0] for card in sheet.cards), first.figures[name][1], first.figures[name][2]]
-                    for name in first.figures])
+    supply = {corner["name"]: f"{corner['vdd']:g} V" for corner in sheet.corners}
+    lines += table(["Figure", *(f"{card.corner} ({supply.get(card.corner, '?')})" for card in sheet.cards), "Unit", "About"],
+                   [[f"`{name}`", *(card.figures[name][0] for card in sheet.cards), first.figures[name][1],
+                     SUPPLY_WORDS.sub(", at the corner's supply", first.figures[name][2])] for name in first.figures])
     lines += ["", "Each card names the run that wrote it:", ""]
     lines += table(["Card", "Command", "Date", "Commit"],
                    [[f"`{card.path.name}`", f"`{card.command}`", card.date, card.commit] for card in sheet.cards])

@@ -40,7 +40,9 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone, 2026-12-25 (commit ab38ccc); each run's `spec/table.md` holds every value.
+inside `.ci/run` on a clean clone, 2026-12-25 (commit a1ab9a5); each run's `spec/table.md` holds every value.
+The full table, with the curves and what was and wasn't run, is in the datasheet,
+[`doc/datasheet.md`](doc/datasheet.md).
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -70,9 +72,10 @@ inside `.ci/run` on a clean clone, 2026-12-25 (commit ab38ccc); each run's `spec
 | Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -2.044 .. 5.477 | 2.281 .. 17.46 | -8.16 .. -5.068 | schematic (amplifier alone) | A |
 | Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.324 | — | — | schematic (amplifier alone) | A |
 | Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 15.6 | 37.56 | 47.84 | extracted core | B |
-| Model against the transistors, VREF over temperature | ≤ 2 | mV | not built | not built | not built | — | — |
+| Model against the transistors, VREF over temperature | ≤ 2 | mV | 0.424 | 0.4186 | 0.4464 | model against extracted core | A |
 
-Every binding row is met, on the extracted core, except the model row, which is not built. The
+Every binding row is met, on the extracted core. The Verilog-A model (`model/meegap.va`,
+`doc/model.md`) agrees with the transistors within 0.45 mV at every corner. The
 stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
 schematic", because three blocks are not drawn. On the extracted core Newton's method converges
 from the power-on state only at -40 C, so PSRR and phase margin at 27 C and 125 C come from a
@@ -124,20 +127,20 @@ start-up's own benches, `core_tc`, tempco and line at one of the five corners of
 ramps and a 10 us ramp that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1`
 (the accuracy row's 40 mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in
 one table) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it
-installs what it uses, builds the core's GDS and netlist, runs `make test` and prints
-`signoff/pending`. On a clean clone with an empty HOME it took 1242 s (20.7 min) on 8 cores, 2026-12-25
-(commit ab38ccc).
+installs what it uses, builds the core's GDS and netlist, runs `make test`, then `make
+datasheet` on the runs it made, and prints `signoff/pending`. On a clean clone with an empty
+HOME it took 1641 s (27.4 min) on 8 cores, 2026-12-25 (commit a1ab9a5).
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command (on this machine; it is not part
 of this repository), and KLayout, Magic and netgen for the drawn core. Every figure above comes
-from a `signoff` run, and only its last line SIGNOFF PASS is a sign-off. Until the model is
-built, the run of `signoff/meegap.toml` ends SIGNOFF OPEN: what fails is on `signoff/pending`,
-each row with its reason.
+from a `signoff` run, and only its last line SIGNOFF PASS is a sign-off. The run of
+`signoff/meegap.toml` ends SIGNOFF OPEN, because the compensation fault is a listed miss; what
+fails is on `signoff/pending`, each row with its reason. `signoff/mg_core.toml` ends SIGNOFF PASS.
 
 Also needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (its OSDI models),
-Python 3 with the packages of `requirements.txt`.
+OpenVAF for the Verilog-A model, Python 3 with the packages of `requirements.txt`.
 
 ## Where to read on
 

@@ -153,6 +153,21 @@ ending with S at VDD, PB at 0.06-0.17 V and VREF near VTOP (0.79 V in the 0.6 V 
 stayed a listed miss, as before. `--only` selects whole checks, not single faults, so both
 faults ran.
 
+## Planted resistor fault
+
+`tests/faults/r1_branch_open.patch` leaves out one of R1's five parallel branches in the
+schematic and the layout alike, so R2/R1 falls from 7.47 to 7.26. The layout script spreads
+the remaining 101 rhigh units over the same two rows, with two more dummies, so the drawn core
+keeps its size, is DRC clean and matches its schematic (`signoff run signoff/mg_core.toml
+--only drc,lvs` on a patched copy, 2026-12-25).
+
+Its `[[fault]]` in `signoff/meegap.toml` names the vref_0v8 row. In `signoff run
+signoff/meegap.toml --only faults -j 2` with only this fault listed (2026-12-25, 22:11-23:06
+UTC) it was caught: VREF at tt, 27 C, 1.2 V was 0.7908 V at RSEL = 1, against 0.8005 V without
+it, and 0.5931 V at RSEL = 0, so vref_0v6 would catch it too. On a patched copy the tempco at
+fast, 1.32 V, RSEL = 1 was 89.2 ppm/C (`signoff sim signoff/meegap.toml tempco --corner fast`),
+over the 60 ppm/C of the tempco row.
+
 ## Failures met
 
 1. **S sat at up to 43 mV in regulation, cold.** Bias bench, slow_mos, -40 C, 1.32 V (and 14 mV
