@@ -479,16 +479,9 @@ def model_figure(model_runs, title):
                          label=f"{corner} RSEL {rsel}")
     for rsel in RANGES:
         axes[rsel].set_title(f"RSEL = {rsel}", fontsize=9)
-        axes[rsel].set_ylabel("VREF (V)")
     axes[2].set_title("model - transistors", fontsize=9)
-    axes[2].set_ylabel("mV")
-    for axis in axes:
-        axis.set_xlabel("temperature (C)")
-        axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=5)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    return figure
+    return finish(figure, axes, "temperature (C)", ("VREF (V)", "VREF (V)", "mV"), legend=5)
 
 
 # Curves from raw files
@@ -525,14 +518,14 @@ def panels(title):
     return figure, axes
 
 
-def finish(figure, axes, xlabel, ylabels, log=False):
+def finish(figure, axes, xlabel, ylabels, log=False, legend=6):
     for axis, ylabel in zip(axes, ylabels):
         axis.set_xlabel(xlabel)
         axis.set_ylabel(ylabel)
         if log:
             axis.set_xscale("log")
         axis.grid(True, alpha=0.3)
-        axis.legend(fontsize=6)
+        axis.legend(fontsize=legend)
     figure.tight_layout()
     return figure
 
@@ -574,13 +567,8 @@ def startup_figure(run, title):
     axis.plot(time * 1e6, vdd, color="grey", label="VDD")
     axis.plot(time * 1e6, vref, color="tab:blue", label="VREF")
     axis.axvline(settled * 1e6, color="tab:red", linewidth=0.8, label=f"settled, {figure_of(run, 'settle_us'):.4g} us after the ramp")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("V")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7)
     figure.suptitle(title, fontsize=9)
-    figure.tight_layout()
-    return figure
+    return finish(figure, [axis], "time (us)", ("V",), legend=7)
 
 
 def histogram_figure(samples, title, band):

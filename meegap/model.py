@@ -142,6 +142,11 @@ def vtop_model(temp_k, p):
 
 # decks
 
+def _deck(title, circuit, control):
+    """A deck of circuit lines and control lines, writing binary raw files that each analysis appends to."""
+    return "\n".join([title, *circuit, ".control", "set filetype=binary", "set appendwrite", *control, ".endc", ".end", ""])
+
+
 def _temps_loop(body, temps=TEMPS_C):
     return [f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  option temp=$t", *("  " + line for line in body), "end"]
 
@@ -152,29 +157,21 @@ def groups_deck(header, netlist, groups, vdd, temps=TEMPS_C, name="groups"):
     Fed by current, each point has one solution. A swept voltage on both branches found a second,
     unphysical one at slow above 15 C, with Q2 sourcing current into R1.
     """
-    return "\n".join([
-        "* meegap model: Q1 and Q2 groups, R1 and R2, Q3 attached",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        ".subckt model_groups VA VB VSS",
-        *groups["q1"], *groups["q2"], *groups["r1"], *groups["r2a"], *groups["r2b"],
-        ".ends model_groups",
-        f"vdd vdd 0 {vdd:g}",
-        f"ia 0 feed {I_SWEEP[0]:g}",
-        "vsense feed a 0",
-        "fb 0 b vsense 1",
-        "vibn ibn 0 0.4",
-        "xg a b 0 model_groups",
-        "xbias vdd 0 a ibn bup mg_bias",
-        ".control",
-        "set filetype=binary",
-        "set appendwrite",
-        *_temps_loop([f"dc ia {I_SWEEP[0]:g} {I_SWEEP[1]:g} {I_SWEEP[2]:g}",
-                      f"write {name}.raw v(a) v(b) v(xg.e2) i(vsense)"], temps),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck("* meegap model: Q1 and Q2 groups, R1 and R2, Q3 attached",
+                 [f'.include "{header}"',
+                  f'.include "{netlist}"',
+                  ".subckt model_groups VA VB VSS",
+                  *groups["q1"], *groups["q2"], *groups["r1"], *groups["r2a"], *groups["r2b"],
+                  ".ends model_groups",
+                  f"vdd vdd 0 {vdd:g}",
+                  f"ia 0 feed {I_SWEEP[0]:g}",
+                  "vsense feed a 0",
+                  "fb 0 b vsense 1",
+                  "vibn ibn 0 0.4",
+                  "xg a b 0 model_groups",
+                  "xbias vdd 0 a ibn bup mg_bias"],
+                 _temps_loop([f"dc ia {I_SWEEP[0]:g} {I_SWEEP[1]:g} {I_SWEEP[2]:g}",
+                              f"write {name}.raw v(a) v(b) v(xg.e2) i(vsense)"], temps))
 
 
 def mirror_deck(header, netlist, groups, vdd, va, temps=TEMPS_C, name="mirror"):
@@ -184,27 +181,19 @@ def mirror_deck(header, netlist, groups, vdd, va, temps=TEMPS_C, name="mirror"):
         body += [f"if $t = {temp:g}", f"  alter va = {volts:.9g}", f"  alter vb = {volts:.9g}", "end"]
     body += [f"dc vpb {vdd - VSG_SWEEP[1]:.6g} {vdd - VSG_SWEEP[0]:.6g} {VSG_SWEEP[2]:g}",
              f"write {name}.raw v(pb) v(vtop) i(va) i(vb) i(vstring) i(vpb)"]
-    return "\n".join([
-        "* meegap model: mirror and cascodes at their own drain voltages",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        ".subckt model_mirror VDD VSS PB VA VB vtop vstring",
-        *groups["mirror"], *rename_node(groups["rs"], "vtop", "vstring"),
-        ".ends model_mirror",
-        f"vdd vdd 0 {vdd:g}",
-        f"vpb pb 0 {vdd - 0.5:g}",
-        "va a 0 0.6",
-        "vb b 0 0.6",
-        "vstring vtop vstr 0",
-        "xm vdd 0 pb a b vtop vstr model_mirror",
-        ".control",
-        "set filetype=binary",
-        "set appendwrite",
-        *_temps_loop(body, temps),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck("* meegap model: mirror and cascodes at their own drain voltages",
+                 [f'.include "{header}"',
+                  f'.include "{netlist}"',
+                  ".subckt model_mirror VDD VSS PB VA VB vtop vstring",
+                  *groups["mirror"], *rename_node(groups["rs"], "vtop", "vstring"),
+                  ".ends model_mirror",
+                  f"vdd vdd 0 {vdd:g}",
+                  f"vpb pb 0 {vdd - 0.5:g}",
+                  "va a 0 0.6",
+                  "vb b 0 0.6",
+                  "vstring vtop vstr 0",
+                  "xm vdd 0 pb a b vtop vstr model_mirror"],
+                 _temps_loop(body, temps))
 
 
 def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
@@ -216,51 +205,35 @@ def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
     for temp, cm, out, load in zip(temps, va, pb, leak):
         body += [f"if $t = {temp:g}", f"  alter vinn = {cm:.9g}", f"  alter vpbt = {out:.9g}", f"  alter iload = {load:.9g}", "end"]
     body += ["op", f"write {name}.raw v(inp) v(inn) v(out) v(pbt)"]
-    return "\n".join([
-        "* meegap model: amplifier offset at the loop's common mode and output",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f"vdd vdd 0 {vdd:g}",
-        "vinn inn 0 0.6",
-        f"vpbt pbt 0 {vdd - 0.5:g}",
-        "* INP - INN = (PBT - OUT)/100: OUT lands within a few mV of PBT, and INP - INN is the offset",
-        "* to 1 uV. A gain of 1 here stopped Newton at slow.",
-        "einp inp inn pbt out 0.01",
-        "* the mirror's gates",
-        "iload 0 out 0",
-        "xamp vdd 0 inp inn out ibn mg_amp",
-        "xbias vdd 0 inn ibn bup mg_bias",
-        "xstart vdd 0 out bup mg_start",
-        ".control",
-        "set filetype=binary",
-        "set appendwrite",
-        *_temps_loop(body, temps),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck("* meegap model: amplifier offset at the loop's common mode and output",
+                 [f'.include "{header}"',
+                  f'.include "{netlist}"',
+                  f"vdd vdd 0 {vdd:g}",
+                  "vinn inn 0 0.6",
+                  f"vpbt pbt 0 {vdd - 0.5:g}",
+                  "* INP - INN = (PBT - OUT)/100: OUT lands within a few mV of PBT, and INP - INN is the offset",
+                  "* to 1 uV. A gain of 1 here stopped Newton at slow.",
+                  "einp inp inn pbt out 0.01",
+                  "* the mirror's gates",
+                  "iload 0 out 0",
+                  "xamp vdd 0 inp inn out ibn mg_amp",
+                  "xbias vdd 0 inn ibn bup mg_bias",
+                  "xstart vdd 0 out bup mg_start"],
+                 _temps_loop(body, temps))
 
 
 def reference_deck(header, netlist, top, vdd, rsel, temps=TEMPS_C, name="reference", power_on=POWER_ON):
     """The whole reference, one power-on operating point a temperature, as the tempco bench runs it."""
-    return "\n".join([
-        "* meegap model: the whole reference over temperature",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{top}"',
-        f"vdd vdd 0 {vdd:g}",
-        f"vrs rsel 0 {rsel * vdd:g}",
-        "x1 vdd 0 rsel vref pb pb meegap_open",
-        "cl vref 0 10p",
-        ".control",
-        "set filetype=binary",
-        "set appendwrite",
-        power_on,
-        *_temps_loop(["op", f"write {name}.raw v(vref) v(pb) v(x1.va) v(x1.vb) i(vdd)"], temps),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck("* meegap model: the whole reference over temperature",
+                 [f'.include "{header}"',
+                  f'.include "{netlist}"',
+                  f'.include "{top}"',
+                  f"vdd vdd 0 {vdd:g}",
+                  f"vrs rsel 0 {rsel * vdd:g}",
+                  "x1 vdd 0 rsel vref pb pb meegap_open",
+                  "cl vref 0 10p"],
+                 [power_on,
+                  *_temps_loop(["op", f"write {name}.raw v(vref) v(pb) v(x1.va) v(x1.vb) i(vdd)"], temps)])
 
 
 def model_card(params, name="meegap_fit"):
@@ -270,21 +243,13 @@ def model_card(params, name="meegap_fit"):
 
 
 def model_deck(osdi, card, vdd, rsel, temps=TEMPS_C, name="model"):
-    return "\n".join([
-        "* meegap model: the Verilog-A model over temperature",
-        card,
-        f"vdd vdd 0 {vdd:g}",
-        f"vrs rsel 0 {rsel * vdd:g}",
-        "n1 vdd 0 rsel vref meegap_fit",
-        ".control",
-        f"pre_osdi {osdi}",
-        "set filetype=binary",
-        "set appendwrite",
-        *_temps_loop(["op", f"write {name}.raw v(vref) i(vdd)"], temps),
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck("* meegap model: the Verilog-A model over temperature",
+                 [card,
+                  f"vdd vdd 0 {vdd:g}",
+                  f"vrs rsel 0 {rsel * vdd:g}",
+                  "n1 vdd 0 rsel vref meegap_fit"],
+                 [f"pre_osdi {osdi}",
+                  *_temps_loop(["op", f"write {name}.raw v(vref) i(vdd)"], temps)])
 
 
 # runs
@@ -576,21 +541,13 @@ def supply_deck(header, netlist, top, rsel, temp, name, model=None, supplies=DEN
     body = []
     for vdd in supplies:
         body += [f"alter vdd = {vdd:g}", f"alter vrs = {rsel * vdd:g}", "op", f"write {name}.raw v(vref)"]
-    return "\n".join([
-        f"* meegap model: VREF over supply at {temp:g} C",
-        *circuit,
-        f"vdd vdd 0 {supplies[0]:g}",
-        f"vrs rsel 0 {rsel * supplies[0]:g}",
-        ".control",
-        *start,
-        "set filetype=binary",
-        "set appendwrite",
-        f"option temp={temp:g}",
-        *body,
-        ".endc",
-        ".end",
-        "",
-    ])
+    return _deck(f"* meegap model: VREF over supply at {temp:g} C",
+                 [*circuit,
+                  f"vdd vdd 0 {supplies[0]:g}",
+                  f"vrs rsel 0 {rsel * supplies[0]:g}"],
+                 [*start,
+                  f"option temp={temp:g}",
+                  *body])
 
 
 def run_folder(runs, corner, rsel):
