@@ -36,13 +36,14 @@ signoff: $(EXTRACTED)
 	  echo "== signoff run $${rest%%:*}"; cat $${rest#*:}; \
 	done; exit $$status
 
-# The blocks' own benches, and the whole reference's tempco and line, at one of the five corners
-# of char/corners.toml (tt, slow, fast, slow_mos, fast_mos), over -40..125 C and 1.08..1.32 V.
+# The blocks' own benches, and the whole reference's tempco, line, PSRR, loop and model row, at one
+# of the five corners of char/corners.toml (tt, slow, fast, slow_mos, fast_mos), over -40..125 C
+# and 1.08..1.32 V, on the schematics.
 # The table is printed even when a row is missed; the exit status is signoff's.
 CHAR = build/char
 
 corners:
-	@signoff sim char/corners.toml amp bias startup core_tc tempco line --corner $(CORNER) --samples 0 \
+	@signoff sim char/corners.toml amp bias startup core_tc tempco line psrr loop model --corner $(CORNER) --samples 0 \
 	  -j 4 --out $(CHAR)/corners/$(CORNER); status=$$?; \
 	  cat $(CHAR)/corners/$(CORNER)/spec/table.md; exit $$status
 

@@ -103,7 +103,9 @@ Figures without a row (the startup bench of run A, and `make mc`, whose runs are
 Cold, in the 0.8 V range, VREF rises to the supply for about 20 us at power-up, while MSB holds
 PB at 0 V until the bias flows. No row of the specification bounds it. Over mismatch the tempco
 exceeds 60 ppm/C in 3 of 40 samples in each range: the npn13G2 draws 10% IS mismatch for each
-instance, which tilts ΔVBE. This is listed in `signoff/pending`.
+instance, which tilts ΔVBE. This is listed in `signoff/pending`. So is a PSRR miss at the
+crossing corner fast_mos (ff MOS, bcs sheet, wcs npn): 44.15 dB at 125 C and 1.08 V on the
+schematics, where the mirror keeps only 0.265 V across it (`doc/characterisation.md`).
 
 VREF against temperature and against supply at each corner, drawn by `make plots`
 (`meegap/plots.py`) from run A:

@@ -58,6 +58,26 @@ resistance both lower VBE, as at the fast corner, while the MOS devices are slow
 core's curvature and centring (R2/R1), not a block failure, and it is left to the core's
 design.
 
+PSRR, phase margin and the model row were added to `make corners` later and run at the two
+crossing corners: `signoff sim char/corners.toml psrr loop model --corner slow_mos,fast_mos
+--samples 0 -j 4`, 2026-12-26 00:23-00:42 UTC, on the schematics (the core's own wire loads are
+missing there, so PSRR reads higher than on the extracted core).
+
+| Row | Limit | Unit | slow_mos | fast_mos |
+|---|---|---|---|---|
+| PSRR at 1 kHz, 10 pF | at least 45 | dB | 60.41 | **44.15** (one point not measured) |
+| Phase margin | at least 50 | deg | 70.13 | 73.27 |
+| Model against transistors | at most 2 | mV | 0.600 | 0.239 |
+
+PSRR misses at fast_mos, 125 C, 1.08 V: 44.15 dB at RSEL 0, with 44.20 dB at DC, where the
+same corner gives 72.8 dB at 1.32 V and every other point 60 dB or more. At RSEL 1 that point
+gave no figure, because the AC run from the settled state ran over the bench's 300 s limit. The
+operating point shows why the supply gets through: the bcs sheet and the wcs npn put VTOP at
+0.815 V, so at 1.08 V the mirror devices M1, M2 and M3 keep only 0.265 V across them, hot and
+in the fast MOS corner. The same corner's line regulation, 0.178 %/V, is already the worst of
+the five. This is listed in `signoff/pending` (crossing-psrr) and not yet fixed; it needs more
+headroom in the mirror at 1.08 V, which changes the drawn core.
+
 The start-up's peak VREF and the time that VREF spends above 1.1 x nominal, from the same
 runs (figures, not rows):
 

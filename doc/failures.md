@@ -170,3 +170,8 @@ while the transistor amplifier was being designed.
    is redone point by point, with 100 ns steps where 200 ns fail. At slow (2026-12-25, commit
    f6bba2e) most runs of 42 failed somewhere and two points needed 100 ns steps; tt and fast
    needed none.
+30. **PSRR misses at the fast_mos crossing corner, hot and at 1.08 V.** 44.15 dB at 1 kHz (RSEL 0,
+   125 C), against 45, in `signoff sim char/corners.toml psrr --corner fast_mos` on the
+   schematics (2026-12-26); the RSEL 1 point ran over 300 s. Cause: the bcs sheet and the wcs
+   npn raise VTOP to 0.815 V, so the mirror keeps 0.265 V across M1-M3 at 1.08 V, in the fast
+   MOS corner and hot. Not fixed yet: listed in `signoff/pending` as crossing-psrr.
