@@ -40,7 +40,7 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone started 2026-12-25 23:40 UTC (commit e668d83). Each run's
+inside `.ci/run` on a clean clone started 2026-12-26 00:59 UTC (commit e0060bc). Each run's
 `spec/table.md` holds every value. The full table, with the curves and what was and wasn't run,
 is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 
@@ -131,7 +131,7 @@ ramps and a 10 us ramp that pauses for 20 us at 0.8 V, at tt, slow and fast), `m
 one table) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it
 installs what it uses, builds the core's GDS and netlist, runs `make test`, then `make
 datasheet` on the runs it made, and prints `signoff/pending`. On a clean clone with an empty
-HOME it took 1600 s (26.7 min) on 8 cores, started 2026-12-25 23:40 UTC (commit e668d83).
+HOME it took 1630 s (27.2 min) on 8 cores, started 2026-12-26 00:59 UTC (commit e0060bc).
 
 ## Sign-off
 

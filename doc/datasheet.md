@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-26 00:07 UTC | e668d83 | SIGNOFF OPEN |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-25 23:44 UTC | e668d83 | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-26 01:26 UTC | e0060bc | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-26 01:02 UTC | e0060bc | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -84,7 +84,7 @@ signoff calls every row of run A "on the schematic" because mg_amp, mg_bias and 
 
 ### Start-up overshoot
 
-At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC), from their figures vref_peak_v and over_us.
+At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC), from their figures vref_peak_v and over_us.
 
 | Corner | RSEL | Peak VREF (V) | At | Time above 1.1 × nominal (us) | At |
 |---|---|---|---|---|---|
@@ -97,7 +97,7 @@ At power-up VREF rises above its final value before the loop takes over. No row 
 
 ### Accuracy spread
 
-The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).
+The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).
 
 | RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) |
 |---|---|---|---|---|---|
@@ -108,31 +108,31 @@ The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A
 
 ![VREF against temperature](datasheet_vref_temp.png)
 
-VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC.
+VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC.
 
 ![VREF against supply](datasheet_vref_vdd.png)
 
-VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC.
+VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
+PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
 
 ![Loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC. Each curve is the run with the smallest phase margin at its corner and range.
+Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. Each curve is the run with the smallest phase margin at its corner and range.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC. This is the run that settles last (fast, RSEL 1, -40 C, 1.08 V).
+Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. This is the run that settles last (fast, RSEL 1, -40 C, 1.08 V).
 
 ![Mismatch](datasheet_mismatch.png)
 
-Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
+Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
 
 ![Model against transistors](datasheet_model.png)
 
-Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC. The model is dashed, the transistors solid.
+Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. The model is dashed, the transistors solid.
 
 ![mg_core layout](mg_core_layout.png)
 
@@ -167,6 +167,7 @@ Open items in signoff/pending besides the listed miss:
 | `mc-tempco` | tempco of 40 mismatch samples at tt, 1.08 V, schematic (make mc SEED=1, 2026-12-25): 3 of 40 samples in each range over the specification's 60 ppm/C (worst 87.9, mean 32.4, sigma 19.7 ppm/C); the spread follows the npn13G2's 10% IS mismatch per instance over the core's 9 and 72 units (about 22 ppm/C predicted); no fix attempted yet; the locked tempco row, at every corner without mismatch, is met |
 | `schematic-blocks` | mg_amp, mg_bias and mg_start are not drawn (only mg_core is), so signoff marks every row of signoff/meegap.toml 'on the schematic' although each simulates the extracted mg_core |
 | `core-wire-loads` | tool: LVS of signoff/mg_core.toml refuses the kit's cparasitic in the LVS reference ('the schematic holds ideal elements, which can't be drawn', signoff 1.6c), so the core's own wire loads cannot stand in spice/mg_core.spice; schematic runs of the core carry none of its wiring, and meegap_open keeps the route loads only |
+| `crossing-psrr` | PSRR at 1 kHz at the crossing corner fast_mos (ff, res bcs, cap wcs, hbt wcs), 125 C, 1.08 V: 44.15 dB at RSEL 0 against the specification's 45 dB, and no figure at RSEL 1 (the AC run went over 300 s); schematics, signoff sim char/corners.toml psrr --corner fast_mos, 2026-12-26; the mirror keeps 0.265 V across M1-M3 there; every locked corner meets PSRR (52.35 dB or more on the extracted core); no fix attempted yet |
 
 signoff's notes on run A's rows:
 
@@ -189,7 +190,7 @@ signoff's notes on run A's rows:
 
 ## Model
 
-The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 00:07 UTC. The cards' own dense sweeps give:
+The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. The cards' own dense sweeps give:
 
 | Figure | tt (1.2 V) | slow (1.08 V) | fast (1.32 V) | Unit | About |
 |---|---|---|---|---|---|

@@ -54,7 +54,7 @@ difference. The `model` row holds it to 2 mV at tt, slow and fast in both ranges
 
 ## Results
 
-The `model` row in `.ci/run` on a clean clone (started 2026-12-25 23:40 UTC, commit e668d83)
+The `model` row in `.ci/run` on a clean clone (started 2026-12-26 00:59 UTC, commit e0060bc)
 gave 0.424, 0.419 and 0.446 mV at tt, slow and fast in the 0.8 V range, and 0.340, 0.329 and
 0.373 mV in the 0.6 V range. The error stays between 0 and +0.35 mV up to 100 C and falls to
 about -0.4 mV at 125 C, where the amplifier's offset and the leakage grow faster than a
