@@ -322,15 +322,6 @@ def solve_mirror(plots, current):
     return np.array(pb), np.array(k31), np.array(vtop), np.array(leak)
 
 
-def _one_point(plots, what):
-    values = {}
-    for temp, plot in zip(TEMPS_C, plots):
-        if plot.points != 1:
-            raise Unjudgeable(f"{what} at {temp} C has {plot.points} points, not one")
-        values[temp] = plot
-    return values
-
-
 def fit(temps_c, vbe1, dvbe, k31, vos, r21, rs2, tap0, rs_ohm, idd):
     temp_k = np.asarray(temps_c, float) + KELVIN
     t0 = T0_C + KELVIN
@@ -364,11 +355,11 @@ def blocks(folder, header, netlist, vdd, environment):
         folder, "groups", lambda temps, name, index: groups_deck(header, netlist, groups, vdd, temps, name), environment))
     pb, k31, vtop, leak = solve_mirror(_each_temperature(
         folder, "mirror", lambda temps, name, index: mirror_deck(header, netlist, groups, vdd, vbe1[index], temps, name), environment), current)
-    amp = _one_point(_each_temperature(
+    amp = read_points(_each_temperature(
         folder, "amp", lambda temps, name, index: amp_deck(header, netlist, vdd, vbe1[index], pb[index], leak[index], temps, name),
-        environment), "the amplifier")
-    vos = np.array([float(amp[t].vector("v(inp)")[0] - amp[t].vector("v(inn)")[0]) for t in TEMPS_C])
-    settled = np.array([float(amp[t].vector("v(out)")[0] - amp[t].vector("v(pbt)")[0]) for t in TEMPS_C])
+        environment), TEMPS_C, "the amplifier")
+    vos = np.array([amp[t]["inp"] - amp[t]["inn"] for t in TEMPS_C])
+    settled = np.array([amp[t]["out"] - amp[t]["pbt"] for t in TEMPS_C])
     _finite("the amplifier's offset", vos, settled)
     if np.max(np.abs(settled)) > SETTLED_V:
         raise Unjudgeable(f"the amplifier's output missed the loop's PB by up to {np.max(np.abs(settled)) * 1e3:.3g} mV")
@@ -418,13 +409,13 @@ def parallel_units(lines, top, bottom):
     return float(volts[keep.index(source)])
 
 
-def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=TEMPS_C, suffix=""):
+def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=TEMPS_C):
     """VREF of the whole reference and of the model over temps: (reference, model, supply current)."""
-    reference = read_points(powered(folder, f"reference{suffix}", lambda points, name, power_on: reference_deck(
+    reference = read_points(powered(folder, "reference", lambda points, name, power_on: reference_deck(
         header, netlist, top, vdd, rsel, points, name, power_on), temps, environment), temps, "the whole reference")
     osdi = compile_model(folder)
     card = model_card(params)
-    model = read_points(_plots(folder, f"model{suffix}", model_deck(osdi.name, card, vdd, rsel, temps, f"model{suffix}"), environment, len(temps)),
+    model = read_points(_plots(folder, "model", model_deck(osdi.name, card, vdd, rsel, temps, "model"), environment, len(temps)),
                         temps, "the model")
     vref = np.array([reference[t]["vref"] for t in temps])
     vmodel = np.array([model[t]["vref"] for t in temps])
