@@ -276,14 +276,19 @@ def input_differences(inputs, root, show=git_show):
     return differ
 
 
-def read_run(letter, folder, name, root, commit, show=git_show):
-    path = folder / "report.json"
+def read_json(path, absent=""):
+    """The JSON in path; DatasheetError if it is missing (absent says what that means) or not JSON."""
     if not path.is_file():
-        raise DatasheetError(f"{path} does not exist: no run of signoff/{name}.toml to read")
+        raise DatasheetError(f"{path} does not exist{absent}")
     try:
-        report = json.loads(path.read_text())
+        return json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise DatasheetError(f"{path} is not JSON: {error}") from None
+
+
+def read_run(letter, folder, name, root, commit, show=git_show):
+    path = folder / "report.json"
+    report = read_json(path, f": no run of signoff/{name}.toml to read")
     if report.get("name") != name:
         raise DatasheetError(f"{path} is a run of {report.get('name')!r}, not of {name}")
     if not report.get("inputs"):
@@ -451,12 +456,7 @@ def read_model_runs(folder):
         if key in found:
             raise DatasheetError(f"{bench}: more than one run at {corner}, rsel={key[1]}")
         params_path = path / MODEL_PARAMS
-        if not params_path.is_file():
-            raise DatasheetError(f"{params_path} does not exist")
-        try:
-            params = json.loads(params_path.read_text())
-        except json.JSONDecodeError as error:
-            raise DatasheetError(f"{params_path} is not JSON: {error}") from None
+        params = read_json(params_path)
         if not isinstance(params, dict) or not params or not all(
                 isinstance(value, (int, float)) and not isinstance(value, bool) for value in params.values()):
             raise DatasheetError(f"{params_path} is not a flat object of names and numbers")
