@@ -38,7 +38,7 @@ Vibn ibnb ibn 0
 xbias vddb 0 va ibnb bup mg_bias
 xamp vdd 0 va va out ibn mg_amp
 Vout out 0 {vdd - 0.55}
-xstart vdd 0 pb bup mg_start
+xstart vdd 0 pb bup s mg_start
 Vpb pb 0 {vdd - 0.55}
 
 .control
@@ -60,7 +60,7 @@ foreach t -40 -20 0 27 50 75 100 125
   let {$store}.ibias[{$store}.k] = i(vibn)
   let {$store}.isup[{$store}.k] = i(vsup)
   let {$store}.bup[{$store}.k] = v(bup)
-  let {$store}.vs[{$store}.k] = v(xstart.s)
+  let {$store}.vs[{$store}.k] = v(s)
   let {$store}.va[{$store}.k] = v(va)
   setplot $store
   let k = k + 1

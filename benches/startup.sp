@@ -22,7 +22,7 @@ optran 0 0 0 200n 200u 0
 op
 let va = v(x1.va)
 let vb = v(x1.vb)
-let s = v(x1.xstart.s)
+let s = v(x1.s)
 let vfinal = @vdd[dc]
 let ramp_s = @vramp[dc]*1e-6
 let pause_v = @vpausev[dc]
@@ -49,11 +49,11 @@ if $pv > 0
 else
   alter @vdd[pwl] = [ 0 0 $tr $vf ]
 end
-save v(vref) v(vdd) v(pb) v(x1.va) v(x1.vb) v(x1.xstart.s)
+save v(vref) v(vdd) v(pb) v(x1.va) v(x1.vb) v(x1.s)
 tran $ts $te
 let va = v(x1.va)
 let vb = v(x1.vb)
-let s = v(x1.xstart.s)
+let s = v(x1.s)
 write startup.raw v(vref) v(vdd) v(pb) va vb s
 .endc
 .end

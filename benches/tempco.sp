@@ -6,7 +6,7 @@ X1 vdd 0 rsel vref pb pb meegap_open
 Cl vref 0 10p
 .control
 set filetype=binary
-save v(vref) v(pb) v(vdd) v(x1.xstart.s)
+save v(vref) v(pb) v(vdd) v(x1.s)
 optran 0 0 0 200n 100u 0
 setplot new
 set store = $curplot
@@ -25,7 +25,7 @@ foreach t -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65
   let {$store}.vref[{$store}.k] = v(vref)
   let {$store}.pb[{$store}.k] = v(pb)
   let {$store}.vdd[{$store}.k] = v(vdd)
-  let {$store}.vs[{$store}.k] = v(x1.xstart.s)
+  let {$store}.vs[{$store}.k] = v(x1.s)
   let {$store}.imsb[{$store}.k] = @n.x1.xstart.xmsb.nsg13_hv_nmos[ids]
   setplot $store
   let k = k + 1

@@ -28,7 +28,7 @@ KELVIN = 273.15
 BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19     # k/q, V/K
 
 I_SWEEP = (0.25e-6, 12e-6, 0.025e-6)   # the branch current, every corner
-VSG_SWEEP = (0.25, 0.80, 0.002)     # mirror gate drive
+VSG_SWEEP = (0.20, 0.80, 0.002)     # mirror gate drive
 POWER_ON = "optran 0 0 0 200n 100u 0"
 POWER_ON_RETRIES = (POWER_ON, "optran 0 0 0 100n 100u 0", "optran 0 0 0 1u 200u 0")
 SETTLED_V = 0.02                    # the amplifier's output against the loop's PB
@@ -42,7 +42,7 @@ GROUPS = {
     "r2a": r"XR2a_\w+",
     "r2b": r"XR2b_\w+",
     "rs": r"XRS_\w+",
-    "mirror": r"X(M1|M2|M3|M5|M5b|MC1|MC2|MC5|MR|MN6|MN7)",
+    "mirror": r"X(M1|M2|M3|M5|MC1|MC2|MC5|MR|MN6C?|MN7C?)",
 }
 
 
@@ -218,7 +218,7 @@ def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
                   "iload 0 out 0",
                   "xamp vdd 0 inp inn out ibn mg_amp",
                   "xbias vdd 0 inn ibn bup mg_bias",
-                  "xstart vdd 0 out bup mg_start"],
+                  "xstart vdd 0 out bup s mg_start"],
                  _temps_loop(body, temps))
 
 

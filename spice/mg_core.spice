@@ -1,25 +1,28 @@
 * mg_core: Banba core of meegap with its mirror, cascodes, output string and RSEL switch
-.subckt mg_core VDD VSS PB VA VB RSEL VREF
-* mirror unit 3/9 um: moderate inversion, VSG 0.38-0.55 V keeps PB in the amplifier's
-* output range; W/L 5 pushed PB too close to VDD hot, 3/15 um left M3 at its saturation edge
-XM1 d1 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
-XM2 d2 PB VDD VDD sg13_lv_pmos w=3u l=9u m=8
+.subckt mg_core VDD VSS PB VA VB RSEL VREF S
+* mirror finger 4/6 um, two to a unit (W/L 1.33): VSD - VDsat of 80 mV or more at 1.08 V and
+* 125 C at every corner, with PB no higher than VDD - 0.27 V hot. Units of 3/9 um left 26-31 mV.
+XM1 d1 PB VDD VDD sg13_lv_pmos w=4u l=6u m=16
+XM2 d2 PB VDD VDD sg13_lv_pmos w=4u l=6u m=16
 * M3: 8 units for the string, one for MR's current
-XM3 vtop PB VDD VDD sg13_lv_pmos w=3u l=9u m=9
+XM3 vtop PB VDD VDD sg13_lv_pmos w=4u l=6u m=18
 * cascodes hold D1 and D2 at VTOP, so M1, M2 and M3 see one VSD
 XMC1 d1 vgc VA d1 sg13_lv_pmos w=4u l=2u m=8
 XMC2 d2 vgc VB d2 sg13_lv_pmos w=4u l=2u m=8
 * MR: one cascode finger at I/8, the density of each MC1 finger
 XMR vtop vgc vgc vtop sg13_lv_pmos w=4u l=2u
 * M5: one unit (I/8) for MR, held at VTOP by MC5 so it follows VDD as M3 does
-XM5 d5 PB VDD VDD sg13_lv_pmos w=3u l=9u
+XM5 d5 PB VDD VDD sg13_lv_pmos w=4u l=6u m=2
 XMC5 d5 vgc n5 d5 sg13_lv_pmos w=4u l=2u
-* M5b: about 0.6% of MR's current; it breaks the cascodes' own zero state at start-up
-* (a 0.15/15 um device set MR 2.5% high)
-XM5b n5 PB VDD VDD sg13_lv_pmos w=0.15u l=80u
-* MN6/MN7: strong inversion, so the I/8 copy holds within a few % over PVT
-XMN6 n5 n5 VSS VSS sg13_lv_nmos w=1u l=16u
-XMN7 vgc n5 VSS VSS sg13_lv_nmos w=1u l=16u
+* MN6/MN7: self-cascoded copy, a long bottom device under a wide top one on the same gate, so the
+* bottoms sit at one VDS while VGC moves 0.35-0.54 V. Plain 1/16 um devices copied 1.7% high hot.
+XMN6 x6 n5 VSS VSS sg13_lv_nmos w=0.5u l=20u
+XMN6C n5 n5 x6 VSS sg13_lv_nmos w=8u l=2u ng=2
+XMN7 x7 n5 VSS VSS sg13_lv_nmos w=0.5u l=20u
+XMN7C vgc n5 x7 VSS sg13_lv_nmos w=8u l=2u ng=2
+* MSG: breaks the cascodes' zero state, pulling VGC down while the start-up node S is high. Thick
+* oxide, so with S at VSS it leaks pA into VGC. A bleed from PB into MN6 ran MR 0.8% dense hot.
+XMSG vgc S VSS VSS sg13_hv_nmos w=1u l=2u
 *
 * Q1 9 units, Q2 72, each its own instance so each draws its own IS mismatch.
 * selft=0: nothing heats at 0.3 uA a unit, and the thermal node stalls the solver at zero current.

@@ -1,5 +1,5 @@
 * mg_start: three-transistor start-up of meegap
-.subckt mg_start VDD VSS PB BUP
+.subckt mg_start VDD VSS PB BUP s
 * MSA: long and narrow, a weak pull-up of S (20-100 nA over the box)
 XMSA s VSS VDD VDD sg13_lv_pmos w=0.3u l=30u
 * MSB: thick oxide, small and long, so its leakage into PB stays far under 0.5 nA hot with S at VSS
