@@ -14,9 +14,17 @@ Vinn inn cmn 0
 Esrv inx cmn sv 0 1
 Vdm inp inx DC 0 AC 1
 
-* servo: sv follows (VDD - tgt) - OUT through a 1e12 s low-pass
-Vtgt tgt 0 0.55
-Eerr se 0 vol='V(vdd) - V(tgt) - V(out)'
+* OUT in use: the gate of one core mirror unit at the core's unit current (PTAT stand-in,
+* 0.29 uA at 27 C), where the loop holds PB; Vrep measures it
+Vrep vdd vrep 0
+Bir pbr 0 I=0.29u*(temper+273.15)/300.15
+XMPB pbr pbr vrep vrep sg13_lv_pmos w=4u l=8.5u m=2
+
+* servo: sv follows the target less OUT through a 1e12 s low-pass. V(ktc) = 1 aims OUT at the
+* mirror unit's gate, 0 at VDD - tgt (the ends of PB's range).
+Vktc ktc 0 1
+Vtgt tgt 0 0.40
+Eerr se 0 vol='V(ktc)*V(pbr) + (1 - V(ktc))*(V(vdd) - V(tgt)) - V(out)'
 Rsv se sv 1G
 Csv sv 0 1000
 
@@ -29,13 +37,13 @@ Rsh osh fix 1e15
 Efix fix 0 vol='V(vdd) - V(tgt)'
 
 .control
-* 1. operating point at CM 0.6 V, OUT at VDD - 0.55 V: offset and supply current
+* 1. operating point at CM 0.6 V, OUT at the mirror unit's gate: offset and supply current
 op
 let vos_uv = 1e6*(v(inp) - v(inn))
-let iamp_ua = 1e6*(-i(vdd) - i(vib))
+let iamp_ua = 1e6*(-i(vdd) - i(vib) - i(vrep))
 print vos_uv iamp_ua
 
-* 2. offset per volt of VDD (OUT held at VDD - 0.55 V, so it moves with VDD)
+* 2. offset per volt of VDD (OUT held at the mirror unit's gate, which moves with VDD)
 let vd0 = v(vdd)
 let vlo = vd0 - 0.04
 let vhi = vd0 + 0.04
@@ -59,7 +67,7 @@ let vos_cm = v(inp) - v(inn)
 let vos_cm_span_uv = 1e6*(vecmax(vos_cm) - vecmin(vos_cm))
 print vos_cm_span_uv
 
-* 4. open-loop gain and second pole at OUT = VDD - 0.55 V, then at the ends of the output range
+* 4. open-loop gain and second pole at OUT in use, then at the ends of PB's range
 ac dec 20 1m 1g
 let gain = vdb(out)
 let gain_db = gain[0]
@@ -69,7 +77,8 @@ meas ac f_dom_hz when gain = $&g3
 meas ac f_p2_hz when ph = -135
 let p2_mhz = f_p2_hz/1e6
 print gain_db p2_mhz
-alter vtgt dc = 0.37
+alter vktc dc = 0
+alter vtgt dc = 0.295
 ac dec 20 1m 1g
 let g = vdb(out)
 let gain_top_db = g[0]
@@ -78,12 +87,14 @@ alter vtgt dc = 0.75
 ac dec 20 1m 1g
 let g = vdb(out)
 let gain_bot_db = g[0]
-alter vtgt dc = 0.55
+alter vtgt dc = 0.40
+alter vktc dc = 1
 let gain_top_db = {$ptop}.gain_top_db
 print gain_top_db gain_bot_db
 
-* 5. Gm against common mode: OUT shorted to VDD - 0.55 V, +-0.5 mV differential
+* 5. Gm against common mode: OUT shorted to VDD - 0.40 V (servo aimed there too), +-0.5 mV differential
 alter rsh = 1
+alter vktc dc = 0
 save all @n.xamp.xmtn.nsg13_lv_nmos[ids] @n.xamp.xmp1.nsg13_lv_pmos[ids] @n.xamp.xmp2.nsg13_lv_pmos[ids]
 alter vdm dc = 0.5m
 dc vcm 0 0.8 0.01
@@ -104,6 +115,7 @@ print gm_us gm_spread_pct
 meas dc handover_v when share = 0.95 rise = last
 alter vdm dc = 0
 alter rsh = 1e15
+alter vktc dc = 1
 
 * 6. start-up: INP = INN = 0 V, Ibias at 0.1 of nominal, servo off
 alter esrv gain = 0

@@ -69,7 +69,7 @@ XMF2  FT2 VBF VDD VDD sg13_lv_pmos w=2u l=10u m=16
 
 * --- bottom: sinks of the folded branches (the pMOS pair's fold nodes) --------------------------------
 * MPX: 3 units (0.086 In) into MND: sets the branch current in regulation (0.35 uA at 27 C).
-XMPX  VGB VBF VDD VDD sg13_lv_pmos w=2u l=10u m=3
+XMPX  VGB VBF VDD VDD sg13_lv_pmos w=2u l=10u m=2
 * MND: the sinks' diode, unit 4u/20u (moderate inversion).
 XMND  VGB VGB VSS VSS sg13_lv_nmos w=4u l=20u m=1
 * MBS1, MBS2: 4 units each: 0.34 In in regulation; 0.6 of the pMOS tail at low CM, through MPC (above
@@ -92,15 +92,15 @@ XMAL2 GN2 VBP VDD VDD sg13_lv_pmos w=1u l=20u
 * 0.1-0.18 V, just above its VDsat, leaving the cascodes room up to OUT = VDD - 0.37 V hot.
 XMB2  M2  X   VSS VSS sg13_lv_nmos w=3u l=10u m=1
 XMB2C VCP IBN M2  VSS sg13_lv_nmos w=3u l=2u m=1
-XMPCB VCP VCP VDD VDD sg13_lv_pmos w=1u l=6u m=1
+XMPCB VCP VCP VDD VDD sg13_lv_pmos w=2.5u l=4u m=1
 * MT1, MT2: the mirror, W/L 0.25, 9 um2: strong inversion and low gm (3.2 uS against the pair's
 * 16 uS), so its 0.73 mV sigma of VT costs 0.2 mV at the input; VSG 0.51-0.57 V puts D1, the
 * balanced output, near the core's mirror gates; the small gate area keeps the pole at D1 high.
-XMT1  FT1 D1  VDD VDD sg13_lv_pmos w=1.5u l=6u
-XMT2  FT2 D1  VDD VDD sg13_lv_pmos w=1.5u l=6u
+XMT1  FT1 D1  VDD VDD sg13_lv_pmos w=16u l=8u ng=4
+XMT2  FT2 D1  VDD VDD sg13_lv_pmos w=16u l=8u ng=4
 * MC1, MC2: pMOS cascodes, W/L 20 in weak inversion (VSD down to 0.14 V hot).
-XMC1  D1  VCP FT1 VDD sg13_lv_pmos w=20u l=1u ng=4
-XMC2  OUT VCP FT2 VDD sg13_lv_pmos w=20u l=1u ng=4
+XMC1  D1  VCP FT1 VDD sg13_lv_pmos w=40u l=2u ng=8
+XMC2  OUT VCP FT2 VDD sg13_lv_pmos w=40u l=2u ng=8
 
 * --- compensation: cc from OUT to VDD, one square MIM plate (1.5 fF/um2) ------------------------------
 XCC   OUT VDD cap_cmim w={sqrt(cc/1.5e-15)*1e-6} l={sqrt(cc/1.5e-15)*1e-6}
