@@ -79,7 +79,8 @@ def columns(boxes):
 
 
 def mos(row, kind, w, l, ng, x, y, strips, gates, sides):
-    """A pfet_lv or nfet_lv; the PCell draws no gate contact, so each finger gets a tab below."""
+    """A pfet_lv, nfet_lv or nfet_hv; the PCell draws no gate contact, so each finger gets a tab
+    below. Returns the device's right edge from x."""
     device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
     place(row.cell, device, x, y)
     strip_boxes = columns(shapes_of(device, "Metal1"))
@@ -104,6 +105,7 @@ def mos(row, kind, w, l, ng, x, y, strips, gates, sides):
         rect(row.cell, "Cont", xc - 0.08, yg - 0.45, xc + 0.08, yg - 0.29)
         rect(row.cell, "Metal1", xc - 0.15, yg - 0.7, xc + 0.15, yg - 0.24)
         row.pin("bottom", xc, yg - 0.585, net)
+    return device.dbbox().right
 
 
 def tap(row, kind, x, y, width, net, side):
@@ -116,8 +118,12 @@ def tap(row, kind, x, y, width, net, side):
     return strip
 
 
-def mos_turned(row, kind, w, l, x, y, bottom, gate, top, dummy=False):
-    """A single-finger device turned by 90 degrees: strips run along x, the gate tab sits right."""
+def mos_turned(row, kind, w, l, x, y, facing, tie, drain, gate):
+    """A single-finger device turned by 90 degrees: strips run along x, the gate tab sits right.
+
+    The drain strip and the gate face the channel on side facing. The source strip is joined in
+    Metal1 to a tap strip at height tie. A dummy (gate None) has every terminal strapped to the
+    source strip; its drain strip gets a pin of net drain unless that is None."""
     device = pcell(kind, {"w": f"{w}u", "l": f"{l}u", "ng": 1})
     turned = device.dbbox().transformed(pya.DTrans(1, False, 0, 0))
     turn = pya.DTrans(1, False, x - turned.left, y - turned.bottom)
@@ -125,28 +131,29 @@ def mos_turned(row, kind, w, l, x, y, bottom, gate, top, dummy=False):
     strips = sorted({(round(b.bottom, 3), round(b.top, 3), round(b.left, 3), round(b.right, 3))
                      for b in (box.transformed(turn) for box in shapes_of(device, "Metal1"))})
     assert len(strips) == 2, strips
+    low, high = strips
+    drain_strip, source_strip = (low, high) if facing == "bottom" else (high, low)
     poly = shapes_of(device, "GatPoly")[0].transformed(turn)
-    middle = (strips[0][2] + strips[0][3]) / 2
-    for (y0, y1, x0, x1), net, side in ((strips[0], bottom, "bottom"), (strips[1], top, "top")):
-        yc = (y0 + y1) / 2
-        rect(row.cell, "Metal1", middle - 0.3, yc - 0.13, middle + 0.3, yc + 0.13)
-        if not (dummy and side == "bottom"):
-            row.pin(side, middle, yc, net)
+    middle = (low[2] + low[3]) / 2
+    ys = (source_strip[0] + source_strip[1]) / 2
+    rect(row.cell, "Metal1", middle - 0.5, ys, middle + 0.5, tie)
+    yd = (drain_strip[0] + drain_strip[1]) / 2
+    rect(row.cell, "Metal1", middle - 0.3, yd - 0.13, middle + 0.3, yd + 0.13)
+    if drain is not None:
+        row.pin(facing, middle, yd, drain)
     yc = poly.center().y
     xr = poly.right
     rect(row.cell, "GatPoly", xr - 0.01, yc - 0.15, xr + 0.55, yc + 0.15)
     rect(row.cell, "Cont", xr + 0.29, yc - 0.08, xr + 0.45, yc + 0.08)
     rect(row.cell, "Metal1", xr + 0.24, yc - 0.15, xr + 0.7, yc + 0.15)
-    if dummy:
-        # every terminal strapped to the upper strip in Metal1
-        low, high = strips[0], strips[1]
+    if gate is None:
+        # every terminal strapped to the source strip in Metal1
         rect(row.cell, "Metal1", xr + 0.24, low[0], xr + 0.7, high[1])
         for y0, y1, x0, x1 in (low, high):
             rect(row.cell, "Metal1", x1 - 0.1, y0, xr + 0.7, y1)
     else:
         rect(row.cell, "Via1", xr + 0.375, yc - 0.095, xr + 0.565, yc + 0.095)
-        row.pins["bottom"].append((xr + 0.47, yc, gate, True))
-    return turned.width(), turned.height()
+        row.pins[facing].append((xr + 0.47, yc, gate, True))
 
 
 # Netlist of the resistor string, unit by unit
@@ -303,22 +310,27 @@ for strips, gates, well in cascodes:
     rect(cas_row.cell, "NWell", x + WELL_MARGIN - 1.0, 1.5 - 0.31, x + WELL_MARGIN + 20.66, 1.5 + 4 + 2.14)
     x += CAS_WELL
 
-# MN6 and MN7 side by side, a substrate tie above them
+# MN6 and MN7 side by side between their cascodes MN6C and MN7C (two 4/2 um fingers each, sources
+# outside), then MSG; a substrate tie above them all
 x += 3.0
 nfet_start = x
-mos(cas_row, "nmos", 1, 16, 1, x, 1.5, ["VSS", "n5"], ["n5"], ["top", "bottom"])
-x += 17.5
-mos(cas_row, "nmos", 1, 16, 1, x, 1.5, ["VSS", "vgc"], ["n5"], ["top", "bottom"])
-x += 16.7
-tap(cas_row, "ptap1", nfet_start, 1.5 + 4 + 0.9, x - nfet_start, "VSS", "top")
+for kind, w, l, ng, strips, gate in [
+        ("nmos", 8, 2, 2, ["x6", "n5", "x6"], "n5"),
+        ("nmos", 0.5, 20, 1, ["x6", "VSS"], "n5"),
+        ("nmos", 0.5, 20, 1, ["VSS", "x7"], "n5"),
+        ("nmos", 8, 2, 2, ["x7", "vgc", "x7"], "n5")]:
+    sides = ["top" if net == "VSS" else "bottom" for net in strips]
+    x += mos(cas_row, kind, w, l, ng, x, 1.5, strips, [gate] * ng, sides) + 1.0
+# MSG's thick oxide reaches 0.27 um past its diffusion and keeps 0.27 um from other diffusion
+x += 0.6
+x += mos(cas_row, "nmosHV", 1, 2, 1, x, 1.5, ["vgc", "VSS"], ["S"], ["bottom", "top"]) + 0.3
+tap(cas_row, "ptap1", nfet_start, 1.5 + 4 + 0.9, round(x - nfet_start, 3), "VSS", "top")
 CAS_WIDTH = x
 
-# M5b and the RSEL switch: pfets in a VDD well, nfets beside it under a substrate tie
+# The RSEL switch: pfets in a VDD well, nfets beside it under a substrate tie
 
 switch_row = Row("switch_row")
 x = 1.0
-mos(switch_row, "pmos", 0.15, 80, 1, x, 1.5, ["VDD", "n5"], ["PB"], ["top", "bottom"])
-x += 82.0
 for source, drain, gate, width in [("VDD", "rselb", "RSEL", 0.5), ("vtop", "VREF", "rselb", 2),
                                    ("rs_4", "VREF", "RSEL", 2)]:
     mos(switch_row, "pmos", width, 0.13, 1, x, 1.5, [source, drain], [gate], ["top", "top"])
@@ -334,24 +346,42 @@ for source, drain, gate, width in [("VSS", "rselb", "RSEL", 0.5), ("vtop", "VREF
 tap(switch_row, "ptap1", nfet_start - 0.5, 1.5 + 2 + 0.9, x - nfet_start, "VSS", "top")
 SWITCH_WIDTH = x
 
-# Mirror row: 26 units interleaved about the centre, one dummy at each end, one VDD well.
-# The units are turned so that the row is 126 um long rather than 294 um.
+# Mirror: two rows of 26 fingers turned by 90 degrees, a dummy at each end of each row, in one VDD
+# well. The rows share the ntap strip between them: each finger's source strip is joined to it in
+# Metal1, and its drain and gate face the channel on its own side. Each row is symmetric about its
+# centre but for the middle pair, which the other row holds the other way round, and the second
+# row swaps M1 and M2, so M1, M2, M3 and M5 all have the array's centroid.
 
-MIRROR_PITCH = 4.5
+MIRROR_PITCH = 5.5
+FINGER = pcell("pmos", {"w": "4u", "l": "6u", "ng": 1})
+FINGER_WIDTH = FINGER.dbbox().height()
+FINGER_HEIGHT = FINGER.dbbox().width()
 half = list("ABCCBAABCCBA")
-units = ["dummy"] + half + ["C", "D"] + half[::-1] + ["dummy"]
+swapped = [{"A": "B", "B": "A"}.get(unit, unit) for unit in half]
+mirror_units = [["dummy"] + half + ["C", "D"] + half[::-1] + ["dummy"],
+                ["dummy"] + swapped + ["D", "C"] + swapped[::-1] + ["dummy"]]
 drain_net = {"A": "d1", "B": "d2", "C": "vtop", "D": "d5"}
-assert units.count("A") == 8 and units.count("B") == 8 and units.count("C") == 9
+for units in mirror_units:
+    assert [units.count(u) for u in "ABCD"] == [8, 8, 9, 1], units
 mirror_row = Row("mirror_row")
-for slot, unit in enumerate(units):
-    x = slot * MIRROR_PITCH
-    if unit == "dummy":
-        width, height = mos_turned(mirror_row, "pmos", 3, 9, x, 0.0, "VDD", "VDD", "VDD", dummy=True)
-    else:
-        width, height = mos_turned(mirror_row, "pmos", 3, 9, x, 0.0, drain_net[unit], "PB", "VDD")
-MIRROR_WIDTH = (len(units) - 1) * MIRROR_PITCH + width
-tap(mirror_row, "ntap1", 0.3, height + 0.6, MIRROR_WIDTH - 0.6, "VDD", "top")
-rect(mirror_row.cell, "NWell", 0.0, 0.0, MIRROR_WIDTH, height + 1.84)
+mirror_tap = FINGER_HEIGHT + 0.6
+mirror_slots = {}
+for number, (units, facing) in enumerate(zip(mirror_units, ("bottom", "top"))):
+    # the upper row starts 0.6 um above the 1 um tap strip
+    y = 0.0 if facing == "bottom" else mirror_tap + 1.6
+    for slot, unit in enumerate(units):
+        mirror_slots.setdefault(unit, []).append((number, slot))
+        if unit == "dummy":
+            # the lower row's dummies bring VDD to the channel below
+            drain, gate = ("VDD" if facing == "bottom" else None), None
+        else:
+            drain, gate = drain_net[unit], "PB"
+        mos_turned(mirror_row, "pmos", 4, 6, slot * MIRROR_PITCH, y, facing, mirror_tap + 0.5,
+                   drain, gate)
+MIRROR_WIDTH = (len(mirror_units[0]) - 1) * MIRROR_PITCH + FINGER_WIDTH
+place(mirror_row.cell, pcell("ntap1", {"w": f"{round(MIRROR_WIDTH - 0.6, 3)}u", "l": "1u"}),
+      0.3, mirror_tap)
+rect(mirror_row.cell, "NWell", 0.0, 0.0, MIRROR_WIDTH, 2 * FINGER_HEIGHT + 2.2)
 
 # Stacking: rows and the channels between them
 
@@ -532,7 +562,7 @@ for net, x in spine_x.items():
         rect(top, "Via3", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
 
 # ports, labelled on metal in the top cell
-for net in ("VDD", "VSS", "PB", "VA", "VB", "RSEL", "VREF"):
+for net in ("VDD", "VSS", "PB", "VA", "VB", "RSEL", "VREF", "S"):
     if net in spine_x:
         x = spine_x[net]
         ys = [ch.track_y(net) for ch in net_channels[net]]
@@ -577,6 +607,13 @@ for group in GROUPS:
     x = sum(slot for _, slot in spots) / len(spots) * RES_PITCH
     y = sum(number for number, _ in spots) / len(spots)
     print(f"{group} centroid: x {x:.2f} um, row {y:.3f}")
+centre = (len(mirror_units[0]) - 1) / 2 * MIRROR_PITCH + FINGER_WIDTH / 2
+print(f"mirror centre: x {centre:.2f} um, row 0.500")
+for unit, name in (("A", "M1"), ("B", "M2"), ("C", "M3"), ("D", "M5")):
+    spots = mirror_slots[unit]
+    x = sum(slot for _, slot in spots) / len(spots) * MIRROR_PITCH + FINGER_WIDTH / 2
+    y = sum(number for number, _ in spots) / len(spots)
+    print(f"{name} centroid: x {x:.2f} um, row {y:.3f}")
 print(f"cell {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
 # GDS and picture

@@ -81,21 +81,21 @@ it with a Via1.
 
 ![mg_core layout](mg_core_layout.png)
 
-From the bottom up (the cell is 174.3 x 258.4 um, 45032 um²):
+From the bottom up (the cell is 174.3 x 264.0 um, 46001 um²):
 
 | Group | Placement |
 |---|---|
 | Q1, Q2 | 11 x 11 npn13G2 array at 8.5 um pitch. Q1 is the centre 3 x 3, Q2 the rest of the inner 9 x 9, and a ring of dummies with every terminal on VSS surrounds them. A ptap strip runs above each row of units. |
 | R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
-| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. MN6 and MN7 sit side by side to the right under a ptap strip. |
-| M5b, RSEL switch | M5b and the three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
-| M1, M2, M3, M5 | One row of 28 units turned by 90 degrees at 4.5 um pitch in one VDD well, in the order `- ABCCBAABCCBA CD ABCCBAABCCBA -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD). |
+| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 1/2 um), all under one ptap strip. |
+| RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
+| M1, M2, M3, M5 | Two rows of 26 fingers of 4/6 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 
 VA and VB have Metal4 lines side by side over the same length. Their extracted wiring
-differs (VA 65 fF, VB 36 fF) because VA also runs over the three rows of the npn array that hold
+differs (VA 66 fF, VB 34 fF) because VA also runs over the three rows of the npn array that hold
 Q1, while VB meets Q2 through R1. A substrate-tie ring surrounds the cell, and the VSS line is
 tied to it at both ends. Every port is labelled in the top cell, on Metal4 where the net has a
-Metal4 line and on Metal3 for RSEL and VREF.
+Metal4 line and on Metal3 for RSEL, VREF and S.
 
 The resistor centroids, as printed by the script (x from the rows' left edge, row 0 or 1):
 
@@ -110,7 +110,7 @@ R1 has 13 units, so its split over the two rows (7 and 6) can't put its row cent
 than 0.04 of a row to the others.
 
 The script also prints two figures of its own layout. They are measurements, and signoff's DRC
-judges the rules. From `make layout` on 2026-12-25:
+judges the rules. From `make layout` on 2026-12-26:
 
 | Figure | Value |
 |---|---|
