@@ -10,7 +10,11 @@ Cl vref 0 10p
 set filetype=binary
 optran 0 0 0 200n 100u 0
 op
-write psrr_op.raw v(vref) v(pb) v(vdd)
+let vtop = v(x1.xcore.vtop)
+let d1 = v(x1.xcore.d1)
+let d2 = v(x1.xcore.d2)
+let va = v(x1.va)
+write psrr_op.raw v(vref) v(pb) v(vdd) vtop d1 d2 va
 ac dec 20 10 100Meg
 write psrr.raw v(vref) v(vdd)
 .endc

@@ -353,7 +353,8 @@ SWITCH_WIDTH = x
 # row swaps M1 and M2, so M1, M2, M3 and M5 all have the array's centroid.
 
 MIRROR_PITCH = 5.5
-FINGER = pcell("pmos", {"w": "4u", "l": "6u", "ng": 1})
+FINGER_W, FINGER_L = 4, 8.5
+FINGER = pcell("pmos", {"w": f"{FINGER_W}u", "l": f"{FINGER_L}u", "ng": 1})
 FINGER_WIDTH = FINGER.dbbox().height()
 FINGER_HEIGHT = FINGER.dbbox().width()
 half = list("ABCCBAABCCBA")
@@ -376,7 +377,7 @@ for number, (units, facing) in enumerate(zip(mirror_units, ("bottom", "top"))):
             drain, gate = ("VDD" if facing == "bottom" else None), None
         else:
             drain, gate = drain_net[unit], "PB"
-        mos_turned(mirror_row, "pmos", 4, 6, slot * MIRROR_PITCH, y, facing, mirror_tap + 0.5,
+        mos_turned(mirror_row, "pmos", FINGER_W, FINGER_L, slot * MIRROR_PITCH, y, facing, mirror_tap + 0.5,
                    drain, gate)
 MIRROR_WIDTH = (len(mirror_units[0]) - 1) * MIRROR_PITCH + FINGER_WIDTH
 place(mirror_row.cell, pcell("ntap1", {"w": f"{round(MIRROR_WIDTH - 0.6, 3)}u", "l": "1u"}),

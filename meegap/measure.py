@@ -319,3 +319,23 @@ def overshoot(time, vref, vdd, nominal):
         raise Unjudgeable(f"v(vdd) ends at {final:.4g} V: no supply ramp")
     k = max(int(started[0]) - 1, 0)
     return float(np.max(vref[k:])), time_above(time[k:], vref[k:], OVERSHOOT * nominal)
+
+
+def headroom(vdd, pb, vtop, d1, d2, va):
+    """The mirror's and cascodes' headroom from node voltages, the worst over a sweep.
+
+    VSD of M1, M2 (VDD - D1, VDD - D2) and M3 (VDD - VTOP), VDD - PB, D1 - VTOP (the point
+    farthest from zero, in mV) and the cascodes' VTOP - VA. Every input has the same length.
+    """
+    nodes = {"v(vdd)": vdd, "v(pb)": pb, "vtop": vtop, "d1": d1, "d2": d2, "va": va}
+    values = {name: np.atleast_1d(finite(name, np.asarray(node, float))) for name, node in nodes.items()}
+    if len({array.size for array in values.values()}) != 1:
+        raise Unjudgeable("the headroom nodes are not all over the same points")
+    supply, gate, top = values["v(vdd)"], values["v(pb)"], values["vtop"]
+    offset = values["d1"] - top
+    return [("vsd_m1_v", float(np.min(supply - values["d1"]))),
+            ("vsd_m2_v", float(np.min(supply - values["d2"]))),
+            ("vsd_m3_v", float(np.min(supply - top))),
+            ("vdd_pb_v", float(np.min(supply - gate))),
+            ("d1_vtop_mv", float(1e3 * offset[np.argmax(np.abs(offset))])),
+            ("vtop_va_v", float(np.min(top - values["va"])))]

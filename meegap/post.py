@@ -35,27 +35,44 @@ def operating_point(folder, name, *vectors, optional=()):
     return {vector: float(m.finite(f"v({vector}) in {name}", plot.vector(f"v({vector})"))[0]) for vector in names}
 
 
+HEADROOM = ("vtop", "d1", "d2", "va")        # the mirror's nodes, where a deck writes them
+
+
+def _headroom(values):
+    """Headroom figures where the deck wrote the mirror's nodes; none from older decks and cases."""
+    found = [node for node in HEADROOM if node in values]
+    if not found:
+        return []
+    if len(found) != len(HEADROOM):
+        raise m.Unjudgeable(f"the deck wrote {', '.join(found)} but not every one of {', '.join(HEADROOM)}")
+    return m.headroom(values["vdd"], values["pb"], *(values[node] for node in HEADROOM))
+
+
+def _sweep_nodes(plot):
+    return {node: plot.vector(f"v({node})") for node in ("vdd", "pb", *HEADROOM) if plot.has(f"v({node})")}
+
+
 def tempco(folder, nominal):
     plot = _plot(folder, "tempco.raw", ("temp-sweep", "temp"))
     temp, vref = plot.scale, plot.vector("v(vref)")
     m.check_plausible(vref, plot.vector("v(pb)"), plot.vector("v(vdd)"), nominal, ("T", temp), " C")
     tc, vmin, vmax = m.box_tempco(temp, vref, nominal)
-    return [("tc_ppm", tc), ("vref_min_v", vmin), ("vref_max_v", vmax)]
+    return [("tc_ppm", tc), ("vref_min_v", vmin), ("vref_max_v", vmax), *_headroom(_sweep_nodes(plot))]
 
 
 def line(folder, nominal):
     plot = _plot(folder, "line.raw", ("v-sweep", "supply"))
     vdd, vref = plot.vector("v(vdd)"), plot.vector("v(vref)")
     m.check_plausible(vref, plot.vector("v(pb)"), vdd, nominal, ("VDD", vdd), " V")
-    return [("line_pct_per_v", m.line_regulation(vdd, vref, nominal))]
+    return [("line_pct_per_v", m.line_regulation(vdd, vref, nominal)), *_headroom(_sweep_nodes(plot))]
 
 
 def psrr(folder, nominal):
-    op = operating_point(folder, "psrr_op.raw", "vref", "pb", "vdd")
+    op = operating_point(folder, "psrr_op.raw", "vref", "pb", "vdd", optional=HEADROOM)
     m.check_plausible(op["vref"], op["pb"], op["vdd"], nominal)
     plot = _plot(folder, "psrr.raw", "frequency", complex_=True)
     at_1k, at_dc = m.psrr_db(plot.scale, plot.vector("v(vref)"), plot.vector("v(vdd)"))
-    return [("psrr_1k_db", at_1k), ("psrr_dc_db", at_dc)]
+    return [("psrr_1k_db", at_1k), ("psrr_dc_db", at_dc), *_headroom(op)]
 
 
 def loop(folder, nominal):

@@ -192,3 +192,27 @@ def test_rsel_gives_the_nominal():
     assert (m.nominal_vref("0"), m.nominal_vref("1.0"), m.nominal_vref(1)) == (0.6, 0.8, 0.8)
     with pytest.raises(m.Unjudgeable):
         m.nominal_vref("2")
+
+
+def test_headroom_known_point():
+    found = dict(m.headroom(1.08, 0.78, 0.82, 0.8202, 0.8199, 0.48))
+    assert found["vsd_m1_v"] == pytest.approx(0.2598) and found["vsd_m2_v"] == pytest.approx(0.2601)
+    assert found["vsd_m3_v"] == pytest.approx(0.26) and found["vdd_pb_v"] == pytest.approx(0.30)
+    assert found["d1_vtop_mv"] == pytest.approx(0.2) and found["vtop_va_v"] == pytest.approx(0.34)
+
+
+def test_headroom_takes_the_worst_point_in_either_order():
+    vdd = np.array([1.08, 1.32])
+    pb, vtop, va = np.array([0.70, 1.00]), np.array([0.80, 0.81]), np.array([0.70, 0.48])
+    d1 = vtop + np.array([-0.0005, 0.0002])
+    for order in (slice(None), slice(None, None, -1)):
+        found = dict(m.headroom(vdd[order], pb[order], vtop[order], d1[order], vtop[order], va[order]))
+        assert found["vsd_m3_v"] == pytest.approx(0.28) and found["vdd_pb_v"] == pytest.approx(0.32)
+        assert found["d1_vtop_mv"] == pytest.approx(-0.5) and found["vtop_va_v"] == pytest.approx(0.10)
+
+
+def test_headroom_refuses_garbled_nodes():
+    with pytest.raises(m.Unjudgeable):
+        m.headroom([1.08, 1.2], [0.7, 0.8], [0.8, np.nan], [0.8, 0.8], [0.8, 0.8], [0.5, 0.5])
+    with pytest.raises(m.Unjudgeable, match="same points"):
+        m.headroom([1.08, 1.2], [0.7, 0.8], [0.8], [0.8, 0.8], [0.8, 0.8], [0.5, 0.5])

@@ -187,3 +187,30 @@ def test_startup_peak_counts_only_after_the_ramp_starts(tmp_path):
     code, out, err = post_here("startup", tmp_path)
     assert code == 0, err
     assert figures(out)["vref_peak_v"] == pytest.approx(0.72, abs=1e-9)
+
+
+def _tempco_with_nodes(folder, nodes):
+    """A flat 0.6 V tempco sweep with the mirror's nodes given in nodes {name: value}."""
+    from meegap import raw
+
+    temps = np.arange(-40.0, 125.1, 5.0)
+    columns = {"temp": temps, "vref": np.full_like(temps, 0.6), "pb": np.full_like(temps, 0.8),
+               "vdd": np.full_like(temps, 1.08), **{name: np.full_like(temps, value) for name, value in nodes.items()}}
+    variables = [(name, "temperature" if name == "temp" else "voltage") for name in columns]
+    raw.write(folder / "tempco.raw", [("test", "tempco", variables, np.column_stack(list(columns.values())))])
+
+
+def test_tempco_prints_headroom_from_the_mirror_nodes(tmp_path):
+    _tempco_with_nodes(tmp_path, {"vtop": 0.8, "d1": 0.8003, "d2": 0.8, "va": 0.5})
+    code, out, err = post_here("tempco", tmp_path)
+    assert code == 0, err
+    found = figures(out)
+    assert found["vsd_m3_v"] == pytest.approx(0.28) and found["vsd_m1_v"] == pytest.approx(0.2797)
+    assert found["vdd_pb_v"] == pytest.approx(0.28) and found["d1_vtop_mv"] == pytest.approx(0.3)
+    assert found["vtop_va_v"] == pytest.approx(0.3)
+
+
+def test_tempco_with_some_mirror_nodes_fails(tmp_path):
+    _tempco_with_nodes(tmp_path, {"vtop": 0.8, "d1": 0.8})
+    code, out, err = post_here("tempco", tmp_path)
+    assert code != 0 and "not every one" in err
