@@ -105,11 +105,14 @@ lvs: layout
 
 # Magic writes the npn13G2 without selft, and the kit's default self-heating network stalls the
 # solver on the dummies, which carry no current. The netlist that the configurations name gets
-# selft=0 on every npn13G2, as in the schematic. The extraction runs with that name emptied,
-# because signoff extract refuses a configuration whose named netlist does not exist yet.
+# selft=0 on every npn13G2, as in the schematic, and leaves out the 40 dummy npn13G2 whose four
+# terminals all sit on VSS: they carry nothing and cost CI time. The extraction runs with that
+# name emptied, because signoff extract refuses a configuration whose named netlist does not
+# exist yet.
 $(EXTRACTED): build/gds/mg_core.gds spice/mg_core.spice
 	signoff extract -D selft0= signoff/mg_core.toml mg_core
-	sed -E '/^X.* npn13g2( |$$)/I{/selft=/!s/$$/ selft=0/}' build/extracted/mg_core.spice > $@
+	sed -E -e '/^X[^ ]* VSS VSS VSS VSS npn13g2( |$$)/Id' \
+	  -e '/^X.* npn13g2( |$$)/I{/selft=/!s/$$/ selft=0/}' build/extracted/mg_core.spice > $@
 
 build/gds/mg_core.gds: layout/mg_core.py
 	klayout -zz -r layout/mg_core.py

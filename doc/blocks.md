@@ -33,7 +33,18 @@ offset it adds is about 1 uV.
 Both pairs fold into one summing stage whose top mirror is referenced to VDD. OUT then follows
 a step on VDD with no change at the inputs, which is what the core's mirror gates need. The
 compensation capacitor (5 pF MIM, `cc`) also goes from OUT to VDD. Note that PB carries about
-6 pF of mirror gates besides it.
+15 pF of mirror gates besides it.
+
+The top must let OUT reach PB's highest point, VDD - 0.295 V at the fast corner, 125 C, with
+60 dB of gain. At 125 C a pfet needs about 4 VT (0.14 V) of VSD to leave triode, and OUT's top is
+the mirror MT2 and the cascode MC2 in series, so the top is sized for the least VDsat:
+MT1/MT2 are 16/8 um (W/L 2, moderate inversion, 128 um² each, so their VT mismatch costs about
+0.25 mV at the input), MC1/MC2 are 40/2 um (W/L 20, weak inversion), and the cascode bias diode
+MPCB (2.5/4 um) leaves MT2 a VSD of 0.07-0.11 V, a little under its VDsat, and gives MC2 the
+rest. MT1's gate D1, the balanced output, then sits
+near the core's mirror gates at every corner, because MT1 and a core mirror unit run at similar
+current densities. The folded branches carry 2 units of MPX (0.23 In), which raises the output
+resistance. A top of W/L 0.25 in strong inversion, as first built, gave 41 dB at VDD - 0.27 V.
 
 The kit's nMOS devices have a low output resistance in weak inversion, so every nMOS mirror fed
 from IBN is cascoded and the output's nMOS cascodes are regulated (MA1, MA2). Without that the
@@ -44,15 +55,17 @@ sources 0.45 uA each, mirror 0.40 uA each, bottom sinks 0.35 uA each; 3.3 uA fro
 Ibias. V(IBN) is 0.41 V at tt, 0.57 V at slow and -40 C, 0.20 V at fast and 125 C.
 
 The amplifier's testbench (`benches/amp.sp`, `make amp`) feeds IBN from a PTAT current source,
-loads OUT with 3 pF to VDD and holds OUT at VDD - 0.55 V with a slow servo on INP. It prints:
+loads OUT with 3 pF to VDD and holds OUT with a slow servo on INP at the gate of one core mirror
+unit fed the core's unit current (a PTAT stand-in, 0.29 uA at 27 C), which is where the loop
+holds PB at that corner and temperature. It prints:
 
 | Figure | Meaning |
 |---|---|
-| vos_uv | INP - INN that puts OUT at VDD - 0.55 V, CM 0.6 V (systematic offset) |
+| vos_uv | INP - INN that puts OUT at the mirror unit's gate, CM 0.6 V (systematic offset) |
 | iamp_ua | current from VDD less Ibias |
 | dvin_dvdd_uv_per_v | change of the offset per volt of VDD |
 | vos_cm_span_uv | spread of the offset over CM 0.38-0.78 V |
-| gain_db, gain_top_db, gain_bot_db | DC gain with OUT at VDD - 0.55, 0.37 and 0.75 V |
+| gain_db, gain_top_db, gain_bot_db | DC gain with OUT at the mirror unit's gate, at VDD - 0.295 V and at VDD - 0.75 V |
 | f_dom_hz, p2_mhz | dominant pole, and where the phase reaches -135 degrees |
 | gm_us, gm_spread_pct | Gm at CM 0.6 V, and its largest deviation over CM 0.05-0.8 V |
 | handover_v | CM above which the nMOS pair carries 95% of the tail |

@@ -26,33 +26,52 @@ puts VTOP at 0.800 V at 27 C, tt. The branch current is about 2.3 uA at 27 C, tt
 
 ## Mirror and cascodes
 
-The mirror unit is a pfet_lv of 3/9 um (W/L 0.33), about 0.3 uA a unit at 27 C, so it runs in
-moderate inversion at long L. VSG is 0.38-0.55 V over the corners, which keeps PB inside the
-amplifier's output range (VDD - 0.37 V to VDD - 0.75 V). A unit of W/L 5 put PB within 0.21 V of
-VDD when hot, and a unit of 3/15 um left M3 at the edge of saturation when hot (VSD 0.28 V
-against VDsat 0.27 V), which cost 10 dB of PSRR. At W/L 0.33 gds/I is 0.12 /V at 125 C, and
-with 27 um² a unit M3 matches M1 to about 0.4% (one sigma).
+The mirror is built from one pfet_lv finger of 4/8.5 um, two fingers to a unit (W/L 0.94 a
+unit, 68 um²), about 0.3 uA a unit at 27 C. The unit is sized between two bounds. At 1.08 V,
+M3's drain sits at VTOP, so it has only VDD - VTOP across it (0.26 V at the slow corner, where
+VTOP is 2.5% high hot), and VSD - VDsat shrinks with a narrower unit. At 1.32 V and 125 C at the
+fast corner the unit's VSG is PB's distance from VDD, and the amplifier keeps 60 dB of gain only
+up to VDD - 0.295 V, so a wider unit pushes PB out of its range. The bounds, from the headroom
+bench on the schematic:
 
-M3's drain sits at VTOP, so at 1.08 V it has only 0.28 V across it. M1 and M2 are therefore held
-at the same drain voltage by the cascodes MC1 and MC2 (eight fingers of 4/2 um each), whose gate
-is VGC = VTOP - VSG(MR). MR is one finger of the same 4/2 um run at I/8, the current density of
-each cascode finger, so D1 and D2 sit within a few mV of VTOP across PVT. Equal VSD gives equal
-gds/I, which the loop then cancels in line regulation, PSRR and the hot sag. MC1, MC2, MR and
-MC5 each sit in an n-well of their own tied to their source, so there is no body effect and
-D1 - VTOP does not move with VDD.
+| Unit (W/L) | Least VSD - VDsat of M1-M3 at 1.08 V | Least VDD - PB at 1.32 V |
+|---|---|---|
+| 3/9 um (0.33), as first built | 26 mV (slow, 125 C) | 0.38 V |
+| 2 x 4/6 um (1.33) | 88 mV | 0.272 V |
+| 2 x 3/6 um (1.0) | 78 mV | 0.289 V |
+| 2 x 4/8.5 um (0.94), as built | 75 mV (slow, 125 C); 80 mV at fast_mos | 0.295 V (fast, 125 C) |
+
+The two bounds do not overlap with this amplifier: 80 mV of headroom everywhere needs W/L 1.1
+or more, and the amplifier's top needs 0.94 or less. We took the amplifier's gain, because its
+offset enters VREF gained by R2/R1, and PSRR at the slow corner, 125 C, 1.08 V still reads over
+60 dB with 75 mV. The miss is listed in `signoff/pending`.
+
+M1 and M2 are held at M3's drain voltage by the cascodes MC1 and MC2 (eight fingers of 4/2 um
+each), whose gate is VGC = VTOP - VSG(MR). MR is one finger of the same 4/2 um run at I/8, the
+current density of each cascode finger, so D1 and D2 sit within a fraction of a mV of VTOP hot.
+Equal VSD gives equal gds/I, which the loop then cancels in line regulation, PSRR and the hot
+sag. MC1, MC2, MR and MC5 each sit in an n-well of their own tied to their source, so there is no
+body effect and D1 - VTOP does not move with VDD. Cold, the cascode fingers sit at VSD = VTOP -
+VA of about 0.1 V, right at their VDsat, while the diode MR sits at 0.46 V, so DIBL leaves D1 2
+to 3 mV above VTOP. No row needs the cold figure, so MR's drain gets no replica of VA.
 
 MR's current comes from M5, one mirror unit (I/8): M5 feeds MN6, and MN7 copies the current out
 of VGC. M3 has a ninth unit that supplies MR, so the string still carries I (M1 = M2 = 8 units,
-M3 = 9, M5 = 1). MC5 holds M5's drain at VTOP too, so M5 follows VDD as M3's units do. MN6 and
-MN7 are 1/16 um in strong inversion, so the copy holds within a few % over PVT (a 4% error
-moves VTOP by 0.5%).
+M3 = 9, M5 = 1). MC5 holds M5's drain at VTOP too, so M5 follows VDD as M3's units do. The kit's
+nfet_lv has a gds/I near 0.1 /V at any length, and MN6's drain (its own gate, 0.3-0.64 V) and
+MN7's (VGC, 0.35-0.54 V) differ, so a plain pair of 1/16 um devices copied 1.7% high at fast_mos,
+125 C. MN6 and MN7 are therefore self-cascoded: a long bottom device (0.5/20 um) under a wide top
+device (8/2 um) on the same gate. The bottoms then sit at nearly the same VDS, and the copy holds
+within 0.1% hot at tt and fast_mos and within 0.8% at slow, 125 C. A 1% error of the copy moves
+VTOP by about 0.12%.
 
 The cascodes have a zero state of their own: with PB pulled low at start-up and VTOP near VDD,
-MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. M5b, a 0.15/80 um
-pfet with no cascode, feeds MN6 about 0.6% of MR's current and pulls VGC down. Its share moves
-VREF by under 0.1%. A drain of M1 above VTOP could in principle hold a second state with M3 in
-triode; runs started from VTOP, D1 and D2 near VDD return to the regulating point
-(doc/failures.md).
+MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. MSG, a
+thick-oxide nfet of 1/2 um from VGC to VSS, is driven by the start-up node S, so it pulls VGC
+down exactly while the start-up kicks PB. In regulation S sits within 10 mV of VSS and MSG leaks
+pA into VGC. An earlier bleed from PB into MN6 ran MR 0.8% dense hot. A drain of M1 above VTOP
+could in principle hold a second state with M3 in triode; runs started from VTOP, D1 and D2 near
+VDD return to the regulating point (`doc/failures.md`).
 
 The RSEL inverter uses minimum devices. The two transmission gates carry no DC current, only
 the load's charge. The pfet passes 0.8 V and the nfet helps at 0.6 V; w 2 um keeps the on
@@ -69,6 +88,7 @@ resistance under 50 kOhm at 1.08 V.
 | VB | out | R1 and R2b node, the amplifier's INP |
 | RSEL | in | 0: VREF = 0.600 V, 1: VREF = 0.800 V |
 | VREF | out | the reference, into up to 10 pF |
+| S | in | the start-up node, high while the start-up kicks; MSG's gate |
 
 ## Layout
 
@@ -89,7 +109,7 @@ From the bottom up (the cell is 174.3 x 264.0 um, 46001 um²):
 | R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
 | MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 1/2 um), all under one ptap strip. |
 | RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
-| M1, M2, M3, M5 | Two rows of 26 fingers of 4/6 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
+| M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.5 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 
 VA and VB have Metal4 lines side by side over the same length. Their extracted wiring
 differs (VA 66 fF, VB 34 fF) because VA also runs over the three rows of the npn array that hold
