@@ -3,7 +3,8 @@
 Each case is a folder that stands for one run folder ($SIGNOFF_DIR) of a bench, holding the raw
 files that the bench's deck would write, made here from known waveforms so that the figures are
 known exactly. Every file is generated: its Title says so, and tests/test_cases.py checks that
-this script still writes the committed bytes. The expected figures are in tests/test_post.py.
+this script still writes the committed files (values to their last few bits, which differ between
+machines). The expected figures are in tests/test_post.py.
 
 The loop cases hold what benches/tian_probe.inc would record around a known return ratio T: the
 break is modelled as a two-port with y11 = y22 = 1/2, y12 = T and y21 = 0 (unilateral, so Tian's
