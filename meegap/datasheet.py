@@ -238,12 +238,12 @@ class Run:
 
 def git_show(root, path):
     """The bytes of path at HEAD, or None where HEAD holds no such file."""
-    done = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{path}"], capture_output=True, timeout=60)
+    done = subprocess.run(["git", "-C", str(root), "show", f"HEAD:{path}"], capture_output=True)
     return done.stdout if done.returncode == 0 else None
 
 
 def head_commit(root):
-    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     if done.returncode != 0:
         raise DatasheetError(f"{root} is not a git checkout with a commit: {done.stderr.strip()}")
     return done.stdout.strip()
@@ -252,9 +252,9 @@ def head_commit(root):
 def layout_words(root):
     """The commit that holds doc/mg_core_layout.png, or that the working tree's copy is not committed."""
     done = subprocess.run(["git", "-C", str(root), "log", "-1", "--format=%h of %cs", "--", LAYOUT_PNG],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--", LAYOUT_PNG],
-                             capture_output=True, text=True, timeout=60)
+                             capture_output=True, text=True)
     if done.returncode != 0 or not done.stdout.strip() or changed.stdout.strip():
         return "the working tree's copy, not committed"
     return f"as committed in {done.stdout.strip()}"

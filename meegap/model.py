@@ -257,7 +257,7 @@ def model_deck(osdi, card, vdd, rsel, temps=TEMPS_C, name="model"):
 def _plots(folder, name, text, environment, count):
     raw = folder / f"{name}.raw"
     raw.unlink(missing_ok=True)
-    ngspice.run(folder, name, text, environment, timeout_s=900)
+    ngspice.run(folder, name, text, environment)
     plots = read(raw)
     if len(plots) != count:
         raise Unjudgeable(f"{name}.raw holds {len(plots)} plots, not the {count} that the deck writes")
@@ -342,7 +342,7 @@ def compile_model(folder):
     if not openvaf:
         raise Unjudgeable("openvaf is not on the PATH")
     out = Path(folder) / "meegap.osdi"
-    done = subprocess.run([openvaf, str(VERILOG_A), "-o", str(out)], capture_output=True, text=True, timeout=300)
+    done = subprocess.run([openvaf, str(VERILOG_A), "-o", str(out)], capture_output=True, text=True)
     if done.returncode != 0 or not out.exists():
         raise Unjudgeable(f"openvaf failed on {VERILOG_A.name}: {(done.stderr or done.stdout).strip()[:240]}")
     return out
@@ -574,7 +574,7 @@ def card_text(corner, params, figures, run_line):
 def _commit():
     try:
         done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
-                              capture_output=True, text=True, timeout=30)
+                              capture_output=True, text=True)
     except OSError:
         return "unknown (no git)"
     return done.stdout.strip() or "unknown"

@@ -9,7 +9,6 @@ from .measure import Unjudgeable
 
 ERROR = re.compile(r"^[ \t]*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"no such vector|is not available or has zero length|unable to open|cannot open|^undefined parameter|too (few|many) parameters", re.I | re.M)
-TIMEOUT_S = 300
 
 
 def environment(folder):
@@ -29,10 +28,11 @@ def environment(folder):
     return env
 
 
-def run(folder, name, text, env, timeout_s=TIMEOUT_S):
+def run(folder, name, text, env):
     """Write NAME.sp into folder, run it in batch mode and return its log.
 
-    Raises Unjudgeable on an ngspice error in the log, a non-zero exit or a run over timeout_s.
+    Raises Unjudgeable on an ngspice error in the log, a non-zero exit or a signal. No clock stops the
+    run: each deck bounds its own work by ngspice's counts (iterations, stepping, transient op steps).
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
@@ -41,17 +41,17 @@ def run(folder, name, text, env, timeout_s=TIMEOUT_S):
     with open(log, "w") as stream:
         try:
             done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, stdout=stream,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, timeout=timeout_s)
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         except OSError as error:
             raise Unjudgeable(f"ngspice did not start: {error.strerror or error}") from None
-        except subprocess.TimeoutExpired:
-            raise Unjudgeable(f"ngspice ran over {timeout_s:g} s on {path.name}, and was stopped") from None
     output = log.read_text(errors="replace")
     if found := ERROR.search(output):
         # the match's line and the two after it say what failed
         lines = output[output.rfind("\n", 0, found.start()) + 1:].split("\n")[:3]
         said = " / ".join(line.strip() for line in lines if line.strip())
         raise Unjudgeable(f"ngspice failed on {path.name}: {said[:240]} (see {log})")
+    if done.returncode < 0:
+        raise Unjudgeable(f"ngspice was killed by signal {-done.returncode} on {path.name} (see {log})")
     if done.returncode != 0:
         raise Unjudgeable(f"ngspice exited with {done.returncode} on {path.name} (see {log})")
     return output

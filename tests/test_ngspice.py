@@ -1,5 +1,7 @@
 """The ngspice runner of the command benches."""
 
+import subprocess
+
 import pytest
 
 from meegap import ngspice
@@ -48,3 +50,39 @@ def test_run_fails_on_an_unknown_subcircuit(tmp_path, monkeypatch):
     deck = "* unknown\nv1 a 0 1\nx1 a 0 nokit_cell\n.control\nop\n.endc\n.end\n"
     with pytest.raises(Unjudgeable, match="unknown.sp"):
         ngspice.run(tmp_path, "unknown", deck, ngspice.environment(tmp_path))
+
+
+def test_run_has_no_clock(tmp_path, monkeypatch):
+    """Nothing stops ngspice by the clock: a long run ends by ngspice's own counts or not at all."""
+    seen = {}
+
+    def finished(command, **options):
+        seen.update(options)
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", finished)
+    ngspice.run(tmp_path, "quiet", "* quiet\n.end\n", {})
+    assert "timeout" not in seen
+
+
+def test_run_fails_on_a_missing_include(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    deck = f"* missing\n.include {tmp_path / 'nowhere.spice'}\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(Unjudgeable, match="ngspice failed on missing.sp: .*nowhere.spice"):
+        ngspice.run(tmp_path, "missing", deck, ngspice.environment(tmp_path))
+
+
+def test_run_fails_when_ngspice_crashes(tmp_path, monkeypatch):
+    bin_folder = tmp_path / "bin"
+    bin_folder.mkdir()
+    (bin_folder / "ngspice").write_text("#!/bin/sh\nkill -SEGV $$\n")
+    (bin_folder / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_folder))
+    with pytest.raises(Unjudgeable, match="killed by signal 11 on crash.sp"):
+        ngspice.run(tmp_path, "crash", "* crash\n.end\n", {"PATH": str(bin_folder)})
+
+
+def test_run_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(Unjudgeable, match="ngspice did not start"):
+        ngspice.run(tmp_path, "absent", "* absent\n.end\n", {"PATH": str(tmp_path)})

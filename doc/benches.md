@@ -101,6 +101,10 @@ fails, VREF has not settled (it moves more than 0.1% over the last 20 us) or lie
 supply, or the typical VREF lies outside ±10% of nominal. A sample that ends far from typical,
 even a dead one, is a value (`in_band = 0`), not an error.
 
-Both command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
-the log, a non-zero exit or a run over 5 minutes. Run by hand, without signoff's start-up file,
-it writes one like it (one thread, the kit's OSDI models) into the run folder.
+The command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
+the log, a non-zero exit or a crash. No clock stops a run, because a slow machine must not turn
+a good run into a failure. The decks bound their own work with ngspice's counts instead: Newton's
+method stops after 100 iterations, the power-on decks switch gmin and source stepping off
+(`optran 1 0 0` or `optran 0 0 0`), and every transient op has a fixed largest step and end time,
+which it reaches or stops on "timestep too small". Run by hand, without signoff's start-up file,
+the runner writes one like it (one thread, the kit's OSDI models) into the run folder.
