@@ -106,5 +106,9 @@ the log, a non-zero exit or a crash. No clock stops a run, because a slow machin
 a good run into a failure. The decks bound their own work with ngspice's counts instead: Newton's
 method stops after 100 iterations, the power-on decks switch gmin and source stepping off
 (`optran 1 0 0` or `optran 0 0 0`), and every transient op has a fixed largest step and end time,
-which it reaches or stops on "timestep too small". Run by hand, without signoff's start-up file,
-the runner writes one like it (one thread, the kit's OSDI models) into the run folder.
+which it reaches or stops on "timestep too small". The model bench's block decks are the
+exception. They keep ngspice's own fallbacks of adaptive gmin and source stepping, which end by
+ngspice's rules rather than after a set count, because 54 of their 102 runs at tt need them and
+ten fixed gmin and source steps failed on the groups at 75 C. Run by hand, without signoff's
+start-up file, the runner writes one like it (one thread, the kit's OSDI models) into the run
+folder.
