@@ -8,6 +8,8 @@ Cl vref 0 10p
 * small-signal terms belong to the last time step, so meegap.poweron replaces this optran line.
 .control
 set filetype=binary
+* A failed op ends the run here, since every analysis after it would repeat the whole fallback.
+set strict_errorhandling
 optran 0 0 0 200n 100u 0
 op
 write psrr_op.raw v(vref) v(pb) v(vdd)

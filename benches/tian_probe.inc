@@ -6,6 +6,8 @@ itian pb 0 dc 0 ac 0
 * small-signal terms belong to the last time step, so meegap.poweron replaces this optran line.
 .control
 set filetype=binary
+* A failed op ends the run here, since every analysis after it would repeat the whole fallback.
+set strict_errorhandling
 save v(vref) v(pb) v(vdd) i(vtian)
 optran 0 0 0 200n 100u 0
 op

@@ -11,7 +11,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT, figures
-from meegap import poweron
+from meegap import ngspice, poweron
 from meegap.measure import Unjudgeable
 from test_accuracy import STANDIN, header
 
@@ -46,6 +46,20 @@ def test_a_failed_simulation_exits_nonzero(tmp_path):
     done = run(tmp_path / "broken", broken)
     assert done.returncode != 0 and done.stdout == ""
     assert "ngspice failed on psrr_start.sp" in done.stderr
+
+
+@pytest.mark.parametrize("bench", ["psrr", "loop"])
+def test_a_failed_operating_point_ends_the_run(tmp_path, monkeypatch, bench):
+    """The bench's own control block stops at the first failed op rather than repeating it in each analysis."""
+    _, control = poweron.split_control(poweron.flatten((ROOT / "benches" / f"{bench}.sp").read_text(), ROOT))
+    control = [poweron.SETTLED[0][1] if line.strip().lower().startswith("optran") else line for line in control]
+    # two sources that disagree, so Newton and the transient op both fail
+    circuit = ["* stuck", "VDD vdd 0 DC 1.2 AC 1", "V2 vdd 0 1.0", "R1 vdd vref 1k", "R2 vref 0 1k", "Rp pba 0 1k",
+               "vtian pb pba dc 0 ac 1", "itian pb 0 dc 0 ac 0"]
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    with pytest.raises(Unjudgeable, match="timestep too small"):
+        ngspice.run(tmp_path, "stuck", "\n".join([*circuit, ".control", *control, ".endc", ".end", ""]), ngspice.environment(tmp_path))
+    assert (tmp_path / "stuck.log").read_text().count("Transient op started") == 1
 
 
 def test_project_includes_are_resolved(tmp_path):

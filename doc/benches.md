@@ -85,7 +85,10 @@ too small" the run is repeated with the transient op alone at 30 us steps, then 
 At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was 51.969 dB (100 us steps),
 51.949 dB (30 us) and 51.475 dB (10 us). We no longer start at 100 us, because on the
 extracted core those runs stopped on "timestep too small" only after 2-4 minutes, where the
-30 us runs took 5 s (`.ci/run`, 2026-12-25). Every run's op must land within
+30 us runs took 5 s (`.ci/run`, 2026-12-25). Each analysis of a deck finds its own operating
+point (three in the loop deck, the op and two ac runs), so the decks `set strict_errorhandling`
+and ngspice ends a run at its first failed op instead of repeating the whole fallback in each
+analysis (`doc/failures.md`, entry 31). Every run's op must land within
 50 uV of the power-on state on VREF and PB, else the bench fails. The command prints post's
 figures and `op_step_us` (0 for Newton's operating points, else the largest transient step).
 

@@ -175,3 +175,32 @@ while the transistor amplifier was being designed.
    schematics (2026-12-26); the RSEL 1 point ran over 300 s. Cause: the bcs sheet and the wcs
    npn raise VTOP to 0.815 V, so the mirror keeps 0.265 V across M1-M3 at 1.08 V, in the fast
    MOS corner and hot. Not fixed yet: listed in `signoff/pending` as crossing-psrr.
+
+## Run time of the power-on benches
+
+31. **Failed power-on passes of the loop bench were paid three times over.** Loop bench at slow,
+   125 C, 1.32 V on the schematics (`signoff sim signoff/meegap.toml loop --corner slow
+   --schematic --at temp=125 --at vdd=1.32 --at rsel=0,1`, 2026-12-26, commit bc506f3): RSEL 0
+   took 124 s and RSEL 1 took 66 s. Newton's method from the power-on `.nodeset` stopped at its
+   100 iterations with every node still at its power-on value to six digits (1000 iterations or
+   far looser tolerances did no better), and the 30 us transient op after it stopped on "timestep
+   too small" after about 35,700 iterations, or 20 s. The deck's op and both of its ac runs find
+   their own operating point, so each failed pass cost three of these. At RSEL 0 the pass with
+   Newton took 61 s and the 30 us pass 57 s before the 10 us pass gave the figures in 3 s. At
+   RSEL 1 the first pass took 60 s and the 30 us pass then passed in 3 s. Fix: the psrr and loop
+   decks `set strict_errorhandling`, so ngspice ends the run at its first failed op and
+   `meegap.poweron` goes on to its next pass. The two points now take 40 s and 23 s and print the
+   same figures (pm_deg 75.2839 and 75.2497), and so do all 24 psrr and loop points at tt and the
+   point of entry 32. At RSEL 0 the two failing 30 us ops still take 35 s of the 40.
+32. **The PSRR point of entry 30 at RSEL 1 ran for half an hour.** Same command as entry 30 with
+   `--at temp=125 --at vdd=1.08 --at rsel=1` (2026-12-26). On the circuit before bc506f3 (commit
+   fc30b9d) Newton's method again ended at its 100 iterations on the power-on state, and the 30 us
+   transient op that followed from Newton's last state lost its way (singular matrices, R1 units
+   past the resistor model's vmax) and stopped on "timestep too small" only after about
+   14.5 minutes. The op and the ac run each paid this, so the first pass took 29 minutes. The
+   30 us op from the `.nodeset` alone then settled in 1.3 s and gave 41.60 dB at 1 kHz, below the
+   45 dB of the row. Entry 31's fix halves such a run. With the wider mirror of bc506f3 the point
+   takes 6 s. Newton still fails, the 30 us op after it settles in 2 s in each analysis, and PSRR
+   is 67.77 dB at 1 kHz. Note that a fallback's figures depend on where its transient op starts.
+   The 30 us op from the `.nodeset` alone gives 68.05 dB at 1 kHz and 90.96 dB at DC at this
+   point, against 67.77 dB and 79.54 dB after Newton.
