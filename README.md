@@ -129,9 +129,11 @@ start-up's own benches, `core_tc`, tempco and line at one of the five corners of
 ramps and a 10 us ramp that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1`
 (the accuracy row's 40 mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in
 one table) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it
-installs what it uses, builds the core's GDS and netlist, runs `make test`, then `make
-datasheet` on the runs it made, and prints `signoff/pending`. On a clean clone with an empty
-HOME it took 1630 s (27.2 min) on 8 cores, started 2026-12-26 00:59 UTC (commit e0060bc).
+installs what it uses, builds the core's GDS and netlist, runs `make test` (as `make pytest`,
+then `make signoff`), then `make datasheet` on the runs it made, and prints `signoff/pending`,
+with the time of each stage (`== make signoff took N s`) and the total. On a clean clone with
+an empty HOME it took 1630 s (27.2 min) on 8 cores, started 2026-12-26 00:59 UTC (commit
+e0060bc).
 
 ## Sign-off
 
