@@ -85,7 +85,10 @@ too small" the run is repeated with the transient op alone at 30 us steps, then 
 At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was 51.969 dB (100 us steps),
 51.949 dB (30 us) and 51.475 dB (10 us). We no longer start at 100 us, because on the
 extracted core those runs stopped on "timestep too small" only after 2-4 minutes, where the
-30 us runs took 5 s (`.ci/run`, 2026-12-25). Every run's op must land within
+30 us runs took 5 s (`.ci/run`, 2026-12-25). Each analysis of a deck finds its own operating
+point (three in the loop deck, the op and two ac runs), so the decks `set strict_errorhandling`
+and ngspice ends a run at its first failed op instead of repeating the whole fallback in each
+analysis (`doc/failures.md`, entry 31). Every run's op must land within
 50 uV of the power-on state on VREF and PB, else the bench fails. The command prints post's
 figures and `op_step_us` (0 for Newton's operating points, else the largest transient step).
 
@@ -101,6 +104,14 @@ fails, VREF has not settled (it moves more than 0.1% over the last 20 us) or lie
 supply, or the typical VREF lies outside ±10% of nominal. A sample that ends far from typical,
 even a dead one, is a value (`in_band = 0`), not an error.
 
-Both command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
-the log, a non-zero exit or a run over 5 minutes. Run by hand, without signoff's start-up file,
-it writes one like it (one thread, the kit's OSDI models) into the run folder.
+The command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
+the log, a non-zero exit or a crash. No clock stops a run, because a slow machine must not turn
+a good run into a failure. The decks bound their own work with ngspice's counts instead: Newton's
+method stops after 100 iterations, the power-on decks switch gmin and source stepping off
+(`optran 1 0 0` or `optran 0 0 0`), and every transient op has a fixed largest step and end time,
+which it reaches or stops on "timestep too small". The model bench's block decks are the
+exception. They keep ngspice's own fallbacks of adaptive gmin and source stepping, which end by
+ngspice's rules rather than after a set count, because 54 of their 102 runs at tt need them and
+ten fixed gmin and source steps failed on the groups at 75 C. Run by hand, without signoff's
+start-up file, the runner writes one like it (one thread, the kit's OSDI models) into the run
+folder.
