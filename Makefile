@@ -19,16 +19,18 @@ typ: $(EXTRACTED)
 test: pytest signoff
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	  echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
 # The configurations run side by side (the core's DRC is single-threaded), each into its own log,
 # printed in turn; any verdict that fails fails the target.
 signoff: $(EXTRACTED)
-	@mkdir -p build/logs; jobs=""; \
+	@mkdir -p build/logs; jobs=""; start=$$(date +%s); \
 	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  log=build/logs/$$(basename $$c .toml).log; \
-	  signoff run $$c > $$log 2>&1 & jobs="$$jobs $$!:$$c:$$log"; \
+	  (signoff run $$c > $$log 2>&1; code=$$?; echo "== signoff run $$c took $$(( $$(date +%s) - start )) s" >> $$log; exit $$code) & \
+	  jobs="$$jobs $$!:$$c:$$log"; \
 	done; \
 	status=0; for job in $$jobs; do \
 	  pid=$${job%%:*}; rest=$${job#*:}; \
@@ -43,7 +45,7 @@ signoff: $(EXTRACTED)
 CHAR = build/char
 
 corners:
-	@signoff sim char/corners.toml amp bias startup core_tc tempco line psrr loop model --corner $(CORNER) --samples 0 \
+	@signoff sim char/corners.toml amp bias startup core_tc tempco line psrr loop model headroom --corner $(CORNER) --samples 0 \
 	  -j 4 --out $(CHAR)/corners/$(CORNER); status=$$?; \
 	  cat $(CHAR)/corners/$(CORNER)/spec/table.md; exit $$status
 
