@@ -49,6 +49,15 @@ corners:
 	  -j 4 --out $(CHAR)/corners/$(CORNER); status=$$?; \
 	  cat $(CHAR)/corners/$(CORNER)/spec/table.md; exit $$status
 
+# The reference's tempco at 1.2 V with the MOS and passive corners swapped one at a time
+# (char/swaps.toml), on the schematics. The table is printed even when a row is missed.
+SWAPS = tt,tt_mos_ss,tt_mos_ff,tt_passives_of_fast,fast,slow_mos,tt_passives_of_slow,slow,fast_mos,tt_res_wcs,tt_hbt_bcs
+
+.PHONY: swaps
+swaps:
+	@signoff sim char/swaps.toml core_tc --corner $(SWAPS) --samples 0 -j 4 --out $(CHAR)/swaps; status=$$?; \
+	  cat $(CHAR)/swaps/spec/table.md; exit $$status
+
 # The accuracy row's 40 mismatch samples (slow, 1.08 V, -40 C), then tempco and line of 40
 # samples at tt, 1.08 V; another draw for each SEED. One table of spreads and worst cases.
 mc: $(EXTRACTED)

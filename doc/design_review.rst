@@ -177,3 +177,77 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - Loads inside ``mg_core.spice`` as ``cparasitic``; MR and MC5 drawn like MC1 and MC2 with
        dummy fingers
      - LVS of ``signoff/mg_core.toml``; row ``psrr`` on the extracted core
+   * - D3
+     - PSRR at the crossing corner fast_mos, 125 C, 1.08 V read 44.15 dB (about 41.7 dB at RSEL 1):
+       M1-M3 had 31 mV of VSD - VDsat, and MR ran 2.5% denser than a cascode finger, so D1 sat
+       1.9 mV below VTOP
+     - high
+     - Mirror of 4/8.5 um fingers, two to a unit (75-80 mV of headroom at 1.08 V hot, from 26-31);
+       MR's copy self-cascoded and MSG, gated by the start-up node, in place of the bleed M5b, so MR
+       runs within 0.1% of a finger's density hot at tt and fast_mos and D1 - VTOP is -0.16 to
+       +0.11 mV at the two hot crossings
+     - ``make corners CORNER=fast_mos`` and ``slow_mos``: ``psrr`` both ranges, and the ``headroom``
+       bench (``doc/characterisation.md``); ``psrr`` rows at tt, slow and fast
+   * - K2
+     - The pending row core-wire-loads called a project choice a tool fault
+     - low
+     - The row is gone: a drawn block gets its wire loads from extraction, and LVS rightly refuses
+       ideal elements; ``meegap_open`` keeps only the route between the blocks
+     - ``signoff/pending``
+   * - K3
+     - The tempco at slow_mos was 59.1 ppm/C, 10 ppm/C above fast with the same passives and npn
+     - medium
+     - Found with ``char/swaps.toml`` (``make swaps``) and the blocks swapped between the old and
+       the new design: the core carried the MOS term (old mirror near triode hot, MR's copy
+       drifting), 10.8 ppm/C between ss and ff at the fast corner's passives; with the new core it
+       is 1.8 ppm/C under the old amplifier and 2.3 ppm/C (of the other sign) under the new one.
+       What is left at the corners is the spread of VBE over the passive and npn corners (about
+       30 ppm/C each alone at tt)
+     - ``make swaps`` and ``make corners`` at all five (``doc/characterisation.md``); the 48 ppm/C
+       goal is listed in ``signoff/pending``
+   * - K4
+     - Runs of the command benches were stopped by the clock (300 s, 900 s in the model bench)
+     - medium
+     - No wall-clock limit in ``meegap/``; ngspice stops at its first failed operating point
+       (``strict_errorhandling``), so a failed pass is paid once, not three times
+       (``doc/failures.md``, entries 31 and 32)
+     - ``tests/test_ngspice.py``, ``tests/test_poweron.py``; the loop and psrr points of CI
+   * - K5
+     - CI time grew towards 30 minutes
+     - medium
+     - Dummy npn left out of the netlist that the rows simulate; failed power-on passes paid once;
+       stage times printed
+     - the stage times of ``.ci/run``
+   * - K6
+     - ``make test`` failed on another host: generated raw files were compared byte for byte
+     - high
+     - Parsed values compared within 4 units in the last place of each vector's largest value;
+       headers, names, kinds and shapes exactly
+     - ``tests/test_cases.py``
+   * - P2
+     - A wider mirror pushes PB out of the amplifier's output range and triples PB's gate load
+     - high
+     - Mirror sized between the two printed bounds; the amplifier's top resized (MT1/MT2 16/8 um,
+       MC1/MC2 40/2 um, MPCB 2.5/4 um, MPX 2 units) and ``amp_gain_top`` moved to VDD - 0.295 V;
+       phase margin rechecked with PB's 15 pF of gates
+     - rows ``amp_gain_top`` and ``pm``; ``headroom`` bench rows ``mirror_headroom`` and
+       ``pb_top`` in ``char/corners.toml``
+   * - P5
+     - New benches and blocks push CI past 30 minutes
+     - medium
+     - The extracted netlist leaves out the 40 dummy npn13G2 (every terminal on VSS); new rows only
+       in ``char/corners.toml``, outside CI
+     - the stage times of ``.ci/run``
+   * - W3
+     - D1 - VTOP within 0.2 mV cannot hold cold by current density: the cascodes sit at their
+       VDsat (VTOP - VA about 0.1 V) while MR sits at 0.46 V, and DIBL leaves 2-3 mV
+     - low
+     - 0.2 mV held at the hot crossings; the cold figure and the cascodes' VTOP - VA printed; no
+       replica of VA on MR's drain, as no row needs it
+     - ``headroom`` bench and the node figures of ``tempco``, ``line`` and ``psrr``
+   * - W4
+     - VDsat can't be printed from the extracted runs, whose devices are renumbered
+     - low
+     - Node voltages (VSD of M1-M3, VDD - PB, D1 - VTOP, VTOP - VA) from every tempco, line and psrr
+       run; VDsat from the ``headroom`` bench on the schematic at the same corner and point
+     - ``make corners`` (``doc/characterisation.md``)

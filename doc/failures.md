@@ -204,3 +204,37 @@ while the transistor amplifier was being designed.
    is 67.77 dB at 1 kHz. Note that a fallback's figures depend on where its transient op starts.
    The 30 us op from the `.nodeset` alone gives 68.05 dB at 1 kHz and 90.96 dB at DC at this
    point, against 67.77 dB and 79.54 dB after Newton.
+
+## Headroom at the crossings
+
+33. **A mirror wide enough for 80 mV of headroom pushed PB out of the amplifier's range.** Scratch
+   operating points of the schematics over the five corners of `char/corners.toml` (2026-12-26):
+   mirror units of two 4/6 um fingers (W/L 1.33) left 88 mV of VSD - VDsat on M1-M3 at 1.08 V
+   everywhere, but put PB within 0.272 V of VDD at fast, 125 C, 1.32 V, where the amplifier of
+   the time gave 41 dB. Widening its top (MT1/MT2 16/8 um, MC1/MC2 40/2 um) raised that to
+   54-58 dB, and no top tried passed 60 dB above VDD - 0.29 V, because at 125 C MT2 and MC2 each
+   need about 4 VT to leave triode. Fix: fingers of 4/8.5 um (W/L 0.94 a unit), PB no higher than
+   VDD - 0.295 V, where the new top gives 60.1 dB. The headroom is then 75 mV at slow, 125 C,
+   1.08 V, 80 mV or more elsewhere: listed in `signoff/pending`.
+34. **A self-cascoded copy with the strong device at the bottom did nothing.** Copy bench of
+   MN6/MN7 alone (scratch deck, ff, 125 C, 0.55 uA): with a 1/4 um bottom under a 1/12 um top the
+   copy still rose 3.5% as MN7's drain went from 0.4 to 0.8 V, against 3.8% for the plain 1/16 um
+   pair. The kit's nfet_lv has gds/I near 0.1 /V at any length, and a weak top leaves the bottom in
+   triode. Fix: a long, weak bottom (0.5/20 um) under a wide top (8/2 um): 0.3% from 0.5 to 0.8 V.
+35. **The amplifier's offset row read a fixed output level, not the loop's.** `make amp` with OUT
+   held at VDD - 0.40 V: -74 uV at fast, 125 C, -36 uV at tt, 125 C, against the row's 30 uV. With
+   the wider top, MT1's gate (the balanced output) follows the core's mirror gates, which move
+   0.2 V over the box, so a fixed OUT measured the gain's shortfall. Fix: the bench holds OUT at
+   the gate of a core mirror unit fed a PTAT stand-in of the unit current (-18 to +6 uV over the
+   box at tt, slow and fast).
+36. **Aiming the servo at that gate broke the Gm sweep.** The same bench at tt and slow, -40 C,
+   1.08 V: "Transient op failed, timestep too small" on the dc sweep with OUT shorted to
+   VDD - 0.40 V, since the servo then pushed the input to drive a shorted output elsewhere. Fix:
+   the servo aims at the short's voltage during the sweep.
+37. **Fixing MR's copy raised the tempco at slow.** `signoff sim signoff/meegap.toml tempco
+   --corner slow --schematic`, 1.08 V, RSEL 1: 48.6 ppm/C against 36.8 before (commit fc30b9d,
+   same command), VREF rising 6.4 mV over the range against 4.9 mV. MR's old copy grew 1% denser
+   from -40 to 125 C at slow, which took about 0.1% of the string's current hot, and the new copy
+   drifts 0.6% the other way. This is no fault of the copy. The slope at the slow and fast corners
+   is the spread of VBE over the passive and npn corners, which the table of swapped corners in
+   `doc/characterisation.md` shows, and the old copy happened to lean against it at slow.
