@@ -18,7 +18,7 @@ Vdm inp inx DC 0 AC 1
 * 0.29 uA at 27 C), where the loop holds PB; Vrep measures it
 Vrep vdd vrep 0
 Bir pbr 0 I=0.29u*(temper+273.15)/300.15
-XMPB pbr pbr vrep vrep sg13_lv_pmos w=4u l=8.5u m=2
+XMPB pbr pbr vrep vrep sg13_lv_pmos w=4u l=8.7u m=2
 
 * servo: sv follows the target less OUT through a 1e12 s low-pass. V(ktc) = 1 aims OUT at the
 * mirror unit's gate, 0 at VDD - tgt (the ends of PB's range).

@@ -182,7 +182,7 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
        M1-M3 had 31 mV of VSD - VDsat, and MR ran 2.5% denser than a cascode finger, so D1 sat
        1.9 mV below VTOP
      - high
-     - Mirror of 4/8.5 um fingers, two to a unit (75-80 mV of headroom at 1.08 V hot, from 26-31);
+     - Mirror of 4/8.7 um fingers, two to a unit (74.6-80.4 mV of headroom at 1.08 V hot, from 26-31);
        MR's copy self-cascoded and MSG, gated by the start-up node, in place of the bleed M5b, so MR
        runs within 0.1% of a finger's density hot at tt and fast_mos and D1 - VTOP is -0.16 to
        +0.11 mV at the two hot crossings

@@ -353,7 +353,7 @@ SWITCH_WIDTH = x
 # row swaps M1 and M2, so M1, M2, M3 and M5 all have the array's centroid.
 
 MIRROR_PITCH = 5.5
-FINGER_W, FINGER_L = 4, 8.5
+FINGER_W, FINGER_L = 4, 8.7
 FINGER = pcell("pmos", {"w": f"{FINGER_W}u", "l": f"{FINGER_L}u", "ng": 1})
 FINGER_WIDTH = FINGER.dbbox().height()
 FINGER_HEIGHT = FINGER.dbbox().width()

@@ -1,18 +1,19 @@
 * mg_core: Banba core of meegap with its mirror, cascodes, output string and RSEL switch
 .subckt mg_core VDD VSS PB VA VB RSEL VREF S
-* mirror finger 4/6 um, two to a unit (W/L 1.33): VSD - VDsat of 80 mV or more at 1.08 V and
-* 125 C at every corner, with PB no higher than VDD - 0.27 V hot. Units of 3/9 um left 26-31 mV.
-XM1 d1 PB VDD VDD sg13_lv_pmos w=4u l=8.5u m=16
-XM2 d2 PB VDD VDD sg13_lv_pmos w=4u l=8.5u m=16
+* mirror finger 4/8.7 um, two to a unit (W/L 0.92): wide for headroom at 1.08 V hot, but no
+* wider, so that PB stays below VDD - 0.295 V hot, the amplifier's tested top. 3/9 um units left
+* 26-31 mV of VSD - VDsat.
+XM1 d1 PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=16
+XM2 d2 PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=16
 * M3: 8 units for the string, one for MR's current
-XM3 vtop PB VDD VDD sg13_lv_pmos w=4u l=8.5u m=18
+XM3 vtop PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=18
 * cascodes hold D1 and D2 at VTOP, so M1, M2 and M3 see one VSD
 XMC1 d1 vgc VA d1 sg13_lv_pmos w=4u l=2u m=8
 XMC2 d2 vgc VB d2 sg13_lv_pmos w=4u l=2u m=8
 * MR: one cascode finger at I/8, the density of each MC1 finger
 XMR vtop vgc vgc vtop sg13_lv_pmos w=4u l=2u
 * M5: one unit (I/8) for MR, held at VTOP by MC5 so it follows VDD as M3 does
-XM5 d5 PB VDD VDD sg13_lv_pmos w=4u l=8.5u m=2
+XM5 d5 PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=2
 XMC5 d5 vgc n5 d5 sg13_lv_pmos w=4u l=2u
 * MN6/MN7: self-cascoded copy, a long bottom device under a wide top one on the same gate, so the
 * bottoms sit at one VDS while VGC moves 0.35-0.54 V. Plain 1/16 um devices copied 1.7% high hot.

@@ -26,8 +26,8 @@ puts VTOP at 0.800 V at 27 C, tt. The branch current is about 2.3 uA at 27 C, tt
 
 ## Mirror and cascodes
 
-The mirror is built from one pfet_lv finger of 4/8.5 um, two fingers to a unit (W/L 0.94 a
-unit, 68 um²), about 0.3 uA a unit at 27 C. The unit is sized between two bounds. At 1.08 V,
+The mirror is built from one pfet_lv finger of 4/8.7 um, two fingers to a unit (W/L 0.92 a
+unit, 70 um²), about 0.3 uA a unit at 27 C. The unit is sized between two bounds. At 1.08 V,
 M3's drain sits at VTOP, so it has only VDD - VTOP across it (0.26 V at the slow corner, where
 VTOP is 2.5% high hot), and VSD - VDsat shrinks with a narrower unit. At 1.32 V and 125 C at the
 fast corner the unit's VSG is PB's distance from VDD, and the amplifier keeps 60 dB of gain only
@@ -39,10 +39,11 @@ bench on the schematic:
 | 3/9 um (0.33), as first built | 26 mV (slow, 125 C) | 0.38 V |
 | 2 x 4/6 um (1.33) | 88 mV | 0.272 V |
 | 2 x 3/6 um (1.0) | 78 mV | 0.289 V |
-| 2 x 4/8.5 um (0.94), as built | 75 mV (slow, 125 C); 80 mV at fast_mos | 0.295 V (fast, 125 C) |
+| 2 x 4/8.5 um (0.94) | 75 mV (slow, 125 C) | 0.2949 V (fast, 125 C) |
+| 2 x 4/8.7 um (0.92), as built | 74.6 mV (slow, 125 C); 80.4 mV at fast_mos | 0.2965 V (fast, 125 C) |
 
 The two bounds do not overlap with this amplifier: 80 mV of headroom everywhere needs W/L 1.1
-or more, and the amplifier's top needs 0.94 or less. We took the amplifier's gain, because its
+or more, and the amplifier's top needs 0.92 or less. We took the amplifier's gain, because its
 offset enters VREF gained by R2/R1, and PSRR at the slow corner, 125 C, 1.08 V still reads over
 60 dB with 75 mV. The miss is listed in `signoff/pending`.
 
@@ -109,7 +110,7 @@ From the bottom up (the cell is 174.3 x 264.0 um, 46001 um²):
 | R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
 | MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 1/2 um), all under one ptap strip. |
 | RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
-| M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.5 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
+| M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.7 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 
 VA and VB have Metal4 lines side by side over the same length. Their extracted wiring
 differs (VA 66 fF, VB 34 fF) because VA also runs over the three rows of the npn array that hold

@@ -213,9 +213,10 @@ while the transistor amplifier was being designed.
    everywhere, but put PB within 0.272 V of VDD at fast, 125 C, 1.32 V, where the amplifier of
    the time gave 41 dB. Widening its top (MT1/MT2 16/8 um, MC1/MC2 40/2 um) raised that to
    54-58 dB, and no top tried passed 60 dB above VDD - 0.29 V, because at 125 C MT2 and MC2 each
-   need about 4 VT to leave triode. Fix: fingers of 4/8.5 um (W/L 0.94 a unit), PB no higher than
-   VDD - 0.295 V, where the new top gives 60.1 dB. The headroom is then 75 mV at slow, 125 C,
-   1.08 V, 80 mV or more elsewhere: listed in `signoff/pending`.
+   need about 4 VT to leave triode. Fix: fingers of 4/8.7 um (W/L 0.92 a unit), PB no higher than
+   VDD - 0.2965 V, under the VDD - 0.295 V where the new top gives 60.1 dB (4/8.5 um fingers put
+   PB at VDD - 0.2949 V, 0.1 mV too high). The headroom is then 74.6 mV at slow, 125 C, 1.08 V,
+   80 mV or more elsewhere: listed in `signoff/pending`.
 34. **A self-cascoded copy with the strong device at the bottom did nothing.** Copy bench of
    MN6/MN7 alone (scratch deck, ff, 125 C, 0.55 uA): with a 1/4 um bottom under a 1/12 um top the
    copy still rose 3.5% as MN7's drain went from 0.4 to 0.8 V, against 3.8% for the plain 1/16 um
