@@ -323,7 +323,7 @@ for kind, w, l, ng, strips, gate in [
     x += mos(cas_row, kind, w, l, ng, x, 1.5, strips, [gate] * ng, sides) + 1.0
 # MSG's thick oxide reaches 0.27 um past its diffusion and keeps 0.27 um from other diffusion
 x += 0.6
-x += mos(cas_row, "nmosHV", 1, 2, 1, x, 1.5, ["vgc", "VSS"], ["S"], ["bottom", "top"]) + 0.3
+x += mos(cas_row, "nmosHV", 0.3, 20, 1, x, 1.5, ["vgc", "VSS"], ["S"], ["bottom", "top"]) + 0.3
 tap(cas_row, "ptap1", nfet_start, 1.5 + 4 + 0.9, round(x - nfet_start, 3), "VSS", "top")
 CAS_WIDTH = x
 

@@ -17,7 +17,8 @@ POWER_ON = "optran 0 0 0 200n 100u 0"       # 100 us from 0 V, no Newton start, 
 # On the extracted core 100 us steps stopped on 'timestep too small' after 2-4 minutes.
 SETTLED = (("", "optran 1 0 0 30u 5m 0", 30),
            ("30", "optran 0 0 0 30u 5m 0", 30),     # where that stops on 'timestep too small'
-           ("10", "optran 0 0 0 10u 2m 0", 10))
+           ("10", "optran 0 0 0 10u 2m 0", 10),
+           ("3", "optran 0 0 0 3u 1m 0", 3))         # loop at slow_mos, 125 C, 1.32 V, RSEL 1
 TOO_SMALL = re.compile(r"timestep too small", re.I)
 MATCH_V = 50e-6                             # the Newton .op against the power-on state
 OP_FILES = {"psrr": "psrr_op.raw", "loop": "loop_op.raw"}

@@ -22,8 +22,9 @@ XMN6C n5 n5 x6 VSS sg13_lv_nmos w=8u l=2u ng=2
 XMN7 x7 n5 VSS VSS sg13_lv_nmos w=0.5u l=20u
 XMN7C vgc n5 x7 VSS sg13_lv_nmos w=8u l=2u ng=2
 * MSG: breaks the cascodes' zero state, pulling VGC down while the start-up node S is high. Thick
-* oxide, so with S at VSS it leaks pA into VGC. A bleed from PB into MN6 ran MR 0.8% dense hot.
-XMSG vgc S VSS VSS sg13_hv_nmos w=1u l=2u
+* oxide, so with S at VSS it leaks pA into VGC; weak, since at 1/2 um its pull stopped the power-on
+* transient at slow_mos. A bleed from PB into MN6 ran MR 0.8% dense hot.
+XMSG vgc S VSS VSS sg13_hv_nmos w=0.3u l=20u
 *
 * Q1 9 units, Q2 72, each its own instance so each draws its own IS mismatch.
 * selft=0: nothing heats at 0.3 uA a unit, and the thermal node stalls the solver at zero current.

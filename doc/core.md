@@ -67,8 +67,8 @@ within 0.1% hot at tt and fast_mos and within 0.8% at slow, 125 C. A 1% error of
 VTOP by about 0.12%.
 
 The cascodes have a zero state of their own: with PB pulled low at start-up and VTOP near VDD,
-MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. MSG, a
-thick-oxide nfet of 1/2 um from VGC to VSS, is driven by the start-up node S, so it pulls VGC
+MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. MSG, a weak
+thick-oxide nfet of 0.3/20 um from VGC to VSS, is driven by the start-up node S, so it pulls VGC
 down exactly while the start-up kicks PB. In regulation S sits within 10 mV of VSS and MSG leaks
 pA into VGC. An earlier bleed from PB into MN6 ran MR 0.8% dense hot. A drain of M1 above VTOP
 could in principle hold a second state with M3 in triode; runs started from VTOP, D1 and D2 near
@@ -102,13 +102,13 @@ it with a Via1.
 
 ![mg_core layout](mg_core_layout.png)
 
-From the bottom up (the cell is 174.3 x 264.0 um, 46001 um²):
+From the bottom up (the cell is 183.4 x 269.4 um):
 
 | Group | Placement |
 |---|---|
 | Q1, Q2 | 11 x 11 npn13G2 array at 8.5 um pitch. Q1 is the centre 3 x 3, Q2 the rest of the inner 9 x 9, and a ring of dummies with every terminal on VSS surrounds them. A ptap strip runs above each row of units. |
 | R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
-| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 1/2 um), all under one ptap strip. |
+| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 0.3/20 um), all under one ptap strip. |
 | RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
 | M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.7 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 

@@ -239,3 +239,11 @@ while the transistor amplifier was being designed.
    drifts 0.6% the other way. This is no fault of the copy. The slope at the slow and fast corners
    is the spread of VBE over the passive and npn corners, which the table of swapped corners in
    `doc/characterisation.md` shows, and the old copy happened to lean against it at slow.
+38. **A strong MSG stopped the power-on operating point at slow_mos.** `make corners
+   CORNER=slow_mos` (2026-12-26): the power-on transient of the tempco, line, psrr and headroom
+   decks failed with "timestep too small" at Q1 at -40 C, 1.32 V, RSEL 1, and the loop's settled
+   operating point failed at 125 C, 1.32 V in all three of its passes. With MSG at 1/2 um the
+   cascodes' gate was pulled hard to VSS while the core was still coming up. A 10 us supply ramp
+   in the power-on transient moved the failure to 125 C instead. Fix: MSG at 0.3/20 um, enough to
+   pull VGC off its zero state, and a fourth settled pass of 3 us steps in `meegap.poweron`. Every
+   point of that run then converged.
