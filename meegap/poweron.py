@@ -12,10 +12,13 @@ from .raw import RawError, canonical, read_one
 
 ROOT = Path(__file__).resolve().parents[1]
 POWER_ON = "optran 0 0 0 200n 100u 0"       # 100 us from 0 V, no Newton start, as the decks have it
-# Newton from the .nodeset, else a transient op of coarse steps from it. Where Newton fails it
-# can leave NaN behind, so the transient op is tried again on its own, then with finer steps.
-# On the extracted core 100 us steps stopped on 'timestep too small' after 2-4 minutes.
-SETTLED = (("", "optran 1 0 0 30u 5m 0", 30),
+# Newton from the .nodeset, then gmin and source stepping, else a transient op of coarse steps.
+# Straight after a failed Newton the transient op starts from Newton's last iterate and can wander
+# for a quarter of an hour; the stepping leaves it a start from which it settles in seconds. Where
+# every one fails it can leave NaN behind, so the transient op is tried again on its own, then
+# with finer steps. On the extracted core 100 us steps stopped on 'timestep too small' after 2-4
+# minutes.
+SETTLED = (("", "optran 1 1 1 30u 5m 0", 30),
            ("30", "optran 0 0 0 30u 5m 0", 30),     # where that stops on 'timestep too small'
            ("10", "optran 0 0 0 10u 2m 0", 10),
            ("3", "optran 0 0 0 3u 1m 0", 3))         # loop at slow_mos, 125 C, 1.32 V, RSEL 1

@@ -75,13 +75,15 @@ up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs
 1. `BENCH_start.sp`, the deck's circuit with the 100 us power-on transient as its operating
    point, writing every node voltage.
 2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
-   optran line replaced by `optran 1 0 0 30u 5m 0`. Newton's method runs first. Where it does
-   not converge from that state (on the extracted core, at 27 C and 125 C), a transient op of 30 us steps
-   follows from the same `.nodeset` instead of gmin or source stepping, which ran for minutes
-   without an end at slow, 125 C, 1.32 V.
+   optran line replaced by `optran 1 1 1 30u 5m 0`. Newton's method runs first, then gmin and
+   source stepping, then a transient op of 30 us steps. A transient op straight after a failed
+   Newton starts from Newton's last iterate and wandered for a quarter of an hour at slow, 125 C,
+   1.32 V (`doc/failures.md`, entry 39); after the stepping it settles in seconds, and at slow,
+   125 C the stepping itself finds the operating point on the extracted core.
 
 A failed Newton can leave NaN in the node voltages, so where that transient stops on "timestep
-too small" the run is repeated with the transient op alone at 30 us steps, then at 10 us steps.
+too small" the run is repeated with the transient op alone at 30 us steps, then at 10 us and at
+3 us steps.
 At tt, 125 C, 1.08 V, RSEL 1 the PSRR against Newton's 51.980 dB was 51.969 dB (100 us steps),
 51.949 dB (30 us) and 51.475 dB (10 us). We no longer start at 100 us, because on the
 extracted core those runs stopped on "timestep too small" only after 2-4 minutes, where the
@@ -108,7 +110,8 @@ The command benches run ngspice through `meegap/ngspice.py`, which fails on any 
 the log, a non-zero exit or a crash. No clock stops a run, because a slow machine must not turn
 a good run into a failure. The decks bound their own work with ngspice's counts instead: Newton's
 method stops after 100 iterations, the power-on decks switch gmin and source stepping off
-(`optran 1 0 0` or `optran 0 0 0`), and every transient op has a fixed largest step and end time,
+(`optran 0 0 0`), the settled passes take ngspice's fixed count of gmin and source steps, and
+every transient op has a fixed largest step and end time,
 which it reaches or stops on "timestep too small". The model bench's block decks are the
 exception. They keep ngspice's own fallbacks of adaptive gmin and source stepping, which end by
 ngspice's rules rather than after a set count, because 54 of their 102 runs at tt need them and

@@ -247,3 +247,12 @@ while the transistor amplifier was being designed.
    in the power-on transient moved the failure to 125 C instead. Fix: MSG at 0.3/20 um, enough to
    pull VGC off its zero state, and a fourth settled pass of 3 us steps in `meegap.poweron`. Every
    point of that run then converged.
+39. **A transient op straight after a failed Newton wandered for a quarter of an hour.** `make
+   corners CORNER=slow` (2026-12-26): the psrr point at 125 C, 1.32 V, RSEL 0 ran for 13 minutes
+   in its first settled pass, with R1 units past the resistor model's vmax, before it was stopped
+   by hand. The pass was Newton from the `.nodeset`, then at once a 30 us transient op, which
+   started from Newton's last iterate. The same deck with gmin and source stepping between them
+   (`optran 1 1 1 30u 5m 0`) ended in 9 s: the stepping failed there, and the transient op after
+   it settled. Fix: that pass order in `meegap.poweron`. The psrr and loop points at slow, 125 C,
+   1.32 V then took 19 s for four on the schematics, and the eight at slow, 125 C on the extracted
+   core 25 s, every one from a DC operating point (`op_step_us` 0).
