@@ -12,10 +12,10 @@ meegap specification ("Binding rows"), locked in `signoff/meegap.limits.toml`.
 ```
  VDD ──┬──────────────┬──────────────┬──────────────┬─────────────┐
        │              │              │              │             │
-   mg_start      M1 (8 u) ─┤PB   M2 (8 u) ─┤PB   M3 (9 u) ─┤PB    M5 ─┤PB   mirror units 3/9 um
+   mg_start      M1 (8 u) ─┤PB   M2 (8 u) ─┤PB   M3 (9 u) ─┤PB    M5 ─┤PB   mirror unit: two 4/8.7 um fingers
   MSA MSB MSC         │              │              │             │
        │ kick PB     MC1 ─┤VGC      MC2 ─┤VGC       VTOP ── MR ── VGC     cascodes hold D1, D2 at VTOP
-       ▼              │VA            │VB            │      (MN6/MN7 sink MR's I/8)
+       ▼  S ──────────┼──────────────┼─── MSG ─ VGC  │      (MN6/MN7, self-cascoded, sink MR's I/8)
       PB ◀── mg_amp   ├─ R2a         R1             RS (20 rhigh units)
         OUT  │ ▲ ▲    │   Q1 9×      Q2 72× ─ R2b   ├─ 0.8 V tap ─ TG ─┐
              │ │ └─ INN = VA, INP = VB               └─ 0.6 V tap ─ TG ─┴─ VREF ─ Cload ≤ 10 pF
@@ -27,8 +27,9 @@ Blocks, one a file: `spice/mg_core.spice` (core, mirror with its cascodes, strin
 `spice/mg_amp.spice`, `spice/mg_bias.spice`, `spice/mg_start.spice`, and `spice/meegap.spice`
 (`meegap_open`, with the loop opened between the amplifier's output PBA and the mirror gates PB,
 and `meegap`, which closes it, with the wire loads of the route from the amplifier to the core).
-The core is drawn (`layout/mg_core.py`, 174 x 258 um); the amplifier, bias and start-up are
-schematics.
+The core is drawn (`layout/mg_core.py`, 183 x 269 um); the amplifier, bias and start-up are
+schematics. The start-up node S also drives MSG in the core, which pulls the cascodes' gate VGC
+down while the start-up kicks PB.
 
 ![mg_core layout](doc/mg_core_layout.png)
 
