@@ -12,9 +12,11 @@ post exit 1 with a one-line reason, so the row fails instead of passing on a sta
 The reference has more than one DC solution, and Newton's method from ngspice's own guess can
 fail or land on the wrong one. A failed operating point then silently turns into a transient
 one. We therefore take every operating point from a 100 us power-on transient with no Newton
-start (`optran 0 0 0 200n 100u 0`), which lands on the state the part powers up into. VREF is
+start (`optran 0 0 0 100n 100u 0`), which lands on the state the part powers up into. VREF is
 the same after 100 us as after 1 ms (`doc/failures.md`, entry 11); the startup and bias benches
-keep 200 us.
+keep 200 us. Steps of 100 ns, not 200 ns: with the wider mirror the first microseconds from
+0 V are steep enough that 200 ns steps stopped on "timestep too small" at Q1 in one op of 34
+(`doc/failures.md`, entry 40), for about 7% more run time.
 
 Two sweeps are written as loops for this reason. `tempco` runs one power-on op a temperature
 (`option temp` in a `foreach`), because a `dc temp` sweep in this ngspice, without HSPICE

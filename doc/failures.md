@@ -256,3 +256,11 @@ while the transistor amplifier was being designed.
    it settled. Fix: that pass order in `meegap.poweron`. The psrr and loop points at slow, 125 C,
    1.32 V then took 19 s for four on the schematics, and the eight at slow, 125 C on the extracted
    core 25 s, every one from a DC operating point (`op_step_us` 0).
+40. **The power-on transient stopped at Q1 at single points.** `make corners` at slow and fast_mos
+   (2026-12-26): the tempco deck at slow, 1.32 V, RSEL 1 and at fast_mos, 1.08 V, RSEL 1, and the
+   line deck at fast_mos, -40 C, RSEL 1, failed one power-on op with "timestep too small",
+   ngspice naming Q1's VBIC instance. The mirror, now about three times as wide, drives the core
+   hard in the first microseconds after the supplies step from 0 V. The tempco deck at slow,
+   1.32 V, RSEL 1 on its own passed all 34 ops with steps of 100 ns or 150 ns, took 73 s against
+   68 s, and failed 6 of them with the supplies ramped over 1 us or 10 us instead. Fix: the
+   power-on transient of every deck and of `meegap.poweron` at 100 ns steps.
