@@ -3,12 +3,11 @@
 These runs go beyond CI. They take the blocks to the crossings of the corners, the start-up to
 other supply ramps, and the mismatch samples through tempco and line regulation. They were made
 with `signoff sim`, and the fault check with `signoff run --only faults`, so none of them is a
-sign-off. All are schematic runs but the accuracy part of `make mc`, which came from
-`signoff/meegap.toml` after it had named the drawn core's layout, and so simulated the extracted
-`mg_core` (C only, npn13G2 with selft=0) with the other blocks as schematics. Each section gives
-the command, the date and the result, misses included. They ran on commit 3b27e65 with the
-working tree of the same day, in which `mg_bias` and `mg_start` already had the changes
-described under "Failures met".
+sign-off. Each section gives the command, the date, the commit and the result, misses included.
+The corner, headroom and swapped-corner runs are of the circuit with the wider mirror (commit
+ff9461c). The sections from "Start-up ramps" on ran on the circuit before it (commit 3b27e65
+and the working tree of that day) and are kept as that circuit's record until they are run
+again.
 
 ## Corners
 
@@ -24,74 +23,135 @@ corner against the passives and the npn:
 | fast_mos | ff | bcs | wcs | wcs | 1.32 | 125 |
 
 Each row sweeps its own supply and temperature inside the corner, as the locked rows do, so
-every corner covers 1.08 to 1.32 V and -40 to 125 C. `make corners CORNER=NAME` runs the
-amplifier's, the bias generator's and the start-up's own benches, `core_tc` (the reference's
-tempco at 1.2 V) and the whole reference's `tempco` and `line` benches at that corner.
+every corner covers 1.08 to 1.32 V and -40 to 125 C. `make corners CORNER=NAME` runs, on the
+schematics, the amplifier's, the bias generator's and the start-up's own benches, `core_tc`
+(the reference's tempco at 1.2 V), the whole reference's `tempco`, `line`, `psrr` and `loop`
+benches, the model bench and the `headroom` bench.
 
-Run: `make corners CORNER=slow_mos`, then `fast_mos`, `tt`, `slow` and `fast`, 2026-12-25
-17:00-17:15 UTC. Every row was met at every corner. Worst values:
+Run: `make corners CORNER=NAME` for each of the five, two at a time, 2026-12-26 07:44-08:06 UTC,
+commit ff9461c. Every row was met at every corner but one: the mirror's headroom at slow,
+125 C, 1.08 V (74.6 mV against the 80 mV that the headroom bench asks for). `make` ended with
+exit status 2 at slow and 0 at the other four. Worst values:
 
 | Row | Limit | Unit | tt | slow | fast | slow_mos | fast_mos |
 |---|---|---|---|---|---|---|---|
-| Amplifier DC gain, OUT at VDD - 0.55 V | at least 60 | dB | 69.26 | 69.80 | 68.14 | 69.80 | 68.14 |
-| Amplifier DC gain, OUT at VDD - 0.37 V | at least 60 | dB | 61.50 | 61.59 | 61.07 | 61.59 | 61.07 |
-| Amplifier Gm over CM 0.05-0.8 V | at most 30 | % | 13.02 | 13.58 | 13.87 | 13.58 | 13.87 |
+| Amplifier DC gain, OUT at a core mirror unit's gate | at least 60 | dB | 65.55 | 67.19 | 61.91 | 67.19 | 61.91 |
+| Amplifier DC gain, OUT at VDD - 0.295 V | at least 60 | dB | 60.64 | 60.91 | 60.12 | 60.91 | 60.12 |
+| Amplifier Gm over CM 0.05-0.8 V | at most 30 | % | 11.19 | 10.83 | 11.41 | 10.83 | 11.41 |
 | Pair handover CM | at most 0.32 | V | 0.255 | 0.287 | 0.225 | 0.287 | 0.225 |
-| Amplifier systematic offset | -30 .. 30 | uV | -2.04 .. 5.48 | 2.28 .. 17.46 | -8.16 .. -5.07 | 2.28 .. 17.46 | -8.16 .. -5.07 |
+| Amplifier systematic offset | -30 .. 30 | uV | -17.2 | -16.7 | -19.4 | -16.7 | -19.4 |
 | Start-up node S with bias flowing | at most 10 | mV | 3.66 | 2.70 | 4.54 | 5.93 | 2.41 |
 | Bias generator's current at 27 C | at most 2.5 | uA | 1.14 | 1.50 | 0.91 | 0.91 | 1.51 |
-| Start-up settling, 10 us ramp | at most 50 | us | 28.08 | 26.94 | 28.96 | 34.32 | 22.10 |
+| Start-up settling, 10 us ramp | at most 50 | us | 28.9 | 26.8 | 29.8 | 40.4 | 18.9 |
 | Degenerate end state | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
-| Tempco at 1.2 V (core_tc) | at most 60 | ppm/C | 15.62 | 37.55 | 47.92 | 58.70 | 46.59 |
-| Lowest VREF at 1.2 V, RSEL 0 | at least 0.576 | V | 0.5997 | 0.6101 | 0.5889 | 0.5913 | 0.6072 |
-| Highest VREF at 1.2 V, RSEL 0 | at most 0.624 | V | 0.6013 | 0.6138 | 0.5937 | 0.5971 | 0.6118 |
-| Lowest VREF at 1.2 V, RSEL 1 | at least 0.768 | V | 0.7996 | 0.8135 | 0.7852 | 0.7884 | 0.8096 |
-| Highest VREF at 1.2 V, RSEL 1 | at most 0.832 | V | 0.8017 | 0.8184 | 0.7915 | 0.7961 | 0.8157 |
-| Tempco, 1.08 and 1.32 V | at most 60 | ppm/C | 16.13 | 37.81 | 48.38 | 59.13 | 46.88 |
-| Line regulation | at most 1 | %/V | 0.072 | 0.041 | 0.066 | 0.043 | 0.178 |
+| Tempco at 1.2 V (core_tc) | at most 60 | ppm/C | 12.53 | 48.99 | 51.81 | 49.37 | 41.50 |
+| Lowest VREF at 1.2 V, RSEL 0 | at least 0.576 | V | 0.6012 | 0.6097 | 0.5916 | 0.5922 | 0.6093 |
+| Highest VREF at 1.2 V, RSEL 0 | at most 0.624 | V | 0.6024 | 0.6145 | 0.5967 | 0.5971 | 0.6134 |
+| Lowest VREF at 1.2 V, RSEL 1 | at least 0.768 | V | 0.8015 | 0.8129 | 0.7887 | 0.7896 | 0.8124 |
+| Highest VREF at 1.2 V, RSEL 1 | at most 0.832 | V | 0.8032 | 0.8193 | 0.7956 | 0.7961 | 0.8178 |
+| Tempco, 1.08 and 1.32 V | at most 60 | ppm/C | 12.80 | 49.25 | 52.24 | 49.67 | 41.79 |
+| Line regulation | at most 1 | %/V | 0.038 | 0.033 | 0.052 | 0.035 | 0.051 |
+| PSRR at 1 kHz, 10 pF | at least 45 | dB | 61.80 | 60.78 | 60.84 | 60.75 | 61.16 |
+| Phase margin | at least 50 | deg | 63.50 | 64.79 | 62.25 | 62.29 | 64.79 |
+| Model against transistors | at most 2 | mV | 0.262 | 0.375 | 0.411 | 0.479 | 0.310 |
+| Least VSD - VDsat of M1-M3, 1.08 V | at least 0.080 | V | 0.105 | **0.0746** | 0.126 | 0.123 | 0.0804 |
+| VDD - PB, 1.32 V | at least 0.295 | V | 0.366 | 0.441 | 0.297 | 0.397 | 0.340 |
 
 The amplifier's bench feeds its bias from an ideal PTAT source, so its rows do not see the
 passive corners, and slow_mos repeats slow (fast_mos repeats fast).
 
-The thin case is the tempco at slow_mos, 59.1 ppm/C against 60. There the npn and the sheet
-resistance both lower VBE, as at the fast corner, while the MOS devices are slow. This is the
-core's curvature and centring (R2/R1), not a block failure, and it is left to the core's
-design.
+Against the circuit before the wider mirror, PSRR at the crossing fast_mos, 125 C, 1.08 V went
+from 44.15 dB (RSEL 0; no figure at RSEL 1, whose run was stopped by the clock) to 63.79 dB
+and 61.16 dB, and the worst PSRR of the five corners is now 60.75 dB. The tempco at slow_mos
+went from 59.13 to 49.67 ppm/C, while slow went from 37.81 to 49.25 and fast from 48.38 to
+52.24 ppm/C. The goal of 48 ppm/C at every corner is missed at slow, fast and slow_mos; the
+table of swapped corners below shows why. The start-up at slow_mos now takes 40.4 us to settle,
+against 34.3 us, within the 50 us of the row.
 
-PSRR, phase margin and the model row were added to `make corners` later and run at the two
-crossing corners: `signoff sim char/corners.toml psrr loop model --corner slow_mos,fast_mos
---samples 0 -j 4`, 2026-12-26 00:23-00:42 UTC, on the schematics (the core's own wire loads are
-missing there, so PSRR reads higher than on the extracted core).
+### PSRR at the crossings
 
-| Row | Limit | Unit | slow_mos | fast_mos |
+Worst PSRR at 1 kHz over -40..125 C and 1.08..1.32 V, and at 125 C, 1.08 V, from the same runs
+(dB):
+
+| Corner | RSEL 0, worst | RSEL 0, 125 C, 1.08 V | RSEL 1, worst | RSEL 1, 125 C, 1.08 V |
 |---|---|---|---|---|
-| PSRR at 1 kHz, 10 pF | at least 45 | dB | 60.41 | **44.15** (one point not measured) |
-| Phase margin | at least 50 | deg | 70.13 | 73.27 |
-| Model against transistors | at most 2 | mV | 0.600 | 0.239 |
+| tt | 64.29 (-40 C, 1.08 V) | 65.93 | 61.80 (-40 C, 1.08 V) | 63.48 |
+| slow | 63.25 (125 C, 1.08 V) | 63.25 | 60.78 (125 C, 1.08 V) | 60.78 |
+| fast | 63.35 (125 C, 1.08 V) | 63.35 | 60.84 (125 C, 1.08 V) | 60.84 |
+| slow_mos | 63.23 (-40 C, 1.08 V) | 65.80 | 60.75 (-40 C, 1.08 V) | 63.39 |
+| fast_mos | 63.79 (125 C, 1.08 V) | 63.79 | 61.16 (125 C, 1.08 V) | 61.16 |
 
-PSRR misses at fast_mos, 125 C, 1.08 V: 44.15 dB at RSEL 0, with 44.20 dB at DC, where the
-same corner gives 72.8 dB at 1.32 V and every other point 60 dB or more. At RSEL 1 that point
-gave no figure, because the AC run from the settled state ran over the bench's 300 s limit. The
-operating point shows why the supply gets through: the bcs sheet and the wcs npn put VTOP at
-0.815 V, so at 1.08 V the mirror devices M1, M2 and M3 keep only 0.265 V across them, hot and
-in the fast MOS corner. The same corner's line regulation, 0.178 %/V, is already the worst of
-the five. This is listed in `signoff/pending` (crossing-psrr) and not yet fixed; it needs more
-headroom in the mirror at 1.08 V, which changes the drawn core.
+### Headroom
 
-The start-up's peak VREF and the time that VREF spends above 1.1 x nominal, from the same
-runs (figures, not rows):
+The `headroom` bench runs on the schematic and prints, at one power-on operating point, VSD -
+VDsat of M1, M2 and M3 (PSP's `vdss`), VDD - PB, D1 - VTOP, the cascodes' VTOP - VA and their
+own VSD - VDsat, and MR's current against an MC1 finger's (MR density). The rows' runs on the
+extracted core print the node figures themselves (`vsd_m1_v`, `vsd_m2_v`, `vsd_m3_v`,
+`vdd_pb_v`, `d1_vtop_mv`, `vtop_va_v`), since extraction renumbers the devices. From the runs
+above, RSEL 1:
 
-| Corner | Highest VREF (V) | Where | Longest above 1.1 x nominal (us) | Where |
-|---|---|---|---|---|
-| tt | 1.307 | RSEL 1, -40 C, 1.32 V | 19.8 | RSEL 1, -40 C, 1.08 V |
-| slow | 1.304 | RSEL 1, -40 C, 1.32 V | 20.5 | RSEL 1, -40 C, 1.08 V |
-| fast | 1.308 | RSEL 1, -40 C, 1.32 V | 18.6 | RSEL 1, -40 C, 1.08 V |
-| slow_mos | 1.310 | RSEL 1, -40 C, 1.32 V | 23.1 | RSEL 1, -40 C, 1.08 V |
-| fast_mos | 1.300 | RSEL 1, -40 C, 1.32 V | 16.6 | RSEL 1, -40 C, 1.08 V |
+| Corner | Least VSD - VDsat, 1.08 V (mV) | VDD - PB at 125 C, 1.32 V (V) | D1 - VTOP at 125 C (mV) | D1 - VTOP at -40 C (mV) | VTOP - VA at -40 C (V) | MC1's VSD - VDsat at -40 C (mV) | MR density at 125 C |
+|---|---|---|---|---|---|---|---|
+| tt | 105.0 (125 C) | 0.366 | -0.03 | +2.07 | 0.099 | 7.2 | 0.999 |
+| slow | 74.6 (125 C) | 0.441 | +0.85 | +2.80 | 0.097 | 1.5 | 0.991 |
+| fast | 126.1 (125 C) | 0.297 | -0.42 | +1.56 | 0.100 | 11.1 | 1.001 |
+| slow_mos | 122.7 (125 C) | 0.397 | +0.12 | +1.93 | 0.101 | 11.7 | 0.999 |
+| fast_mos | 80.4 (125 C) | 0.340 | -0.15 | +2.36 | 0.096 | 1.0 | 0.999 |
 
-Cold, VREF goes up to the supply for about 20 us at power-up in the 0.8 V range. MSB holds PB
-at 0 V until the bias flows, and the amplifier then slews PB up. No row bounds this. A user
-whose load can't take the supply on VREF for 25 us must know it.
+At the two hot crossings D1 sits within 0.15 mV of VTOP. At slow, 125 C the self-cascoded copy
+runs MR 0.9% lean (its bottom device's drain sits highest there), and D1 - VTOP is +0.85 mV.
+Cold, every corner leaves D1 2-3 mV above VTOP, since the cascode fingers sit at their VDsat (1-12
+mV of VSD - VDsat) while the diode MR sits at 0.46 V. No row needs the cold figure.
+
+The mirror unit was chosen between these two bounds (`doc/core.md`). The 80 mV that the bench
+asks for is missed at slow, 125 C, 1.08 V by 5.4 mV. Three sizes were run: two fingers of 4/6 um
+gave 88 mV but put PB at VDD - 0.272 V, where no amplifier top tried gave 60 dB (54-58 dB);
+4/8.5 um gave 75 mV and VDD - 0.2949 V, 0.1 mV above the amplifier's tested top; 4/8.7 um, as
+built, gives 74.6 mV and VDD - 0.2965 V. The miss is listed in `signoff/pending`; PSRR there is
+60.78 dB on the schematic.
+
+### The MOS term of the tempco
+
+Before the wider mirror the tempco at slow_mos was 59.1 ppm/C, about 10 ppm/C above fast, which
+has the same passive and npn corners. `make swaps` runs `core_tc` (the whole reference at
+1.2 V, both ranges) on `char/swaps.toml`, whose corners change one part at a time. Run: `make
+swaps`, 2026-12-26 08:02 UTC, commit ff9461c; the same configuration on commit fc30b9d, the
+circuit before, 2026-12-26 06:21 UTC. RSEL 1, ppm/C:
+
+| Corner | MOS | res | hbt | Before | Now |
+|---|---|---|---|---|---|
+| tt | tt | typ | typ | 15.6 | 12.5 |
+| tt_mos_ss | ss | typ | typ | 20.0 | 11.6 |
+| tt_mos_ff | ff | typ | typ | 11.3 | 14.1 |
+| tt_res_wcs | tt | wcs | typ | | 30.4 (RSEL 0) |
+| tt_passives_of_fast | tt | wcs | bcs | 53.5 | 50.0 |
+| slow_mos | ss | wcs | bcs | 58.7 | 49.4 |
+| fast | ff | wcs | bcs | 47.9 | 51.8 |
+| tt_passives_of_slow | tt | bcs | wcs | 41.8 | 44.2 |
+| slow | ss | bcs | wcs | | 48.8 |
+| fast_mos | ff | bcs | wcs | | 41.3 |
+
+A blank cell is a run that was stopped before it ended. With the fast corner's passives and npn,
+the MOS corner moved the tempco by 10.8 ppm/C from ss
+to ff before, and by 2.4 ppm/C (the other way) now. To find the block, the same three corners
+were run with one block from each circuit (`signoff sim char/swaps.toml core_tc --corner
+slow_mos,tt_passives_of_fast,fast --at rsel=1` on scratch copies, 2026-12-26): the new core
+with the old amplifier gave 46.6, 46.2 and 44.8 ppm/C (1.8 from ss to ff), the old core with
+the new amplifier 61.9, 57.3 and 53.5 (8.4). So the core carried the MOS term: the old mirror
+near triode hot and MR's copy, which drifted with the MOS corner. The new amplifier adds about
+3 ppm/C at ff, where its offset in the loop fell by about 37 uV from -40 to 125 C (scratch
+operating points of the schematics).
+
+What is left at the corners is the spread of VBE over the passive and npn corners: each of res
+wcs and hbt bcs alone gives about 30 ppm/C at tt, and both together 50 ppm/C, whatever the MOS.
+The goal of 48 ppm/C at every corner is therefore out of reach of the MOS side. Three attempts
+at the amplifier's share were run at fast and slow, 1.2 V, RSEL 1 (`signoff sim char/swaps.toml
+core_tc --corner fast,slow` on scratch copies with mirror fingers of 4/8.5 um, 2026-12-26):
+MT1/MT2 of 16/8 um, 51.7 and 49.0 ppm/C; 24/8 um, 53.8 and 48.4; 12/8 um, 50.8 and 49.2, but
+with 59.8 dB at the amplifier's top, under its row. As built (16/8 um, fingers of 4/8.7 um) the
+swapped-corner run gives 51.8 and 48.8. R2/R1 already centres the slow and fast slopes (+6.4 and -6.8 mV over the range at
+1.08 V), and the next step that whole units allow is far coarser than the 0.1% a recentring
+would take. The miss is listed in `signoff/pending` with its best figure.
 
 ## Start-up ramps
 
