@@ -184,8 +184,8 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - high
      - Mirror of 4/8.7 um fingers, two to a unit (74.6-80.4 mV of headroom at 1.08 V hot, from 26-31);
        MR's copy self-cascoded and MSG, gated by the start-up node, in place of the bleed M5b, so MR
-       runs within 0.1% of a finger's density hot at tt and fast_mos and D1 - VTOP is -0.16 to
-       +0.11 mV at the two hot crossings
+       runs within 0.15% of a finger's density hot at tt, fast and the two crossings, and D1 - VTOP
+       is -0.15 to +0.12 mV at the two hot crossings
      - ``make corners CORNER=fast_mos`` and ``slow_mos``: ``psrr`` both ranges, and the ``headroom``
        bench (``doc/characterisation.md``); ``psrr`` rows at tt, slow and fast
    * - K2

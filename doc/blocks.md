@@ -113,13 +113,16 @@ temperatures from -40 to 125 C.
 |---|---|---|
 | PB | out | pulled low to start the loop |
 | BUP | in | from mg_bias |
+| S | out | the start-up node, high while the start-up kicks; drives MSG in mg_core |
 | VDD, VSS | supply | |
 
 The start-up has three transistors, in the manner of section 2.2 of "A bandgap reference based
 on the Banba structure, with a self-starting circuit and an amplifier module" (title in
 translation). MSA, a long and narrow pfet with its gate on VSS, always pulls the node S up
 weakly. With S high, MSB pulls the mirror gates PB low and every current in the core starts.
-Once bias flows, BUP turns MSC on, S falls to within a few mV of VSS and MSB lets go.
+Once bias flows, BUP turns MSC on, S falls to within a few mV of VSS and MSB lets go. S is
+also a port: in the core it drives MSG, a weak thick-oxide nfet that pulls the cascodes' gate
+down during the same kick, so the cascodes start with the mirror (`doc/core.md`).
 
 MSB is a thick-oxide nfet of 1/2 um. An LV device leaked 12 nA into PB at fast and 125 C, which
 the amplifier has to cancel with an input offset; the thick-oxide device leaks 3.6 pA there with PB at 0.9 V.

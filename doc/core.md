@@ -63,7 +63,7 @@ nfet_lv has a gds/I near 0.1 /V at any length, and MN6's drain (its own gate, 0.
 MN7's (VGC, 0.35-0.54 V) differ, so a plain pair of 1/16 um devices copied 1.7% high at fast_mos,
 125 C. MN6 and MN7 are therefore self-cascoded: a long bottom device (0.5/20 um) under a wide top
 device (8/2 um) on the same gate. The bottoms then sit at nearly the same VDS, and the copy holds
-within 0.1% hot at tt and fast_mos and within 0.8% at slow, 125 C. A 1% error of the copy moves
+within 0.15% hot at tt, fast and the two crossings, and runs MR 0.9% lean at slow, 125 C. A 1% error of the copy moves
 VTOP by about 0.12%.
 
 The cascodes have a zero state of their own: with PB pulled low at start-up and VTOP near VDD,
