@@ -125,16 +125,16 @@ VREF against temperature and against supply at each corner, drawn by `make plots
     make datasheet         # doc/datasheet.md and its curves from the last signoff runs
 
 Also `make corners CORNER=tt|slow|fast|slow_mos|fast_mos` (the amplifier's, bias generator's and
-start-up's own benches, `core_tc`, tempco and line at one of the five corners of
-`char/corners.toml`, over -40..125 C and 1.08..1.32 V), `make startup-ramps` (1 us and 1 ms
-ramps and a 10 us ramp that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1`
-(the accuracy row's 40 mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in
-one table) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it
-installs what it uses, builds the core's GDS and netlist, runs `make test` (as `make pytest`,
-then `make signoff`), then `make datasheet` on the runs it made, and prints `signoff/pending`,
-with the time of each stage (`== make signoff took N s`) and the total. On a clean clone with
-an empty HOME it took 1630 s (27.2 min) on 8 cores, started 2026-12-26 00:59 UTC (commit
-e0060bc).
+start-up's own benches, `core_tc`, tempco, line, PSRR, the loop, the model row and the mirror's
+headroom at one of the five corners of `char/corners.toml`, over -40..125 C and 1.08..1.32 V, on
+the schematics), `make swaps` (the reference's tempco with the MOS and passive corners swapped
+one at a time, `char/swaps.toml`), `make startup-ramps` (1 us and 1 ms ramps and a 10 us ramp
+that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1` (the accuracy row's 40
+mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in one table) and `make
+amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it
+uses, builds the core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it
+made, and prints `signoff/pending`, with the time of each stage (`== pytest took N s`, one line
+for each signoff configuration) and the total. CI_TIME_PLACEHOLDER
 
 ## Sign-off
 
