@@ -15,6 +15,9 @@ from .raw import RawError, read_one
 BAND = 0.04                 # the row: within 4% of the typical VREF
 TYP_TEMP, TYP_VDD = 27, 1.2
 RAMP_S, STOP_S, STEP_S = 10e-6, 100e-6, 1e-6    # 1 us steps: 40% faster than 0.1 us; a slow sample moved 4 nV
+# A sample whose transient stops on 'timestep too small' at 1 us steps runs again at 0.1 us.
+RETRY_STEP_S = 0.1e-6
+TOO_SMALL = re.compile(r"timestep too small", re.I)
 TAIL_S, FLAT = 20e-6, 0.001
 LOAD_F = 10e-12
 TYPICAL = {"cornermoslv.lib": "mos_tt", "cornermoshv.lib": "mos_tt", "cornerres.lib": "res_typ",
@@ -52,7 +55,7 @@ def typical_header(header):
     return "\n".join(lines) + "\n"
 
 
-def deck(title, header, netlist, top, vdd, rsel, raw_name):
+def deck(title, header, netlist, top, vdd, rsel, raw_name, step=STEP_S):
     return "\n".join([
         f"* meegap accuracy: {title}",
         f'.include "{header}"',
@@ -67,7 +70,7 @@ def deck(title, header, netlist, top, vdd, rsel, raw_name):
         ".control",
         "set filetype=binary",
         "save v(vref) v(vdd)",
-        f"tran {STEP_S:g} {STOP_S:g}",
+        f"tran {step:g} {STOP_S:g}",
         f"write {raw_name}.raw v(vref) v(vdd)",
         ".endc",
         ".end",
@@ -127,8 +130,14 @@ def main(argv=None):
         for name, used, supply, title in (("accuracy_sample", header, vdd, f"sample {os.environ.get('SIGNOFF_SEED', '')} at "
                                            f"{os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"),
                                           ("accuracy_typ", typ_header, TYP_VDD, f"typical, no mismatch, {TYP_VDD:g} V, {TYP_TEMP} C")):
-            text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name)
-            runs[name] = simulate(folder, name, text, environment, nominal, supply)
+            try:
+                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name)
+                runs[name] = simulate(folder, name, text, environment, nominal, supply)
+            except Unjudgeable as error:
+                if not TOO_SMALL.search(str(error)):
+                    raise
+                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name, RETRY_STEP_S)
+                runs[name] = simulate(folder, name, text, environment, nominal, supply)
         vref, typ = runs["accuracy_sample"], runs["accuracy_typ"]
         if abs(typ / nominal - 1) > 0.10:
             raise Unjudgeable(f"the typical VREF is {typ:.6g} V, outside {NOMINAL_V[rsel]:.3f} V +-10%: no reference to judge the sample by")

@@ -95,3 +95,10 @@ def test_a_failed_simulation_exits_nonzero(tmp_path):
     done = run(tmp_path / "broken", 1, netlist=broken)
     assert done.returncode != 0 and done.stdout == ""
     assert "ngspice failed on accuracy_sample.sp" in done.stderr
+
+
+def test_the_retry_deck_takes_finer_steps():
+    first = accuracy.deck("t", "h", "n", "top", 1.08, 0, "accuracy_sample")
+    retry = accuracy.deck("t", "h", "n", "top", 1.08, 0, "accuracy_sample", accuracy.RETRY_STEP_S)
+    assert "\ntran 1e-06 0.0001\n" in first and "\ntran 1e-07 0.0001\n" in retry
+    assert accuracy.TOO_SMALL.search("doAnalyses: TRAN:  Timestep too small; time = 2.37e-05")

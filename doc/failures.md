@@ -264,3 +264,9 @@ while the transistor amplifier was being designed.
    1.32 V, RSEL 1 on its own passed all 34 ops with steps of 100 ns or 150 ns, took 73 s against
    68 s, and failed 6 of them with the supplies ramped over 1 us or 10 us instead. Fix: the
    power-on transient of every deck and of `meegap.poweron` at 100 ns steps.
+41. **One accuracy sample's transient stopped at an npn of the extracted core.** `.ci/run` on a
+   clean clone, 2026-12-26, commit ff9461c: the accuracy row at slow, RSEL 0, sample 18 stopped
+   at 23.7 us with "timestep too small" at one Q2 unit, so the row had no value and signoff ended
+   FAIL. The same deck at 0.1 us steps settled (VREF 0.60306 V, flat within 2 nV over the last
+   20 us). Fix: `meegap.accuracy` runs a deck that stops on "timestep too small" once more at
+   0.1 us steps.
