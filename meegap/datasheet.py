@@ -36,7 +36,8 @@ MODEL_PARAMS = "model_params.json"
 MODEL_HEADER = ["temp_c", "vref_transistors_v", "vref_model_v"]
 BLOCK_BENCHES = {"amp": "amplifier", "bias": "bias generator"}
 FIGURE_LINE = re.compile(r"^\*\s*figure\s+(?P<name>\w+)\s*=\s*(?P<value>\S+)\s+(?P<unit>[^:]+?)\s*:\s*(?P<about>.+?)\s*$")
-RUN_LINE = re.compile(r"^\*\s*run:\s*(?P<command>.+),\s*(?P<date>[^,]+),\s*commit\s+(?P<commit>[0-9a-fA-F]+)\s*$")
+# A card made with uncommitted changes in the tree names its commit as git describe does (HASH-dirty).
+RUN_LINE = re.compile(r"^\*\s*run:\s*(?P<command>.+),\s*(?P<date>[^,]+),\s*commit\s+(?P<commit>[0-9a-fA-F]+(?:-dirty)?)\s*$")
 SIZE, DPI = (8, 3.2), 90
 SUPPLY_WORDS = re.compile(r",\s*[0-9.]+ V(?=,)")      # a card's own supply, in its figures' words
 
@@ -164,8 +165,15 @@ def worst(row, values):
 
 
 def table_row(row, values, status, source):
-    """The cells of one results line; DatasheetError where a corner that the row judges has no value."""
+    """The cells of one results line; DatasheetError where a corner that the row judges has no value.
+
+    A row that signoff itself reports as not measured is written so, corner by corner, with no value.
+    """
     mine = values.get(row.name)
+    about = row.about if not row.stretch or "stretch" in row.about else f"{row.about} (stretch)"
+    if status.startswith("not measured"):
+        cells = ["—" if corner not in row.corners else "not measured" for corner in CORNERS]
+        return [about, row.limit, row.unit, *cells, source, row.run, status]
     if not mine:
         raise DatasheetError(f"row {row.name} ({row.figure}): run {row.run} holds no value for it")
     for corner, where, _, unit in mine:
@@ -180,7 +188,6 @@ def table_row(row, values, status, source):
             raise DatasheetError(f"row {row.name}: run {row.run} holds no value at {corner}")
         else:
             cells.append(worst(row, at_corner))
-    about = row.about if not row.stretch or "stretch" in row.about else f"{row.about} (stretch)"
     return [about, row.limit, row.unit, *cells, source, row.run, status]
 
 

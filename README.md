@@ -41,72 +41,79 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone started 2026-12-26 00:59 UTC (commit e0060bc). Each run's
+inside `.ci/run` on a clean clone started 2026-12-26 08:42 UTC (commit 47b893e). Each run's
 `spec/table.md` holds every value. The full table, with the curves and what was and wasn't run,
 is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A |
-| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A |
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A |
 | Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
-| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
-| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6004 | — | — | extracted core | A |
-| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8005 | — | — | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.5997 | 0.6101 | 0.5889 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6013 | 0.6138 | 0.5937 | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.7996 | 0.8135 | 0.7852 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8017 | 0.8184 | 0.7915 | extracted core | A |
-| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.07037 | 0.04085 | 0.06067 | extracted core | A |
-| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 52.35 | 57.57 | 54.19 | extracted core | A |
-| Supply current, settled after power-up | ≤ 30 | uA | 12.94 | — | — | extracted core | A |
-| Phase margin of the whole reference loop | ≥ 50 | deg | 71.14 | 73.41 | 68.93 | extracted core | A |
-| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 28.22 | 27.18 | 29.04 | extracted core | A |
+| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | not measured | — | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6017 | — | — | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8023 | — | — | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5916 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6145 | 0.5967 | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8129 | 0.7887 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8193 | 0.7956 | extracted core | A |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.03444 | 0.0333 | 0.03886 | extracted core | A |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 60.13 | 59.99 | 59.62 | extracted core | A |
+| Supply current, settled after power-up | ≤ 30 | uA | 12.69 | — | — | extracted core | A |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 63.48 | 64.85 | 62.14 | extracted core | A |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 27.2 | 24.84 | 28.19 | extracted core | A |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A |
+| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2704 | 0.3781 | 0.3996 | model against extracted core | A |
 | Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 3.656 | 2.704 | 4.54 | schematic (bias alone) | A |
-| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005367 | 0.002418 | 0.01271 | extracted core | A |
-| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8577 | 0.6459 | 1.083 | extracted core | A |
-| Amplifier DC gain, OUT at VDD - 0.55 V | ≥ 60 | dB | 69.26 | 69.8 | 68.14 | schematic (amplifier alone) | A |
-| Amplifier DC gain, OUT at VDD - 0.37 V (PB's highest point, fast and hot) | ≥ 60 | dB | 61.5 | 61.59 | 61.07 | schematic (amplifier alone) | A |
-| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 13.02 | 13.58 | 13.87 | schematic (amplifier alone) | A |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005389 | 0.002429 | 0.01276 | extracted core | A |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8583 | 0.6463 | 1.084 | extracted core | A |
+| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.55 | 67.19 | 61.91 | schematic (amplifier alone) | A |
+| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.64 | 60.91 | 60.12 | schematic (amplifier alone) | A |
+| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.19 | 10.83 | 11.4 | schematic (amplifier alone) | A |
 | CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A |
-| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -2.044 .. 5.477 | 2.281 .. 17.46 | -8.16 .. -5.068 | schematic (amplifier alone) | A |
-| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.324 | — | — | schematic (amplifier alone) | A |
-| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 15.6 | 37.56 | 47.84 | extracted core | B |
-| Model against the transistors, VREF over temperature | ≤ 2 | mV | 0.424 | 0.4186 | 0.4464 | model against extracted core | A |
+| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.18 .. 0.6848 | -16.69 .. -0.3493 | -19.44 .. 3.931 | schematic (amplifier alone) | A |
+| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.066 | — | — | schematic (amplifier alone) | A |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.5 | 49 | 51.77 | extracted core | B |
 
 Every binding row is met, on the extracted core. The Verilog-A model (`model/meegap.va`,
-`doc/model.md`) agrees with the transistors within 0.45 mV at every corner. The
-stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
-schematic", because three blocks are not drawn. On the extracted core Newton's method converges
-from the power-on state only at -40 C, so PSRR and phase margin at 27 C and 125 C come from a
-settled transient operating point of 30 us steps (10 us at one point), printed as `op_step_us`
-(`doc/benches.md`). The planted faults:
+`doc/model.md`) agrees with the transistors within 0.40 mV at every corner. The stretch
+tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the schematic",
+because three blocks are not drawn. The stretch accuracy row at 1.0 V, below the specified
+supply, is not measured: 2 of its 80 samples had not settled after 100 us (VREF still moving
+1.8 mV over the last 20 us at slow, -40 C). PSRR and phase margin come from Newton's operating point,
+from gmin or source stepping, or else from a settled transient operating point, whose largest
+step is printed as `op_step_us` (`doc/benches.md`). The planted faults:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-74 deg, a listed miss |
+| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-66 deg, a listed miss |
 | MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
 | One of R1's five parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `vref_0v8` |
 
-Figures without a row (the startup bench of run A, and `make mc`, whose runs are in
-`doc/characterisation.md`):
+Figures without a row (the startup bench of run A; the corner runs and `make mc`, whose runs
+are in `doc/characterisation.md`):
 
 | Figure | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| Peak VREF at power-up, 10 us ramp | 1.307 V | 1.304 V | 1.308 V | extracted core | A |
-| Time above 1.1 × nominal after the ramp starts | 19.8 us | 20.68 us | 18.53 us | extracted core | A |
-| Accuracy samples: mean, sigma, worst error | | +1.5%, 0.9%, +3.75% | | extracted core | `make mc SEED=1`, 2026-12-25 |
-| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst | 32.4, 19.7, 87.9 ppm/C | | | schematic | `make mc SEED=1`, 2026-12-25 |
-| Line of 40 samples at tt, 1.08 V: worst | 0.051 %/V | | | schematic | `make mc SEED=1`, 2026-12-25 |
+| Peak VREF at power-up, 10 us ramp | 1.299 V | 1.295 V | 1.302 V | extracted core | A |
+| Time above 1.1 × nominal after the ramp starts | 19.88 us | 18.66 us | 19.32 us | extracted core | A |
+| Least VSD - VDsat of M1-M3 at 1.08 V | 105.0 mV | 74.6 mV | 126.1 mV | schematic | `make corners`, 2026-12-26 |
+| Worst PSRR at the crossings slow_mos and fast_mos | | 60.75 dB (slow_mos) | 61.16 dB (fast_mos) | schematic | `make corners`, 2026-12-26 |
+| Accuracy, 40 samples at 1.08 V, -40 C: mean, sigma, worst error (RSEL 0 / 1) | | +1.22 / +1.25%, 0.93 / 0.90%, +3.33 / +3.29% | | extracted core | A |
+| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst | 32.4, 19.7, 87.9 ppm/C | | | schematic, circuit before the wider mirror | `make mc SEED=1`, 2026-12-25 |
 
-Cold, in the 0.8 V range, VREF rises to the supply for about 20 us at power-up, while MSB holds
-PB at 0 V until the bias flows. No row of the specification bounds it. Over mismatch the tempco
-exceeds 60 ppm/C in 3 of 40 samples in each range: the npn13G2 draws 10% IS mismatch for each
-instance, which tilts ΔVBE. This is listed in `signoff/pending`. So is a PSRR miss at the
-crossing corner fast_mos (ff MOS, bcs sheet, wcs npn): 44.15 dB at 125 C and 1.08 V on the
-schematics, where the mirror keeps only 0.265 V across it (`doc/characterisation.md`).
+The mirror is sized between two bounds: its headroom at 1.08 V and 125 C, and PB's distance
+from VDD at 1.32 V and 125 C, where the amplifier must keep 60 dB. The bounds do not overlap,
+so the headroom is 74.6 mV at slow, 125 C, short of the 80 mV aimed for (PSRR there is still
+60 dB or more), and PSRR at the crossing corners rose from 44.15 dB to 60.7 dB or more
+(`doc/core.md`). The tempco is at most 52.2 ppm/C at the five corners, against a goal of 48;
+what is left is the spread of VBE over the passive and npn corners, as the runs with swapped
+corners show. Both are listed in `signoff/pending` with their attempts. Over mismatch the tempco
+exceeded 60 ppm/C in 3 of 40 samples in each range on the circuit before the wider mirror: the
+npn13G2 draws 10% IS mismatch for each instance, which tilts ΔVBE. That is listed too. Cold,
+in the 0.8 V range, VREF rises to the supply at power-up for up to 20 us, while the
+start-up holds PB at 0 V until the bias flows. No row of the specification bounds it.
 
 VREF against temperature and against supply at each corner, drawn by `make plots`
 (`meegap/plots.py`) from run A:

@@ -145,20 +145,20 @@ judges the rules. From `make layout` on 2026-12-26:
 
 `signoff/mg_core.toml` runs DRC, LVS, C-only extraction and one row, `core_tc`: the tempco
 bench (`benches/tempco.sp`) at 1.2 V in both ranges, on the extracted core with the schematics
-of mg_amp, mg_bias and mg_start. Results of `signoff run signoff/mg_core.toml --out
-build/layout/run -j 3`, 2026-12-25 (4 min 15 s), verdict SIGNOFF PASS:
+of mg_amp, mg_bias and mg_start. Results of `signoff run signoff/mg_core.toml` inside `.ci/run`
+on a clean clone, started 2026-12-26 08:42 UTC (commit 47b893e), verdict SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC | clean in the kit's main, maximal and extra decks |
-| LVS | 201 devices and 7 ports match (34 devices and 19 nets after merging) |
-| Extraction | 1511 fF of wiring (PB 137 fF, VA 65 fF, VB 36 fF, Q2's node 269 fF) |
-| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 20 nets in the layout against 19, the open emitter on a net of its own |
+| LVS | 203 devices and 8 ports match |
+| Extraction | 1739 fF and 112 resistors of wiring |
+| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 23 nets in the layout against 22, the open emitter on a net of its own |
 
 | core_tc (limit 60 ppm/C) | tt | slow | fast |
 |---|---|---|---|
-| RSEL 0 | 15.55 | 37.56 | 47.67 |
-| RSEL 1 | 15.60 | 37.40 | 47.84 |
+| RSEL 0 | 12.47 | 49.00 | 51.55 |
+| RSEL 1 | 12.50 | 48.84 | 51.77 |
 
 Magic's extraction writes the npn13G2 without `selft`, so the kit's self-heating network comes
 back in every extracted unit, the 40 dummies included, while the schematic sets `selft=0`. The
@@ -169,8 +169,10 @@ op failed, timestep too small" (`signoff sim` on a scratch copy of `signoff/meeg
 the drawn core, 2026-12-25). An earlier run of the same bench on a slightly different drawing
 had converged, so convergence with self-heating can't be relied on. `make pex` therefore
 writes `build/extracted/mg_core_selft0.spice`, Magic's netlist with `selft=0` added to every
-npn13G2 line, and `signoff/mg_core.toml` names it with `extracted`. signoff checks that this
-netlist matches the schematic and holds at least half of Magic's capacitance.
+npn13G2 line, and `signoff/mg_core.toml` names it with `extracted`. The same netlist leaves
+out the 40 dummy npn13G2, whose four terminals all sit on VSS: they carry nothing, and leaving
+them out saves CI time. signoff checks that this netlist matches the schematic and holds at
+least half of Magic's capacitance.
 
 With that netlist the whole reference converges at slow on the drawn core (the other blocks as
 schematics; scratch copy of `signoff/meegap.toml`, `signoff sim ... --corner slow`,

@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-26 01:26 UTC | e0060bc | SIGNOFF OPEN |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-26 01:02 UTC | e0060bc | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-26 09:16 UTC | 7994156 | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-26 08:52 UTC | 7994156 | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -47,96 +47,96 @@ Source *extracted core* means the whole reference with the drawn `mg_core` as ex
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A | met |
-| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 16.1 | 37.82 | 48.28 | extracted core | A | missed (stretch) |
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A | met |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A | missed (stretch) |
 | Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A | met |
-| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A | met (stretch) |
-| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6004 | — | — | extracted core | A | met |
-| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8005 | — | — | extracted core | A | met |
-| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.5997 | 0.6101 | 0.5889 | extracted core | A | met |
-| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6013 | 0.6138 | 0.5937 | extracted core | A | met |
-| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.7996 | 0.8135 | 0.7852 | extracted core | A | met |
-| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8017 | 0.8184 | 0.7915 | extracted core | A | met |
-| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.07037 | 0.04085 | 0.06067 | extracted core | A | met |
-| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 52.35 | 57.57 | 54.19 | extracted core | A | met |
-| Supply current, settled after power-up | ≤ 30 | uA | 12.94 | — | — | extracted core | A | met |
-| Phase margin of the whole reference loop | ≥ 50 | deg | 71.14 | 73.41 | 68.93 | extracted core | A | met |
-| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 28.22 | 27.18 | 29.04 | extracted core | A | met |
+| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | not measured | — | extracted core | A | not measured (stretch) |
+| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6017 | — | — | extracted core | A | met |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8023 | — | — | extracted core | A | met |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5916 | extracted core | A | met |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6145 | 0.5967 | extracted core | A | met |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8129 | 0.7887 | extracted core | A | met |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8193 | 0.7956 | extracted core | A | met |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.03444 | 0.0333 | 0.03886 | extracted core | A | met |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 60.13 | 59.99 | 59.62 | extracted core | A | met |
+| Supply current, settled after power-up | ≤ 30 | uA | 12.69 | — | — | extracted core | A | met |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 63.48 | 64.85 | 62.14 | extracted core | A | met |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 27.2 | 24.84 | 28.19 | extracted core | A | met |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A | met |
-| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.424 | 0.4186 | 0.4464 | model against extracted core | A | met |
+| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2704 | 0.3781 | 0.3996 | model against extracted core | A | met |
 
 ### The project's own rows
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
 | Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 3.656 | 2.704 | 4.54 | schematic (bias generator alone) | A | met |
-| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005367 | 0.002418 | 0.01271 | extracted core | A | met |
-| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8577 | 0.6459 | 1.083 | extracted core | A | met |
-| Amplifier DC gain, OUT at VDD - 0.55 V | ≥ 60 | dB | 69.26 | 69.8 | 68.14 | schematic (amplifier alone) | A | met |
-| Amplifier DC gain, OUT at VDD - 0.37 V (PB's highest point, fast and hot) | ≥ 60 | dB | 61.5 | 61.59 | 61.07 | schematic (amplifier alone) | A | met |
-| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 13.02 | 13.58 | 13.87 | schematic (amplifier alone) | A | met |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005389 | 0.002429 | 0.01276 | extracted core | A | met |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8583 | 0.6463 | 1.084 | extracted core | A | met |
+| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.55 | 67.19 | 61.91 | schematic (amplifier alone) | A | met |
+| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.64 | 60.91 | 60.12 | schematic (amplifier alone) | A | met |
+| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.19 | 10.83 | 11.4 | schematic (amplifier alone) | A | met |
 | CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A | met |
-| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -2.044 .. 5.477 | 2.281 .. 17.46 | -8.16 .. -5.068 | schematic (amplifier alone) | A | met |
-| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.324 | — | — | schematic (amplifier alone) | A | met |
-| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 15.6 | 37.56 | 47.84 | extracted core | B | met |
+| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.18 .. 0.6848 | -16.69 .. -0.3493 | -19.44 .. 3.931 | schematic (amplifier alone) | A | met |
+| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.066 | — | — | schematic (amplifier alone) | A | met |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.5 | 49 | 51.77 | extracted core | B | met |
 
 signoff calls every row of run A "on the schematic" because mg_amp, mg_bias and mg_start are not drawn. The status column leaves those words out.
 
 ### Start-up overshoot
 
-At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC), from their figures vref_peak_v and over_us.
+At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC), from their figures vref_peak_v and over_us.
 
 | Corner | RSEL | Peak VREF (V) | At | Time above 1.1 × nominal (us) | At |
 |---|---|---|---|---|---|
-| tt | 0 | 0.9786 | -40 C, 1.32 V | 17.9 | -40 C, 1.08 V |
-| tt | 1 | 1.307 | -40 C, 1.32 V | 19.8 | -40 C, 1.08 V |
-| slow | 0 | 0.9757 | -40 C, 1.32 V | 19.24 | -40 C, 1.08 V |
-| slow | 1 | 1.304 | -40 C, 1.32 V | 20.68 | -40 C, 1.08 V |
-| fast | 0 | 0.9793 | -40 C, 1.32 V | 16.15 | -40 C, 1.08 V |
-| fast | 1 | 1.308 | -40 C, 1.32 V | 18.53 | -40 C, 1.08 V |
+| tt | 0 | 0.9772 | -40 C, 1.32 V | 19.88 | -40 C, 1.08 V |
+| tt | 1 | 1.299 | -40 C, 1.32 V | 17.18 | -40 C, 1.08 V |
+| slow | 0 | 0.9738 | -40 C, 1.32 V | 18.66 | -40 C, 1.08 V |
+| slow | 1 | 1.295 | -40 C, 1.32 V | 16.54 | -40 C, 1.08 V |
+| fast | 0 | 0.9786 | -40 C, 1.32 V | 19.32 | -40 C, 1.08 V |
+| fast | 1 | 1.302 | -40 C, 1.32 V | 16.65 | -40 C, 1.08 V |
 
 ### Accuracy spread
 
-The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).
+The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).
 
 | RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) |
 |---|---|---|---|---|---|
-| 0 | 40 | +1.62 | 1.05 | +3.76 | 40 |
-| 1 | 40 | +1.62 | 1.02 | +3.64 | 40 |
+| 0 | 40 | +1.22 | 0.926 | +3.33 | 40 |
+| 1 | 40 | +1.25 | 0.901 | +3.29 | 40 |
 
 ## Curves
 
 ![VREF against temperature](datasheet_vref_temp.png)
 
-VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC.
+VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC.
 
 ![VREF against supply](datasheet_vref_vdd.png)
 
-VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC.
+VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
+PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
 
 ![Loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. Each curve is the run with the smallest phase margin at its corner and range.
+Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. Each curve is the run with the smallest phase margin at its corner and range.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. This is the run that settles last (fast, RSEL 1, -40 C, 1.08 V).
+Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. This is the run that settles last (fast, RSEL 0, -40 C, 1.08 V).
 
 ![Mismatch](datasheet_mismatch.png)
 
-Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
+Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
 
 ![Model against transistors](datasheet_model.png)
 
-Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. The model is dashed, the transistors solid.
+Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. The model is dashed, the transistors solid.
 
 ![mg_core layout](mg_core_layout.png)
 
-Layout: the drawn core, from `make layout` (layout/mg_core.py), as committed in 97d773e of 2026-12-25.
+Layout: the drawn core, from `make layout` (layout/mg_core.py), as committed in 8fe37b4 of 2026-12-26.
 
 ## What was run and what was not
 
@@ -149,7 +149,7 @@ The rows by what they simulate:
 
 Only mg_core is drawn. mg_amp, mg_bias and mg_start are not drawn and enter every run as schematics.
 
-The compensation fault is a listed miss. signoff/pending gives for `meegap:faults:cc_tenth`: "a listed miss: with the compensation capacitor at 0.5 pF the phase margin on the extracted core is still 58.16-74.38 deg over all 36 points of the pm row (.ci/run on a clean clone, 2026-12-25, commit ab38ccc), as PB also carries about 6 pF of mirror gates; the design is not weakened to catch it"
+The compensation fault is a listed miss. signoff/pending gives for `meegap:faults:cc_tenth`: "a listed miss: with the compensation capacitor at 0.5 pF the phase margin on the extracted core is still 58.27-65.91 deg over all 36 points of the pm row (faults check of .ci/run on a clean clone, 2026-12-26, commit ff9461c), as PB also carries about 15 pF of mirror gates; the design is not weakened to catch it"
 
 The planted faults, each a patch that signoff applies to a copy of the project:
 
@@ -157,25 +157,25 @@ The planted faults, each a patch that signoff applies to a copy of the project:
 |---|---|---|---|---|
 | `tests/faults/cc_tenth.patch` | the error amplifier's compensation capacitor written ten times too small (cc=0.5p in place of 5p), a slip a designer could make in a unit. | `spec:pm` | not caught | no item of spec:pm went from pass to fail; see build/signoff/meegap/faults/cc_tenth |
 | `tests/faults/msc_gate_vss.patch` | the start-up's MSC has its gate on VSS instead of BUP, a slip a designer could make when wiring mg_start. | `spec:degenerate` | caught | caught by spec:degenerate: 1 count (at most 0) at tt rsel=0 temp=-40 vdd=1.08; 24 values from 1 to 1, 24 outside |
-| `tests/faults/r1_branch_open.patch` | one of R1's five parallel 2-unit branches (XR1_g4a, XR1_g4b) left out, in spice/mg_core.spice and in layout/mg_core.py alike, a slip a designer could make when counting the branches. | `spec:vref_0v8` | caught | caught by spec:vref_0v8: 0.790787 V (at least 0.795, at most 0.805) at tt rsel=1 |
-| `tests/faults/q2_emitter_open.patch` | the first Q2 unit of the npn array is drawn with its emitter left unconnected (no stub to VSS). | `lvs` | caught | caught by lvs:mg_core: npn13g2: 3 in the layout, 2 in the schematic (parallel ones as one); 20 nets in the layout, 19 in the schematic; in the layout, port VSS also has 1 npn13g2 substrate; unmatched nets of the layout: well@(52.985,14.6) (2 npn13g2 base, 2 npn13g2 collector, 1 rhigh end), (emitter)@(54,17.07) (1 npn13g2 emitter); unmatched nets of the schematic: e2 (1 npn13g2 base, 1 npn13g2 collector, 1 rhigh end) |
+| `tests/faults/r1_branch_open.patch` | one of R1's five parallel 2-unit branches (XR1_g4a, XR1_g4b) left out, in spice/mg_core.spice and in layout/mg_core.py alike, a slip a designer could make when counting the branches. | `spec:vref_0v8` | caught | caught by spec:vref_0v8: 0.792409 V (at least 0.795, at most 0.805) at tt rsel=1 |
+| `tests/faults/q2_emitter_open.patch` | the first Q2 unit of the npn array is drawn with its emitter left unconnected (no stub to VSS). | `lvs` | caught | caught by lvs:mg_core: npn13g2: 3 in the layout, 2 in the schematic (parallel ones as one); 23 nets in the layout, 22 in the schematic; in the layout, port VSS also has 1 npn13g2 substrate; unmatched nets of the layout: well@(57.155,14.6) (2 npn13g2 base, 2 npn13g2 collector, 1 rhigh end), (emitter)@(58.17,17.07) (1 npn13g2 emitter); unmatched nets of the schematic: e2 (1 npn13g2 base, 1 npn13g2 collector, 1 rhigh end) |
 
 Open items in signoff/pending besides the listed miss:
 
 | Item | Reason |
 |---|---|
-| `mc-tempco` | tempco of 40 mismatch samples at tt, 1.08 V, schematic (make mc SEED=1, 2026-12-25): 3 of 40 samples in each range over the specification's 60 ppm/C (worst 87.9, mean 32.4, sigma 19.7 ppm/C); the spread follows the npn13G2's 10% IS mismatch per instance over the core's 9 and 72 units (about 22 ppm/C predicted); no fix attempted yet; the locked tempco row, at every corner without mismatch, is met |
+| `mc-tempco` | tempco of 40 mismatch samples at tt, 1.08 V, schematic (make mc SEED=1, 2026-12-25, on the circuit before the wider mirror of 2026-12-26, not run again since): 3 of 40 samples in each range over the specification's 60 ppm/C (worst 87.9, mean 32.4, sigma 19.7 ppm/C); the spread follows the npn13G2's 10% IS mismatch per instance over the core's 9 and 72 units (about 22 ppm/C predicted); no fix attempted yet; the locked tempco row, at every corner without mismatch, is met |
 | `schematic-blocks` | mg_amp, mg_bias and mg_start are not drawn (only mg_core is), so signoff marks every row of signoff/meegap.toml 'on the schematic' although each simulates the extracted mg_core |
-| `core-wire-loads` | tool: LVS of signoff/mg_core.toml refuses the kit's cparasitic in the LVS reference ('the schematic holds ideal elements, which can't be drawn', signoff 1.6c), so the core's own wire loads cannot stand in spice/mg_core.spice; schematic runs of the core carry none of its wiring, and meegap_open keeps the route loads only |
-| `crossing-psrr` | PSRR at 1 kHz at the crossing corner fast_mos (ff, res bcs, cap wcs, hbt wcs), 125 C, 1.08 V: 44.15 dB at RSEL 0 against the specification's 45 dB, and no figure at RSEL 1 (the AC run went over 300 s); schematics, signoff sim char/corners.toml psrr --corner fast_mos, 2026-12-26; the mirror keeps 0.265 V across M1-M3 there; every locked corner meets PSRR (52.35 dB or more on the extracted core); no fix attempted yet |
+| `mirror-headroom` | VSD - VDsat of the mirror M1-M3 at 1.08 V: 74.6 mV at slow, 125 C, against the 80 mV that the headroom bench asks for (80.4 mV at fast_mos, 105 mV or more elsewhere; make corners CORNER=slow, 2026-12-26, commit ff9461c, schematic); three sizes tried: 4/6 um fingers gave 88 mV but PB at VDD - 0.272 V, where no amplifier top tried reached 60 dB; 4/8.5 um gave 75 mV with PB 0.1 mV above the amplifier's tested top; 4/8.7 um, as built, 74.6 mV; PSRR there is 60.78 dB, every locked row is met |
+| `tempco-goal` | the goal of 48 ppm/C at every one of the five corners: worst 52.24 ppm/C at fast, 1.08 V (49.25 slow, 49.67 slow_mos, 41.79 fast_mos, 12.80 tt; make corners, 2026-12-26, commit ff9461c, schematic); the MOS term is down from 10.8 to 2.4 ppm/C (make swaps); three attempts on the amplifier's share (MT1/MT2 of 16/8, 24/8 and 12/8 um) gave 51.7, 53.8 and 50.8 ppm/C at fast, the last with 59.8 dB at the amplifier's top; what is left is the spread of VBE over the passive and npn corners; the specification's 60 ppm/C is met everywhere |
 
 signoff's notes on run A's rows:
 
 - mg_amp, mg_bias, mg_start: simulated from the SPICE netlist, with no layout extracted
-- stretch row tempco_30, missed on the schematic: 48.2762 ppm/C (at most 30) at fast rsel=1 vdd=1.08; 12 values from 15.431 to 48.276, 8 outside
+- stretch row tempco_30, missed on the schematic: 52.1289 ppm/C (at most 30) at fast rsel=1 vdd=1.08; 12 values from 12.338 to 52.129, 8 outside
 - accuracy: the specification sets accuracy at the slow corner, 1.08 V and -40 C
 - accuracy is 1 in every sample
-- stretch row accuracy_1v0, met on the schematic: 1 share of samples (at least 0.95) at slow rsel=0 vdd=1.0, mean of 40 samples; 2 values from 1 to 1
+- stretch row accuracy_1v0, not measured: 2 of 80 runs gave no value: at slow rsel=0 vdd=1.0 sample 2, the command of bench accuracy exited with 1: accuracy: accuracy_sample: VREF moves 1.812 mV over the last 20 us, so it has no settled value; see build/signoff/meegap/spec/accuracy/slow_rsel_0_vdd_1.0_sample_2/command.log
 - vref_0v6: the specification states the output at typical; corners and mismatch have their own rows
 - vref_0v8: the specification states the output at typical; corners and mismatch have their own rows
 - idd: the specification bounds supply current at the typical corner
@@ -190,30 +190,30 @@ signoff's notes on run A's rows:
 
 ## Model
 
-The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 01:26 UTC. The cards' own dense sweeps give:
+The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. The cards' own dense sweeps give:
 
 | Figure | tt (1.2 V) | slow (1.08 V) | fast (1.32 V) | Unit | About |
 |---|---|---|---|---|---|
-| `err_mv_rsel0` | 0.3402 | 0.329 | 0.3726 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
-| `err_mv_rsel1` | 0.424 | 0.4186 | 0.4464 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
-| `err_mv_dense_rsel0` | 0.3402 | 0.329 | 0.3726 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
-| `tc_ppm_transistors_rsel0` | 15.56 | 36.91 | 47.71 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
-| `tc_ppm_model_rsel0` | 15.5 | 33.27 | 50.47 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
-| `err_mv_supply_rsel0` | 0.364 | 0.3598 | 0.3726 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
-| `line_pct_per_v_transistors_rsel0` | 0.07037 | 0.04077 | 0.06067 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
-| `err_mv_dense_rsel1` | 0.424 | 0.4186 | 0.4464 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
-| `tc_ppm_transistors_rsel1` | 15.6 | 36.76 | 47.88 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
-| `tc_ppm_model_rsel1` | 15.5 | 33.27 | 50.47 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
-| `err_mv_supply_rsel1` | 0.454 | 0.459 | 0.4464 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
-| `line_pct_per_v_transistors_rsel1` | 0.0689 | 0.04085 | 0.05685 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
+| `err_mv_rsel0` | 0.2244 | 0.2984 | 0.2865 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
+| `err_mv_rsel1` | 0.2704 | 0.3781 | 0.3996 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
+| `err_mv_dense_rsel0` | 0.2244 | 0.2984 | 0.2865 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
+| `tc_ppm_transistors_rsel0` | 12.47 | 48.74 | 51.61 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
+| `tc_ppm_model_rsel0` | 12.15 | 44.91 | 53.43 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
+| `err_mv_supply_rsel0` | 0.2469 | 0.3012 | 0.1525 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
+| `line_pct_per_v_transistors_rsel0` | 0.03444 | 0.03324 | 0.03886 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
+| `err_mv_dense_rsel1` | 0.2704 | 0.3781 | 0.3996 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
+| `tc_ppm_transistors_rsel1` | 12.51 | 48.59 | 51.83 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
+| `tc_ppm_model_rsel1` | 12.15 | 44.91 | 53.43 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
+| `err_mv_supply_rsel1` | 0.2986 | 0.3806 | 0.1848 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
+| `line_pct_per_v_transistors_rsel1` | 0.03308 | 0.0333 | 0.0351 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
 
 Each card names the run that wrote it:
 
 | Card | Command | Date | Commit |
 |---|---|---|---|
-| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-25 | f6bba2e |
-| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-25 | f6bba2e |
-| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-25 | f6bba2e |
+| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-26 | 60bbbb2-dirty |
+| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-26 | 47b893e-dirty |
+| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-26 | 47b893e-dirty |
 
 The fitted parameters of each model run (model_params.json):
 
@@ -223,10 +223,10 @@ The fitted parameters of each model run (model_params.json):
 | `dv1` | 0.000357089 | 0.000357089 | 0.000360013 | 0.000360013 | 0.000358002 | 0.000358002 |
 | `dv2` | 1.64944e-07 | 1.64944e-07 | -5.19766e-08 | -5.19766e-08 | 2.26164e-07 | 2.26164e-07 |
 | `eta_x` | 1.45655 | 1.45655 | 1.41043 | 1.41043 | 1.50902 | 1.50902 |
-| `idd` | 1.28517e-05 | 1.28517e-05 | 1.68564e-05 | 1.68564e-05 | 1.05184e-05 | 1.05186e-05 |
-| `k0` | 0.997759 | 0.997759 | 1.00036 | 1.00036 | 0.994772 | 0.994772 |
-| `k1` | -5.43664e-06 | -5.43664e-06 | -9.31893e-06 | -9.31893e-06 | 5.1811e-07 | 5.1811e-07 |
-| `k2` | 1.58285e-08 | 1.58285e-08 | 2.13086e-08 | 2.13086e-08 | -2.39832e-11 | -2.39832e-11 |
+| `idd` | 1.26077e-05 | 1.26077e-05 | 1.65505e-05 | 1.65505e-05 | 1.03122e-05 | 1.03124e-05 |
+| `k0` | 1.00012 | 1.00012 | 1.00035 | 1.00035 | 0.999994 | 0.999994 |
+| `k1` | -4.94248e-07 | -4.94248e-07 | 1.93133e-06 | 1.93133e-06 | -2.47111e-07 | -2.47111e-07 |
+| `k2` | 5.66488e-09 | 5.66488e-09 | 6.32272e-08 | 6.32272e-08 | -4.15744e-09 | -4.15744e-09 |
 | `r21` | 7.47059 | 7.47059 | 7.47059 | 7.47059 | 7.47059 | 7.47059 |
 | `ron` | 20000 | 20000 | 20000 | 20000 | 20000 | 20000 |
 | `rs` | 314711 | 314711 | 236435 | 236435 | 392987 | 392987 |
@@ -235,6 +235,6 @@ The fitted parameters of each model run (model_params.json):
 | `tap0` | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
 | `vbe0` | 0.608041 | 0.608041 | 0.623549 | 0.623549 | 0.596069 | 0.596069 |
 | `vg0` | 1.00686 | 1.00686 | 1.00732 | 1.00732 | 1.00606 | 1.00606 |
-| `vos0` | -3.27397e-05 | -3.27397e-05 | -1.41682e-05 | -1.41682e-05 | -6.55901e-05 | -6.55901e-05 |
-| `vos1` | 4.50201e-08 | 4.50201e-08 | 9.15133e-08 | 9.15133e-08 | -6.55071e-08 | -6.55071e-08 |
-| `vos2` | 1.82485e-09 | 1.82485e-09 | 1.223e-09 | 1.223e-09 | 3.97727e-09 | 3.97727e-09 |
+| `vos0` | -4.87927e-05 | -4.87927e-05 | -2.70272e-05 | -2.70272e-05 | -8.69668e-05 | -8.69668e-05 |
+| `vos1` | -6.94387e-08 | -6.94387e-08 | -1.72647e-08 | -1.72647e-08 | -2.19266e-07 | -2.19266e-07 |
+| `vos2` | -1.4569e-10 | -1.4569e-10 | -4.04811e-10 | -4.04811e-10 | 9.99007e-10 | 9.99007e-10 |

@@ -54,13 +54,13 @@ difference. The `model` row holds it to 2 mV at tt, slow and fast in both ranges
 
 ## Results
 
-The `model` row in `.ci/run` on a clean clone (started 2026-12-26 00:59 UTC, commit e0060bc)
-gave 0.424, 0.419 and 0.446 mV at tt, slow and fast in the 0.8 V range, and 0.340, 0.329 and
-0.373 mV in the 0.6 V range. The error stays between 0 and +0.35 mV up to 100 C and falls to
-about -0.4 mV at 125 C, where the amplifier's offset and the leakage grow faster than a
-quadratic. The dense sweeps of the cards (`make model`, commit f6bba2e) found the same largest
-errors at 1 C steps, and at most 0.46 mV over the supply. The model's tempco differs from the
-transistors' by up to 3.6 ppm/C (slow: 33.3 against 36.8 ppm/C), most of it from that hot end.
+The `model` row in `.ci/run` on a clean clone (started 2026-12-26 08:42 UTC, commit 47b893e) gave 0.270, 0.378 and
+0.400 mV at tt, slow and fast in the 0.8 V range, and 0.224, 0.298 and 0.287 mV in the 0.6 V
+range. The dense sweeps of the cards (`make model`, 2026-12-26, on the circuit of commit
+47b893e) found the same largest errors at 1 C steps, and at most 0.38 mV over the supply. The
+model's tempco differs from the transistors' by up to 3.8 ppm/C (slow: 44.9 against 48.7 ppm/C;
+fast: 53.4 against 51.8), most of it from the hot end, where the amplifier's offset and the
+leakage grow faster than a quadratic.
 
 Left out: the model has no mismatch, so it carries no Monte Carlo yield; the accuracy row's 40
 samples and `make mc` on the transistors stand for it (`doc/characterisation.md`).
