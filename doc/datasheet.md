@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-26 09:16 UTC | 7994156 | SIGNOFF OPEN |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-26 08:52 UTC | 7994156 | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-26 09:16 UTC | 6a248c4 | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-26 08:52 UTC | 6a248c4 | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -168,6 +168,7 @@ Open items in signoff/pending besides the listed miss:
 | `schematic-blocks` | mg_amp, mg_bias and mg_start are not drawn (only mg_core is), so signoff marks every row of signoff/meegap.toml 'on the schematic' although each simulates the extracted mg_core |
 | `mirror-headroom` | VSD - VDsat of the mirror M1-M3 at 1.08 V: 74.6 mV at slow, 125 C, against the 80 mV that the headroom bench asks for (80.4 mV at fast_mos, 105 mV or more elsewhere; make corners CORNER=slow, 2026-12-26, commit ff9461c, schematic); three sizes tried: 4/6 um fingers gave 88 mV but PB at VDD - 0.272 V, where no amplifier top tried reached 60 dB; 4/8.5 um gave 75 mV with PB 0.1 mV above the amplifier's tested top; 4/8.7 um, as built, 74.6 mV; PSRR there is 60.78 dB, every locked row is met |
 | `tempco-goal` | the goal of 48 ppm/C at every one of the five corners: worst 52.24 ppm/C at fast, 1.08 V (49.25 slow, 49.67 slow_mos, 41.79 fast_mos, 12.80 tt; make corners, 2026-12-26, commit ff9461c, schematic); the MOS term is down from 10.8 to 2.4 ppm/C (make swaps); three attempts on the amplifier's share (MT1/MT2 of 16/8, 24/8 and 12/8 um) gave 51.7, 53.8 and 50.8 ppm/C at fast, the last with 59.8 dB at the amplifier's top; what is left is the spread of VBE over the passive and npn corners; the specification's 60 ppm/C is met everywhere |
+| `accuracy-1v0` | the stretch row accuracy_1v0 (40 samples at slow, -40 C, 1.0 V, below the specified 1.08 V) is not measured: 2 of its 80 runs had not settled after the accuracy bench's 100 us (VREF still moving 1.812 mV over the last 20 us at RSEL 0, sample 2; .ci/run on a clean clone, 2026-12-26, commit 47b893e); a stretch row gates nothing, and the binding accuracy row at 1.08 V is met by all 80 samples |
 
 signoff's notes on run A's rows:
 
