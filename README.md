@@ -141,7 +141,10 @@ mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in one table
 amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it
 uses, builds the core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it
 made, and prints `signoff/pending`, with the time of each stage (`== pytest took N s`, one line
-for each signoff configuration) and the total. CI_TIME_PLACEHOLDER
+for each signoff configuration) and the total. On a clean clone with an empty HOME, on an idle
+machine with 8 cores, it took 1541 s (25.7 min; pytest 11 s, signoff/meegap.toml 1519 s and
+signoff/mg_core.toml 344 s side by side), started 2026-12-26 09:20 UTC (commit a6e3e91). Its
+tables were identical to those of the run that the figures above come from.
 
 ## Sign-off
 
