@@ -130,14 +130,14 @@ def main(argv=None):
         for name, used, supply, title in (("accuracy_sample", header, vdd, f"sample {os.environ.get('SIGNOFF_SEED', '')} at "
                                            f"{os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"),
                                           ("accuracy_typ", typ_header, TYP_VDD, f"typical, no mismatch, {TYP_VDD:g} V, {TYP_TEMP} C")):
-            try:
-                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name)
-                runs[name] = simulate(folder, name, text, environment, nominal, supply)
-            except Unjudgeable as error:
-                if not TOO_SMALL.search(str(error)):
-                    raise
-                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name, RETRY_STEP_S)
-                runs[name] = simulate(folder, name, text, environment, nominal, supply)
+            for step in (STEP_S, RETRY_STEP_S):
+                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name, step)
+                try:
+                    runs[name] = simulate(folder, name, text, environment, nominal, supply)
+                    break
+                except Unjudgeable as error:
+                    if step == RETRY_STEP_S or not TOO_SMALL.search(str(error)):
+                        raise
         vref, typ = runs["accuracy_sample"], runs["accuracy_typ"]
         if abs(typ / nominal - 1) > 0.10:
             raise Unjudgeable(f"the typical VREF is {typ:.6g} V, outside {NOMINAL_V[rsel]:.3f} V +-10%: no reference to judge the sample by")
