@@ -58,14 +58,18 @@ swaps:
 	@signoff sim char/swaps.toml core_tc --corner $(SWAPS) --samples 0 -j 4 --out $(CHAR)/swaps; status=$$?; \
 	  cat $(CHAR)/swaps/spec/table.md; exit $$status
 
-# The accuracy row's 40 mismatch samples (slow, 1.08 V, -40 C), then tempco and line of 40
-# samples at tt, 1.08 V; another draw for each SEED. One table of spreads and worst cases.
+# The accuracy row's 40 mismatch samples (slow, -40 C, at 1.08 V and 1.0 V) and the power-up of
+# 40 samples at slow_mos (char/mc.toml), both ranges, on the extracted core; then tempco and line
+# of 40 samples at tt, 1.08 V; another draw for each SEED. One table of spreads and worst cases,
+# and one of the power-ups: how many regulate, and the longest settling.
 mc: $(EXTRACTED)
-	@$(SIM) accuracy --samples 40 --seed $(SEED) -j 4 --out $(CHAR)/mc/accuracy; first=$$?; \
-	  signoff sim char/corners.toml mc_tempco mc_line --samples 40 --seed $(SEED) -j 4 \
-	    --out $(CHAR)/mc/tempco_line; second=$$?; \
-	  $(PYTHON) -m meegap.mc $(CHAR)/mc/accuracy $(CHAR)/mc/tempco_line || exit 1; \
-	  [ $$first -eq 0 ] && [ $$second -eq 0 ]
+	@$(SIM) accuracy --samples 40 --seed $(SEED) --at vdd=1.08,1.0 --at rsel=0,1 -j 8 --out $(CHAR)/mc/accuracy; first=$$?; \
+	  signoff sim char/mc.toml accuracy --samples 40 --seed $(SEED) --at vdd=1.08,1.0 --at rsel=0,1 -j 8 \
+	    --out $(CHAR)/mc/slow_mos; second=$$?; \
+	  signoff sim char/corners.toml mc_tempco mc_line --samples 40 --seed $(SEED) -j 8 \
+	    --out $(CHAR)/mc/tempco_line; third=$$?; \
+	  $(PYTHON) -m meegap.mc $(CHAR)/mc/accuracy $(CHAR)/mc/tempco_line --start $(CHAR)/mc/slow_mos || exit 1; \
+	  [ $$first -eq 0 ] && [ $$second -eq 0 ] && [ $$third -eq 0 ]
 
 # Start-up at tt, slow and fast with 1 us and 1 ms ramps, and a 10 us ramp that pauses for
 # 20 us at 0.8 V: settling, end state and overshoot of each run, in one table.

@@ -28,7 +28,7 @@ Eerr se 0 vol='V(ktc)*V(pbr) + (1 - V(ktc))*(V(vdd) - V(tgt)) - V(out)'
 Rsv se sv 1G
 Csv sv 0 1000
 
-xamp vdd 0 inp inn out ibn mg_amp
+xamp vdd 0 inp inn out ibn 0 mg_amp
 Cl out vdd 3p
 
 * output short for the Gm sweep: open (1e15 ohm) except there; Vsh measures the output current

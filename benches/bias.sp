@@ -36,7 +36,7 @@ xva va 0 cparasitic c=150f
 * the block, with its loads: the amplifier on IBN, the start-up on BUP
 Vibn ibnb ibn 0
 xbias vddb 0 va ibnb bup mg_bias
-xamp vdd 0 va va out ibn mg_amp
+xamp vdd 0 va va out ibn s mg_amp
 Vout out 0 {vdd - 0.55}
 xstart vdd 0 pb bup s mg_start
 Vpb pb 0 {vdd - 0.55}

@@ -49,11 +49,12 @@ if $pv > 0
 else
   alter @vdd[pwl] = [ 0 0 $tr $vf ]
 end
-save v(vref) v(vdd) v(pb) v(x1.va) v(x1.vb) v(x1.s)
+save v(vref) v(vdd) v(pb) v(x1.va) v(x1.vb) v(x1.s) v(x1.xcore.vtop)
 tran $ts $te
 let va = v(x1.va)
 let vb = v(x1.vb)
 let s = v(x1.s)
-write startup.raw v(vref) v(vdd) v(pb) va vb s
+let vtop = v(x1.xcore.vtop)
+write startup.raw v(vref) v(vdd) v(pb) va vb s vtop
 .endc
 .end

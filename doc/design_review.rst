@@ -251,3 +251,75 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - Node voltages (VSD of M1-M3, VDD - PB, D1 - VTOP, VTOP - VA) from every tempco, line and psrr
        run; VDsat from the ``headroom`` bench on the schematic at the same corner and point
      - ``make corners`` (``doc/characterisation.md``)
+   * - S1
+     - A mismatch sample powers up into a second live state: the mirror in triode, the cascodes
+       setting the current, VREF at 0.806 V in the 0.6 V range for 200 us (slow_mos, -40 C,
+       1.08 V, extracted core). With MR and MC5 at one VSG and one width, the loop of MR, MN6,
+       MN7 and MC5 has a gain of one, and the amplifier regulates through the cascodes
+     - high
+     - MC5 1.25 times MR's width (5/2 um): in the triode state MN7 then sinks more than MR
+       sources and VGC falls until M5 leaves triode; in regulation D5 sits 6-10 mV under VTOP.
+       A pull on VGC keyed on PB was tried and only moves the state, since the amplifier finds
+       the PB at which the pull balances the imbalance; twice MR's width cost 8 dB of PSRR hot
+       (``doc/core.md``, ``doc/failures.md``)
+     - rows ``cascode_state`` and ``cascode_state_settle`` at tt, slow and fast on the extracted
+       core; rows ``regulates`` and ``regulates_1v0``; ``make mc`` power-ups at slow_mos
+       (``doc/characterisation.md``); fault ``tests/faults/mc5_as_mr.patch``
+   * - S2
+     - No bench could see a part that does not start: a flat VREF in the second state read as a
+       settled accuracy miss, S stayed under 50 mV there, and the start-up rows never ran with
+       mismatch
+     - high
+     - Each accuracy sample judged on whether it regulates (settled within 1% by 50 us after the
+       ramp; VREF within 10%, \|VB - VA\| under 3 mV, VDD - VTOP at least 0.1 V, S at most 50 mV
+       at the end), from the same runs; a sample that does not is out of band; the degenerate
+       rule also asks VDD - VTOP of at least 0.1 V
+     - rows ``regulates`` and ``regulates_1v0`` (slow, 40 samples, both ranges); the case
+       ``startup_triode`` and the accuracy stand-in tests in ``tests/``; ``make startup-ramps``
+   * - S3
+     - The amplifier idled for 5-12 us after its bias arrived, VBF being pulled down from VDD by
+       0.1 uA into 5 pF
+     - medium
+     - MSF (three 0.15/10 um nfets in series, gate S) pulls VBF down during the kick, MFD clamping
+       it a little under its operating point; PB now moves about 1.5 us after S falls
+     - row ``startup`` at every corner; ``make corners`` (``doc/characterisation.md``)
+   * - S4
+     - Devices longer than the kit's model range (L up to 10 um, 0.45 um up for the hv nfet,
+       fingers 0.15-10 um): MN6/MN7 bottoms, MSG, MSA, MB4, MND, MBS1/MBS2, MAL1/MAL2
+     - medium
+     - Each built as series devices of 10 um or less on one gate, drawn so in the core (two-finger
+       devices sharing the middle diffusion); the benches that chose their sizes rerun at the five
+       corners
+     - ``tests/test_netlists.py`` against the ranges in the kit's model headers; ``make corners``
+   * - S5
+     - MR's copy adds a tempco term over mismatch: its strongly inverted bottoms err by about 1.3%
+       of I/8 at -40 C and 0.7% at 125 C, about 5 ppm/C sigma beside the npn term's 22
+     - low
+     - Not changed here: the copy becomes a line of the mismatch budget of the matching work,
+       with its drift kept small against the npn term
+     - ``make mc`` tempco spread, two seeds (``doc/characterisation.md``)
+   * - V1
+     - A regulation row judged only at the end of the 1.08 V runs passes the old circuit: samples
+       at 1.0 V stayed above 0.70 V until 51-57 us and read as settled
+     - high
+     - "Regulates" also asks for settling within 1% by 50 us after the ramp; the row gates the
+       1.0 V runs too, which CI makes for the stretch accuracy row; slow_mos stays outside CI
+     - rows ``regulates`` and ``regulates_1v0``
+   * - V2
+     - A named mismatch sample is another draw once the netlist changes (ngspice hands out the
+       draws in netlist order), so a replay by sample number proves nothing
+     - medium
+     - A deterministic case: the forced start from the cascode-held state with MR's threshold 4
+       mV nearer zero, which stays in the state on the circuit with MC5 as wide as MR (tt, slow,
+       fast, extracted; the five corners, schematic) and leaves it within 26 us on the new one
+     - rows ``cascode_state`` and ``cascode_state_settle``; the runs on both circuits in
+       ``doc/characterisation.md``
+   * - V4
+     - One suggested fix cannot be built and another costs PSRR: a release of S keyed on VDD -
+       VTOP (0.27 V in regulation cold) can't be one device; feeding MR without MC5 costs about
+       13 dB
+     - medium
+     - Neither is used; the width of MC5 gives the MR-MC5 loop its direction, and the lead of a
+       pull on VGC keyed on VGC - PB was tried and found to balance, not end, the state
+       (``doc/failures.md``)
+     - rows ``cascode_state`` and ``psrr``

@@ -89,6 +89,11 @@ def mos(row, kind, w, l, ng, x, y, strips, gates, sides):
 
     for box, net, side in zip(strip_boxes, strips, sides):
         xs = x + box.center().x
+        if side is None:
+            # the shared diffusion of a series stack: no pin, metal enough for M1.d
+            end = y + box.top
+            rect(row.cell, "Metal1", xs - 0.13, end - 0.3, xs + 0.13, end + 0.3)
+            continue
         if side == "top":
             end = y + box.top
             rect(row.cell, "Metal1", xs - 0.13, end - 0.3, xs + 0.13, end + 0.3)
@@ -294,36 +299,38 @@ cas_row = Row("cascode_row")
 CAS_WELL = 24.0
 WELL_MARGIN = 1.6
 # MR's and MC5's own finger sits at the left end of the eight, so that the seven dummies beside
-# it have every terminal on the well's net and LVS drops them.
+# it have every terminal on the well's net and LVS drops them. MC5's fingers are 5 um wide, the
+# others 4 um.
 cascodes = [
-    # strip nets (9), finger gates (8), well net
-    (["n5"] + ["d5"] * 8, ["vgc"] + ["d5"] * 7, "d5"),
-    (["d1", "VA"] * 4 + ["d1"], ["vgc"] * 8, "d1"),
-    (["vgc"] + ["vtop"] * 8, ["vgc"] + ["vtop"] * 7, "vtop"),
-    (["d2", "VB"] * 4 + ["d2"], ["vgc"] * 8, "d2"),
+    # strip nets (9), finger gates (8), well net, finger width
+    (["n5"] + ["d5"] * 8, ["vgc"] + ["d5"] * 7, "d5", 5),
+    (["d1", "VA"] * 4 + ["d1"], ["vgc"] * 8, "d1", 4),
+    (["vgc"] + ["vtop"] * 8, ["vgc"] + ["vtop"] * 7, "vtop", 4),
+    (["d2", "VB"] * 4 + ["d2"], ["vgc"] * 8, "d2", 4),
 ]
 x = 0.0
-for strips, gates, well in cascodes:
+for strips, gates, well, finger in cascodes:
     sides = ["top" if net in ("d1", "d2", "d5", "vtop") else "bottom" for net in strips]
-    mos(cas_row, "pmos", 32, 2, 8, x + WELL_MARGIN, 1.5, strips, gates, sides)
-    tap(cas_row, "ntap1", x + WELL_MARGIN, 1.5 + 4 + 0.9, 19.66, well, "top")
-    rect(cas_row.cell, "NWell", x + WELL_MARGIN - 1.0, 1.5 - 0.31, x + WELL_MARGIN + 20.66, 1.5 + 4 + 2.14)
+    mos(cas_row, "pmos", 8 * finger, 2, 8, x + WELL_MARGIN, 1.5, strips, gates, sides)
+    tap(cas_row, "ntap1", x + WELL_MARGIN, 1.5 + finger + 0.9, 19.66, well, "top")
+    rect(cas_row.cell, "NWell", x + WELL_MARGIN - 1.0, 1.5 - 0.31, x + WELL_MARGIN + 20.66, 1.5 + finger + 2.14)
     x += CAS_WELL
 
 # MN6 and MN7 side by side between their cascodes MN6C and MN7C (two 4/2 um fingers each, sources
-# outside), then MSG; a substrate tie above them all
+# outside), then MSG; a substrate tie above them all. The bottoms of MN6 and MN7 and MSG are each
+# two 10 um fingers in series, sharing their middle diffusion.
 x += 3.0
 nfet_start = x
 for kind, w, l, ng, strips, gate in [
         ("nmos", 8, 2, 2, ["x6", "n5", "x6"], "n5"),
-        ("nmos", 0.5, 20, 1, ["x6", "VSS"], "n5"),
-        ("nmos", 0.5, 20, 1, ["VSS", "x7"], "n5"),
+        ("nmos", 1, 10, 2, ["x6", "y6", "VSS"], "n5"),
+        ("nmos", 1, 10, 2, ["VSS", "y7", "x7"], "n5"),
         ("nmos", 8, 2, 2, ["x7", "vgc", "x7"], "n5")]:
-    sides = ["top" if net == "VSS" else "bottom" for net in strips]
+    sides = [None if net in ("y6", "y7") else "top" if net == "VSS" else "bottom" for net in strips]
     x += mos(cas_row, kind, w, l, ng, x, 1.5, strips, [gate] * ng, sides) + 1.0
 # MSG's thick oxide reaches 0.27 um past its diffusion and keeps 0.27 um from other diffusion
 x += 0.6
-x += mos(cas_row, "nmosHV", 0.3, 20, 1, x, 1.5, ["vgc", "VSS"], ["S"], ["bottom", "top"]) + 0.3
+x += mos(cas_row, "nmosHV", 0.6, 10, 2, x, 1.5, ["vgc", "msg", "VSS"], ["S", "S"], ["bottom", None, "top"]) + 0.3
 tap(cas_row, "ptap1", nfet_start, 1.5 + 4 + 0.9, round(x - nfet_start, 3), "VSS", "top")
 CAS_WIDTH = x
 

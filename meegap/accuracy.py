@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .measure import NOMINAL_V, Unjudgeable, nominal_vref
+from .measure import Unjudgeable, nominal_vref, regulation, settle_time
 from .raw import RawError, read_one
 
 BAND = 0.04                 # the row: within 4% of the typical VREF
@@ -20,6 +20,8 @@ RETRY_STEP_S = 0.1e-6
 TOO_SMALL = re.compile(r"timestep too small", re.I)
 TAIL_S, FLAT = 20e-6, 0.001
 LOAD_F = 10e-12
+# the nodes that tell a regulating part from a held one, inside the top's meegap
+NODES = {"va": "xdut.xopen.va", "vb": "xdut.xopen.vb", "vtop": "xdut.xopen.xcore.vtop", "s": "xdut.xopen.s"}
 TYPICAL = {"cornermoslv.lib": "mos_tt", "cornermoshv.lib": "mos_tt", "cornerres.lib": "res_typ",
            "cornercap.lib": "cap_typ", "cornerhbt.lib": "hbt_typ", "cornerdio.lib": "dio_tt"}
 
@@ -69,33 +71,48 @@ def deck(title, header, netlist, top, vdd, rsel, raw_name, step=STEP_S):
         f"cload vref 0 {LOAD_F:g}",
         ".control",
         "set filetype=binary",
-        "save v(vref) v(vdd)",
+        "save v(vref) v(vdd) " + " ".join(f"v({node})" for node in NODES.values()),
         f"tran {step:g} {STOP_S:g}",
-        f"write {raw_name}.raw v(vref) v(vdd)",
+        *(f"let {name} = v({node})" for name, node in NODES.items()),
+        f"write {raw_name}.raw v(vref) v(vdd) " + " ".join(NODES),
         ".endc",
         ".end",
         "",
     ])
 
 
-def simulate(folder, name, text, environment, nominal, vdd):
-    """Run one deck in folder and return its settled VREF."""
+def simulate(folder, name, text, environment, vdd):
+    """Run one deck in folder; returns {'time', 'vref', 'vdd' and NODES' names: array}."""
     (folder / f"{name}.raw").unlink(missing_ok=True)
     ngspice.run(folder, name, text, environment)
     run = read_one(folder / f"{name}.raw", "transient")
-    time, vref = run.scale, run.vector("v(vref)")
-    if not np.all(np.isfinite(vref)):
-        raise Unjudgeable(f"{name}: VREF is not a number in the transient")
-    if time[-1] < STOP_S * (1 - 1e-9):
-        raise Unjudgeable(f"{name}: the transient ends at {time[-1] * 1e6:.4g} us, before {STOP_S * 1e6:g} us")
-    final = float(vref[-1])
+    found = {"time": run.scale, "vref": run.vector("v(vref)"), "vdd": run.vector("v(vdd)"),
+             **{node: run.vector(node) for node in NODES}}
+    for node, values in found.items():
+        if not np.all(np.isfinite(values)):
+            raise Unjudgeable(f"{name}: {node} is not a number in the transient")
+    if found["time"][-1] < STOP_S * (1 - 1e-9):
+        raise Unjudgeable(f"{name}: the transient ends at {found['time'][-1] * 1e6:.4g} us, before {STOP_S * 1e6:g} us")
+    final = float(found["vref"][-1])
     if not -0.05 <= final <= vdd + 0.05:
         raise Unjudgeable(f"{name}: VREF ends at {final:.6g} V, outside the supply 0..{vdd:g} V")
+    return found
+
+
+def judge(run, nominal):
+    """(final VREF, settling in s after the ramp, reasons why the run does not regulate).
+
+    A run that regulates must also be flat within 0.1% over its last 20 us, or it has no settled value.
+    """
+    time, vref = run["time"], run["vref"]
+    settle, settled = settle_time(time, vref, run["vdd"], nominal)
+    final = float(vref[-1])
+    reasons = regulation({node: float(run[node][-1]) for node in ("vref", *NODES)}, float(run["vdd"][-1]), nominal, settle, settled)
     tail = vref[time >= time[-1] - TAIL_S]
     spread = float(np.max(np.abs(tail - final)))
-    if spread > FLAT * max(abs(final), nominal * 0.01):
-        raise Unjudgeable(f"{name}: VREF moves {spread * 1e3:.4g} mV over the last 20 us, so it has no settled value")
-    return final
+    if not reasons and spread > FLAT * abs(final):
+        raise Unjudgeable(f"VREF regulates but moves {spread * 1e3:.4g} mV over the last 20 us, so it has no settled value")
+    return final, settle, reasons
 
 
 def _number(name):
@@ -133,19 +150,27 @@ def main(argv=None):
             for step in (STEP_S, RETRY_STEP_S):
                 text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name, step)
                 try:
-                    runs[name] = simulate(folder, name, text, environment, nominal, supply)
+                    runs[name] = simulate(folder, name, text, environment, supply)
                     break
                 except Unjudgeable as error:
                     if step == RETRY_STEP_S or not TOO_SMALL.search(str(error)):
                         raise
-        vref, typ = runs["accuracy_sample"], runs["accuracy_typ"]
-        if abs(typ / nominal - 1) > 0.10:
-            raise Unjudgeable(f"the typical VREF is {typ:.6g} V, outside {NOMINAL_V[rsel]:.3f} V +-10%: no reference to judge the sample by")
+        typ, _, reasons = judge(runs["accuracy_typ"], nominal)
+        if reasons:
+            raise Unjudgeable(f"the typical run does not regulate ({'; '.join(reasons)}): no reference to judge the sample by")
+        vref, settle, reasons = judge(runs["accuracy_sample"], nominal)
     except (Unjudgeable, RawError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1
     in_band, err_pct = verdict(vref, typ)
+    # A part that does not regulate is a dead part: out of band, and the regulates row fails on it.
+    for reason in reasons:
+        print(f"accuracy: the sample does not regulate: {reason}", file=sys.stderr)
+    if reasons:
+        in_band = 0
     print(f"in_band = {in_band}")
+    print(f"regulates = {int(not reasons)}")
+    print(f"settle_us = {settle * 1e6:.6g}")
     print(f"vref_v = {vref:.6g}")
     print(f"vref_typ_v = {typ:.6g}")
     print(f"err_pct = {err_pct:.6g}")

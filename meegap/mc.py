@@ -1,4 +1,4 @@
-"""Spread of the mismatch samples of `make mc`: `python3 -m meegap.mc ACCURACY_OUT TEMPCO_LINE_OUT`."""
+"""Spread of the mismatch samples of `make mc`: `python3 -m meegap.mc ACCURACY_OUT TEMPCO_LINE_OUT [--start OUT]`."""
 
 import argparse
 import sys
@@ -12,6 +12,7 @@ SAMPLES = 40
 TEMPCO_MAX = 60.0           # ppm/C, the specification's tempco row
 LINE_MAX = 1.0              # %/V, the specification's line row
 BAND_PCT = 4.0              # accuracy: within 4% of typical
+SETTLE_MAX_US = 50.0        # start-up: the specification's settling row
 
 
 def worst(values, key=abs):
@@ -64,17 +65,42 @@ def rows(accuracy, tempco, line):
     return lines
 
 
+def start_rows(runs, expected):
+    """Markdown lines of the power-ups: samples that regulate, and the longest settling, by conditions."""
+    found = {}
+    for run in runs:
+        if "sample" not in run.settings:
+            raise Unjudgeable(f"{run.folder.name} is not a mismatch sample (no _sample_N in its name)")
+        if run.missing(["regulates", "settle_us"]):
+            raise Unjudgeable(f"{run.folder.name} gave no regulates or settle_us: {run.why()}")
+        found.setdefault(conditions(run), []).append(run)
+    lines = ["| Power-up | Samples | Regulate | Longest settling (us) | Limit (us) | Samples that do not regulate |",
+             "|---|---|---|---|---|---|"]
+    for name, group in sorted(found.items()):
+        if len(group) != expected:
+            raise Unjudgeable(f"{name}: {len(group)} samples of regulates, not {expected}")
+        stuck = sorted(int(run.settings["sample"]) for run in group if run.figures["regulates"] != 1)
+        longest = max(run.figures["settle_us"] for run in group)
+        lines.append(f"| {name} | {len(group)} | {len(group) - len(stuck)} | {longest:.4g} | {SETTLE_MAX_US:g} "
+                     f"| {', '.join(map(str, stuck)) or 'none'} |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meegap.mc", description=__doc__.split(":")[0])
     parser.add_argument("accuracy", help="out folder of `signoff sim signoff/meegap.toml accuracy --samples N`")
     parser.add_argument("tempco_line", help="out folder of `signoff sim char/corners.toml mc_tempco mc_line --samples N`")
+    parser.add_argument("--start", action="append", default=[],
+                        help="out folder of more accuracy runs (another corner), for the power-up table only")
     parser.add_argument("--samples", type=int, default=SAMPLES, help=f"samples in each group (default {SAMPLES})")
     args = parser.parse_args(argv)
     try:
-        accuracy = groups(read(args.accuracy, "accuracy"), "err_pct", args.samples)
+        runs = read(args.accuracy, "accuracy")
+        accuracy = groups(runs, "err_pct", args.samples)
         tempco = groups(read(args.tempco_line, "mc_tempco"), "tc_ppm", args.samples)
         line = groups(read(args.tempco_line, "mc_line"), "line_pct_per_v", args.samples)
-        lines = rows(accuracy, tempco, line)
+        starts = runs + [run for out in args.start for run in read(out, "accuracy")]
+        lines = rows(accuracy, tempco, line) + [""] + start_rows(starts, args.samples)
     except Unjudgeable as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1

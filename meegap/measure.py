@@ -14,6 +14,9 @@ TAIL_S = 20e-6                            # F7: the last 20 us (never-settled te
 FLAT_BAND = 0.001                         # F7: VREF flat within 0.1% over the tail
 MATCH_OP = 0.005                          # F7: end state within 0.5% of the .op
 S_MAX_V = 0.050                           # F7: V(S) <= 50 mV at the end
+TOP_MIN_V = 0.100                         # S2: VDD - VTOP >= 0.1 V at the end, the mirror out of triode
+INPUT_MAX_V = 0.003                       # S2: |VB - VA| < 3 mV at the end
+SETTLE_MAX_S = 50e-6                      # S2: settled within 1% by 50 us after the ramp
 OVERSHOOT = 1.10                          # over_us: time above 1.1 x nominal
 RAMP_START = 0.01                         # the ramp starts when v(vdd) passes 1% of its final value
 IDD_WINDOW_S = 10e-6                      # idd: the last 10 us
@@ -246,12 +249,25 @@ def settle_time(time, vref, vdd, nominal):
     return max(0.0, entered - start), True
 
 
-def degenerate(end, op, vdd_end, s_end, tail_vref):
+def held(end, vdd_end):
+    """Reasons why an end state is held off regulation: VDD - VTOP under 0.1 V (the mirror in triode,
+    the cascodes setting the current) or V(S) above 50 mV (the start-up still pulling)."""
+    reasons = []
+    if vdd_end - end["vtop"] < TOP_MIN_V:
+        reasons.append(f"VDD - VTOP ends at {1e3 * (vdd_end - end['vtop']):.4g} mV, under {TOP_MIN_V * 1e3:.0f} mV: "
+                       "the mirror is in triode")
+    if end["s"] > S_MAX_V:
+        reasons.append(f"V(S) ends at {end['s']:.4g} V, above {S_MAX_V * 1e3:.0f} mV: the start-up still pulls")
+    return reasons
+
+
+def degenerate(end, op, vdd_end, tail_vref):
     """F7: 0 only if the end state matches the steered .op and is regulating; else 1. Returns (flag, reasons).
 
-    end and op map 'vref', 'va', 'vb', 'pb' to the last transient sample and the .op value.
-    VREF, VA and VB match within 0.5%, PB within 0.5% of VDD; V(S) <= 50 mV at the end; VREF is
-    flat within 0.1% of its final value over the last 20 us (tail_vref holds those samples).
+    end and op map 'vref', 'va', 'vb', 'pb' to the last transient sample and the .op value; end
+    also holds 'vtop' and 's'. VREF, VA and VB match within 0.5%, PB within 0.5% of VDD; the end
+    state is not held (see held); VREF is flat within 0.1% of its final value over the last 20 us
+    (tail_vref holds those samples).
     """
     reasons = []
     for name in ("vref", "va", "vb"):
@@ -259,14 +275,31 @@ def degenerate(end, op, vdd_end, s_end, tail_vref):
             reasons.append(f"V({name.upper()}) ends at {end[name]:.6g} V against {op[name]:.6g} V in the .op")
     if abs(end["pb"] - op["pb"]) > MATCH_OP * vdd_end:
         reasons.append(f"V(PB) ends at {end['pb']:.6g} V against {op['pb']:.6g} V in the .op (more than 0.5% of VDD apart)")
-    if s_end > S_MAX_V:
-        reasons.append(f"V(S) ends at {s_end:.4g} V, above {S_MAX_V * 1e3:.0f} mV: the start-up still pulls")
+    reasons += held(end, vdd_end)
     tail = np.asarray(tail_vref, float)
     final = tail[-1]
     spread = float(np.max(np.abs(tail - final)))
     if spread > FLAT_BAND * abs(final):
         reasons.append(f"VREF moves {spread * 1e3:.4g} mV over the last 20 us, more than 0.1% of {final:.6g} V")
     return int(bool(reasons)), reasons
+
+
+def regulation(end, vdd_end, nominal, settle, settled):
+    """S2: reasons why a power-up does not regulate; none if it does.
+
+    It regulates when VREF settled within 1% by 50 us after the ramp (settle_time's figures) and,
+    at the end, VREF lies within 10% of nominal, |VB - VA| is under 3 mV and the state is not held
+    (see held). end maps 'vref', 'va', 'vb', 'vtop' and 's' to the last sample.
+    """
+    reasons = []
+    if not settled or settle > SETTLE_MAX_S:
+        reasons.append("VREF never settled within 1%" if not settled else
+                       f"VREF settled within 1% only {settle * 1e6:.4g} us after the ramp, past {SETTLE_MAX_S * 1e6:g} us")
+    if abs(end["vref"] / nominal - 1) > PLAUSIBLE_VREF:
+        reasons.append(f"VREF ends at {end['vref']:.6g} V, outside {nominal:.3f} V +-{PLAUSIBLE_VREF:.0%}")
+    if abs(end["vb"] - end["va"]) >= INPUT_MAX_V:
+        reasons.append(f"VB - VA ends at {1e3 * (end['vb'] - end['va']):.4g} mV, not under {INPUT_MAX_V * 1e3:g} mV")
+    return reasons + held(end, vdd_end)
 
 
 def window_mean(time, values, start, stop):

@@ -42,7 +42,7 @@ GROUPS = {
     "r2a": r"XR2a_\w+",
     "r2b": r"XR2b_\w+",
     "rs": r"XRS_\w+",
-    "mirror": r"X(M1|M2|M3|M5|MC1|MC2|MC5|MR|MN6C?|MN7C?)",
+    "mirror": r"X(M1|M2|M3|M5|MC1|MC2|MC5|MR|MN6[abC]|MN7[abC])",
 }
 
 
@@ -216,7 +216,7 @@ def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
                   "einp inp inn pbt out 0.01",
                   "* the mirror's gates",
                   "iload 0 out 0",
-                  "xamp vdd 0 inp inn out ibn mg_amp",
+                  "xamp vdd 0 inp inn out ibn s mg_amp",
                   "xbias vdd 0 inn ibn bup mg_bias",
                   "xstart vdd 0 out bup s mg_start"],
                  _temps_loop(body, temps))

@@ -108,7 +108,7 @@ def startup(folder, nominal):
         dead_op = []
     except m.Unjudgeable as error:
         dead_op = [f"the power-on .op does not regulate: {error}"]
-    vectors = {name: run.vector(f"v({name})") for name in ("pb", "va", "vb", "s")}
+    vectors = {name: run.vector(f"v({name})") for name in ("pb", "va", "vb", "s", "vtop")}
     for name, values in vectors.items():
         m.finite(f"v({name})", values)
 
@@ -116,7 +116,7 @@ def startup(folder, nominal):
     peak, over = m.overshoot(time, vref, vdd, nominal)
     end = {"vref": float(vref[-1]), **{name: float(values[-1]) for name, values in vectors.items()}}
     tail = vref[time >= time[-1] - m.TAIL_S]
-    _, reasons = m.degenerate(end, op, final_vdd, end["s"], tail)
+    _, reasons = m.degenerate(end, op, final_vdd, tail)
     reasons = dead_op + reasons
     flag = int(bool(reasons))
     if not settled:

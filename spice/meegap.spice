@@ -2,7 +2,7 @@
 .subckt meegap_open VDD VSS RSEL VREF PBA PB
 xcore VDD VSS PB VA VB RSEL VREF S mg_core
 * INP = VB, INN = VA
-xamp VDD VSS VB VA PBA IBN mg_amp
+xamp VDD VSS VB VA PBA IBN S mg_amp
 xbias VDD VSS VA IBN BUP mg_bias
 xstart VDD VSS PB BUP S mg_start
 * route from the amplifier to the core

@@ -5,7 +5,7 @@
 * low output resistance in weak inversion (DIBL), so nMOS mirrors from IBN are cascoded, the switch
 * current's copy sits at the tail's VDS, and the gain-setting nMOS cascodes are regulated.
 
-.subckt mg_amp VDD VSS INP INN OUT IBN cc=5p
+.subckt mg_amp VDD VSS INP INN OUT IBN S cc=5p
 
 * --- bias from IBN -----------------------------------------------------------------------------------
 * MB0: the diode, 8 units of W/L 0.3, L = 10 um for matching; its gate X (0.12-0.27 V above VSS) is the
@@ -61,6 +61,14 @@ XMFR1 VBF INP MF0 VSS sg13_lv_nmos w=30u l=2u ng=6
 XMFR2 VBF INN MF0 VSS sg13_lv_nmos w=30u l=2u ng=6
 * MFD: pMOS diode, 5 units of 2u/10u (one unit = 1/40 of the switch current, In/35).
 XMFD  VBF VBF VDD VDD sg13_lv_pmos w=2u l=10u m=5
+* MSF: pulls VBF down while the start-up node S is high, so that the folded branches already run
+* when the tail current arrives. Left to MFC's 0.1 uA, VBF took 5-10 us to fall from VDD into its
+* 5 pF of gates, and the amplifier sat idle with VB - VA at +100 mV or more. Three 0.15/10 um in
+* series: MFD then clamps VBF a little below its operating point. With two, the power-on
+* transient of single points stopped on 'timestep too small' at fast, 1.32 V.
+XMSFa VBF S msf1 VSS sg13_lv_nmos w=0.15u l=10u
+XMSFb msf1 S msf2 VSS sg13_lv_nmos w=0.15u l=10u
+XMSFc msf2 S VSS VSS sg13_lv_nmos w=0.15u l=10u
 * MF1, MF2: 16 units: 0.46 In each, nearly all of each pair device's 0.5 In, so the mirror carries
 * little more than the branch current. Gates at a bias node: 320 um2 each (0.1 mV at the input)
 * cost no pole.
@@ -70,12 +78,15 @@ XMF2  FT2 VBF VDD VDD sg13_lv_pmos w=2u l=10u m=16
 * --- bottom: sinks of the folded branches (the pMOS pair's fold nodes) --------------------------------
 * MPX: 3 units (0.086 In) into MND: sets the branch current in regulation (0.35 uA at 27 C).
 XMPX  VGB VBF VDD VDD sg13_lv_pmos w=2u l=10u m=2
-* MND: the sinks' diode, unit 4u/20u (moderate inversion).
-XMND  VGB VGB VSS VSS sg13_lv_nmos w=4u l=20u m=1
+* MND: the sinks' diode, unit 4u/20u (moderate inversion), two 4/10 um in series.
+XMNDa VGB VGB mnd VSS sg13_lv_nmos w=4u l=10u
+XMNDb mnd VGB VSS VSS sg13_lv_nmos w=4u l=10u
 * MBS1, MBS2: 4 units each: 0.34 In in regulation; 0.6 of the pMOS tail at low CM, through MPC (above
 * the half that each branch must take). 320 um2 each, low gm: 0.15 mV sigma at the input.
-XMBS1 FB1 VGB VSS VSS sg13_lv_nmos w=4u l=20u m=4
-XMBS2 FB2 VGB VSS VSS sg13_lv_nmos w=4u l=20u m=4
+XMBS1a FB1 VGB mbs1 VSS sg13_lv_nmos w=4u l=10u m=4
+XMBS1b mbs1 VGB VSS VSS sg13_lv_nmos w=4u l=10u m=4
+XMBS2a FB2 VGB mbs2 VSS sg13_lv_nmos w=4u l=10u m=4
+XMBS2b mbs2 VGB VSS VSS sg13_lv_nmos w=4u l=10u m=4
 * MNC1, MNC2: nMOS cascodes in weak inversion (low VDsat for the output's low end).
 XMNC1 D1  GN1 FB1 VSS sg13_lv_nmos w=10u l=2u ng=2
 XMNC2 OUT GN2 FB2 VSS sg13_lv_nmos w=10u l=2u ng=2
@@ -83,9 +94,11 @@ XMNC2 OUT GN2 FB2 VSS sg13_lv_nmos w=10u l=2u ng=2
 * (0.15-0.29 V), the sinks' VDS, and lift the bottom's output resistance to several GOhm.
 XMA1  GN1 FB1 VSS VSS sg13_lv_nmos w=1u l=10u
 XMA2  GN2 FB2 VSS VSS sg13_lv_nmos w=1u l=10u
-* MAL1, MAL2: their loads, half a tail unit each (L = 20 um).
-XMAL1 GN1 VBP VDD VDD sg13_lv_pmos w=1u l=20u
-XMAL2 GN2 VBP VDD VDD sg13_lv_pmos w=1u l=20u
+* MAL1, MAL2: their loads, half a tail unit each (L = 20 um, two 1/10 um in series).
+XMAL1a GN1 VBP mal1 VDD sg13_lv_pmos w=1u l=10u
+XMAL1b mal1 VBP VDD VDD sg13_lv_pmos w=1u l=10u
+XMAL2a GN2 VBP mal2 VDD sg13_lv_pmos w=1u l=10u
+XMAL2b mal2 VBP VDD VDD sg13_lv_pmos w=1u l=10u
 
 * --- top: the VDD-referenced mirror -------------------------------------------------------------------
 * MB2, MB2C, MPCB: cascode bias, one nMOS unit into a pMOS diode; VDD - VCP puts the mirror's VSD at

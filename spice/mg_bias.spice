@@ -6,8 +6,11 @@ XQ3 pd VA VSS VSS npn13G2 Nx=1 selft=0
 XMB1 pd pd VDD VDD sg13_lv_pmos w=1u l=4u
 * MB2: 8 units, Ibias = 8 I(Q3)
 XMB2 IBN pd VDD VDD sg13_lv_pmos w=1u l=4u m=8
-* MB3, MB4: BUP for the start-up. MB4 is 32 um long to lift BUP (at least 0.31 V), so MSC holds S
-* under 10 mV cold; at l 8 um S reached 43 mV (slow_mos, -40 C, 1.32 V).
+* MB3, MB4: BUP for the start-up. MB4 is 32 um long (four 0.5/8 um in series) to lift BUP (at
+* least 0.31 V), so MSC holds S under 10 mV cold; at l 8 um S reached 43 mV (slow_mos, -40 C, 1.32 V).
 XMB3 BUP pd VDD VDD sg13_lv_pmos w=1u l=4u
-XMB4 BUP BUP VSS VSS sg13_lv_nmos w=0.5u l=32u
+XMB4a BUP BUP mb4a VSS sg13_lv_nmos w=0.5u l=8u
+XMB4b mb4a BUP mb4b VSS sg13_lv_nmos w=0.5u l=8u
+XMB4c mb4b BUP mb4c VSS sg13_lv_nmos w=0.5u l=8u
+XMB4d mb4c BUP VSS VSS sg13_lv_nmos w=0.5u l=8u
 .ends mg_bias

@@ -12,19 +12,29 @@ XMC1 d1 vgc VA d1 sg13_lv_pmos w=4u l=2u m=8
 XMC2 d2 vgc VB d2 sg13_lv_pmos w=4u l=2u m=8
 * MR: one cascode finger at I/8, the density of each MC1 finger
 XMR vtop vgc vgc vtop sg13_lv_pmos w=4u l=2u
-* M5: one unit (I/8) for MR, held at VTOP by MC5 so it follows VDD as M3 does
+* M5: one unit (I/8) for MR, held near VTOP by MC5 so it follows VDD as M3 does
 XM5 d5 PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=2
-XMC5 d5 vgc n5 d5 sg13_lv_pmos w=4u l=2u
+* MC5: 5/2 um, 1.25 times MR. With the mirror in triode, D5 and VTOP both sit at VDD, MC5 then
+* passes 1.25 times MR's current at one VSG, and MN7 pulls VGC down until M5 leaves triode. As wide
+* as MR, the two matched, and a mismatch sample could stay in that state with the cascodes setting
+* the current. In regulation M5 sets MC5's current, and the extra width puts D5 nVT ln 1.25
+* (6-10 mV) under VTOP. Twice MR's width escaped faster but cost 8 dB of PSRR hot, as M5 then sat
+* 30 mV further from triode than M3.
+XMC5 d5 vgc n5 d5 sg13_lv_pmos w=5u l=2u
 * MN6/MN7: self-cascoded copy, a long bottom device under a wide top one on the same gate, so the
 * bottoms sit at one VDS while VGC moves 0.35-0.54 V. Plain 1/16 um devices copied 1.7% high hot.
-XMN6 x6 n5 VSS VSS sg13_lv_nmos w=0.5u l=20u
+* Each bottom is 0.5/20 um as two 0.5/10 um in series, inside the kit's model range.
+XMN6a x6 n5 y6 VSS sg13_lv_nmos w=0.5u l=10u
+XMN6b y6 n5 VSS VSS sg13_lv_nmos w=0.5u l=10u
 XMN6C n5 n5 x6 VSS sg13_lv_nmos w=8u l=2u ng=2
-XMN7 x7 n5 VSS VSS sg13_lv_nmos w=0.5u l=20u
+XMN7a x7 n5 y7 VSS sg13_lv_nmos w=0.5u l=10u
+XMN7b y7 n5 VSS VSS sg13_lv_nmos w=0.5u l=10u
 XMN7C vgc n5 x7 VSS sg13_lv_nmos w=8u l=2u ng=2
 * MSG: breaks the cascodes' zero state, pulling VGC down while the start-up node S is high. Thick
 * oxide, so with S at VSS it leaks pA into VGC; weak, since at 1/2 um its pull stopped the power-on
-* transient at slow_mos. A bleed from PB into MN6 ran MR 0.8% dense hot.
-XMSG vgc S VSS VSS sg13_hv_nmos w=0.3u l=20u
+* transient at slow_mos. A bleed from PB into MN6 ran MR 0.8% dense hot. Two 0.3/10 um in series.
+XMSGa vgc S msg VSS sg13_hv_nmos w=0.3u l=10u
+XMSGb msg S VSS VSS sg13_hv_nmos w=0.3u l=10u
 *
 * Q1 9 units, Q2 72, each its own instance so each draws its own IS mismatch.
 * selft=0: nothing heats at 0.3 uA a unit, and the thermal node stalls the solver at zero current.

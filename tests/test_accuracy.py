@@ -33,7 +33,7 @@ def header(seed, rsel, corner=("ss", "bcs", "wcs", "wcs"), temp=-40, vdd=1.08):
                       f".temp {temp}", f".param vdd={vdd}", f".param rsel={rsel}", ""])
 
 
-def run(folder, seed=1, rsel="0.0", netlist=None):
+def run(folder, seed=1, rsel="0.0", netlist=None, top=STANDIN / "meegap.spice"):
     folder.mkdir(exist_ok=True)
     (folder / "header.spice").write_text(header(seed, rsel))
     (folder / "cells.spice").write_text((netlist or STANDIN / "cells.spice").read_text())
@@ -41,7 +41,7 @@ def run(folder, seed=1, rsel="0.0", netlist=None):
     environment |= {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                     "SIGNOFF_CORNER": "slow", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40",
                     "SIGNOFF_SEED": str(seed), "SIGNOFF_RSEL": rsel, "OPENBLAS_NUM_THREADS": "1"}
-    return subprocess.run([sys.executable, "-m", "meegap.accuracy", "--top", str(STANDIN / "meegap.spice")], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "meegap.accuracy", "--top", str(top)], cwd=ROOT,
                           env=environment, capture_output=True, text=True, timeout=120)
 
 
@@ -72,7 +72,9 @@ def test_one_sample_against_typical(tmp_path):
     for seed, done in runs.items():
         assert done.returncode == 0, done.stderr
         found[seed] = figures(done.stdout)
-        assert set(found[seed]) == {"in_band", "vref_v", "vref_typ_v", "err_pct"}
+        assert set(found[seed]) == {"in_band", "regulates", "settle_us", "vref_v", "vref_typ_v", "err_pct"}
+        # The stand-in reaches its output before the ramp ends.
+        assert found[seed]["regulates"] == 1 and found[seed]["settle_us"] == 0
         # The stand-in's typical output is 6/10 of its 1.0 V rail.
         assert found[seed]["vref_typ_v"] == pytest.approx(0.6, abs=1e-4)
         assert found[seed]["err_pct"] == pytest.approx((found[seed]["vref_v"] / found[seed]["vref_typ_v"] - 1) * 100, abs=1e-3)
@@ -87,6 +89,30 @@ def test_the_other_range(tmp_path):
     done = run(tmp_path / "r1", 1, rsel="1.0")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["vref_typ_v"] == pytest.approx(0.8, abs=1e-4)
+
+
+def held_top(tmp_path, below_v):
+    """The stand-in with VTOP 7 mV under VDD (the mirror in triode) whenever VDD is under below_v."""
+    text = (STANDIN / "meegap.spice").read_text()
+    line = "bvtop vtop VSS v = min(0.8, max(v(VDD, VSS) - 0.2, 0))"
+    assert line in text
+    path = tmp_path / "held.spice"
+    path.write_text(text.replace(line, f"bvtop vtop VSS v = v(VDD, VSS) < {below_v} ? v(VDD, VSS) - 0.007 : 0.8"))
+    return path
+
+
+def test_a_sample_that_does_not_regulate_is_out_of_band(tmp_path):
+    done = run(tmp_path / "held", 1, top=held_top(tmp_path, 1.1))
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["regulates"] == 0 and found["in_band"] == 0 and abs(found["err_pct"]) < 4
+    assert "does not regulate: VDD - VTOP ends at 7 mV" in done.stderr
+
+
+def test_a_typical_run_that_does_not_regulate_fails(tmp_path):
+    done = run(tmp_path / "held", 1, top=held_top(tmp_path, 2.0))
+    assert done.returncode != 0 and done.stdout == ""
+    assert "the typical run does not regulate (VDD - VTOP ends at 7 mV" in done.stderr
 
 
 def test_a_failed_simulation_exits_nonzero(tmp_path):

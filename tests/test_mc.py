@@ -20,11 +20,15 @@ def run_folder(out, bench, name, post=None, log=None, command=None):
     return folder
 
 
+def accuracy_run(out, name, error, settle=20.0, regulates=1):
+    run_folder(out, "accuracy", name, command=f"in_band = {int(abs(error) <= 4) * regulates}\nregulates = {regulates}\n"
+               f"settle_us = {settle}\nvref_v = 0.8\nvref_typ_v = 0.8\nerr_pct = {error}\n")
+
+
 def mismatch_outs(tmp_path, errors, tempcos, lines):
     accuracy, tempco_line = tmp_path / "accuracy", tmp_path / "tempco_line"
     for index, error in enumerate(errors):
-        run_folder(accuracy, "accuracy", f"slow_rsel_1_sample_{10001 + index}",
-                   command=f"in_band = {int(abs(error) <= 4)}\nvref_v = 0.8\nvref_typ_v = 0.8\nerr_pct = {error}\n")
+        accuracy_run(accuracy, f"slow_rsel_1_sample_{10001 + index}", error)
     for index, (tempco, line) in enumerate(zip(tempcos, lines)):
         run_folder(tempco_line, "mc_tempco", f"tt_rsel_1_vdd_1.08_sample_{10001 + index}",
                    post=f"tc_ppm = {tempco}\nvref_min_v = 0.79\nvref_max_v = 0.81\n", log="Doing analysis at TEMP = 27\nvs_125c_mv = 1\n")
@@ -52,6 +56,29 @@ def test_spread_and_worst_of_known_samples(tmp_path, capsys, flip):
     assert tempco[1] == "tt, rsel 1, vdd 1.08" and float(tempco[7]) == 70 and tempco[9].rstrip(" |") == "1"
     line = table_row(out, "Line")
     assert float(line[3]) == pytest.approx(0.525) and float(line[7]) == 1.5 and line[9].rstrip(" |") == "1"
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_power_up_table_counts_every_corner(tmp_path, capsys, flip):
+    """The longest settling in either order, and the samples that do not regulate by number."""
+    outs = mismatch_outs(tmp_path, [1.0, 2.0, 3.0], [10.0, 20.0, 30.0], [0.1, 0.2, 0.3])
+    start = tmp_path / "slow_mos"
+    runs = [(30.5, 1), (41.25, 1), (90.0, 0)]
+    for index, (settle, regulates) in enumerate(runs[::-1] if flip else runs):
+        accuracy_run(start, f"slow_mos_rsel_0_vdd_1.0_sample_{10001 + index}", 0.5, settle, regulates)
+    assert mc.main([*outs, "--start", str(start), "--samples", "3"]) == 0
+    out = capsys.readouterr().out
+    assert "| slow, rsel 1 | 3 | 3 | 20 | 50 | none |" in out
+    assert f"| slow_mos, rsel 0, vdd 1 | 3 | 2 | 90 | 50 | {10001 if flip else 10003} |" in out
+
+
+def test_a_power_up_without_its_figures_fails(tmp_path, capsys):
+    outs = mismatch_outs(tmp_path, [1.0, 2.0], [10.0, 20.0], [0.1, 0.2])
+    start = tmp_path / "slow_mos"
+    run_folder(start, "accuracy", "slow_mos_rsel_0_sample_10001", command="in_band = 1\nerr_pct = 0.1\n")
+    run_folder(start, "accuracy", "slow_mos_rsel_0_sample_10002", command="accuracy: ngspice failed\n")
+    assert mc.main([*outs, "--start", str(start), "--samples", "2"]) == 1
+    assert "gave no regulates or settle_us" in capsys.readouterr().err
 
 
 def test_worst_keeps_the_sign():

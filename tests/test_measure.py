@@ -163,12 +163,28 @@ def test_never_settled_gives_the_time_left():
 
 def test_degenerate_rules():
     op = {"vref": 0.6, "va": 0.7, "vb": 0.7, "pb": 0.45}
+    end = op | {"s": 0.01, "vtop": 0.8}
     flat = np.full(200, 0.6)
-    assert m.degenerate(dict(op), op, 1.2, 0.01, flat) == (0, [])
-    for change, s, tail in (({"vref": 0.604}, 0.01, flat), ({"vb": 0.69}, 0.01, flat), ({"pb": 0.458}, 0.01, flat),
-                            ({}, 0.051, flat), ({}, 0.01, flat * np.linspace(1.002, 1, 200))):
-        flag, reasons = m.degenerate(op | change, op, 1.2, s, tail)
+    assert m.degenerate(end, op, 1.2, flat) == (0, [])
+    for change, tail in (({"vref": 0.604}, flat), ({"vb": 0.69}, flat), ({"pb": 0.458}, flat), ({"s": 0.051}, flat),
+                         ({"vtop": 1.101}, flat), ({}, flat * np.linspace(1.002, 1, 200))):
+        flag, reasons = m.degenerate(end | change, op, 1.2, tail)
         assert flag == 1 and len(reasons) == 1
+    assert m.degenerate(end | {"vtop": 1.099}, op, 1.2, flat) == (0, [])
+
+
+def test_regulation_rules():
+    end = {"vref": 0.6, "va": 0.7, "vb": 0.7015, "vtop": 0.98, "s": 0.04}
+    assert m.regulation(end, 1.08, 0.6, 30e-6, True) == []
+    for change, settle, settled, words in (({}, 50.1e-6, True, "50.1 us after the ramp"),
+                                           ({}, 90e-6, False, "never settled"),
+                                           ({"vref": 0.661}, 30e-6, True, "outside 0.600 V +-10%"),
+                                           ({"vref": 0.539}, 30e-6, True, "outside 0.600 V +-10%"),
+                                           ({"vb": 0.697}, 30e-6, True, "VB - VA ends at -3 mV"),
+                                           ({"vtop": 0.985}, 30e-6, True, "VDD - VTOP ends at 95 mV"),
+                                           ({"s": 0.051}, 30e-6, True, "V(S) ends at 0.051 V")):
+        reasons = m.regulation(end | change, 1.08, 0.6, settle, settled)
+        assert len(reasons) == 1 and words in reasons[0], reasons
 
 
 def test_window_mean_is_time_weighted():

@@ -21,7 +21,7 @@ def test_core_groups_counts():
     assert len(groups["q1"]) == 9 and len(groups["q2"]) == 72
     assert len(groups["r1"]) == 13 and len(groups["rs"]) == 20
     assert {line.split()[0] for line in groups["mirror"]} == {
-        "XM1", "XM2", "XM3", "XM5", "XMC1", "XMC2", "XMC5", "XMR", "XMN6", "XMN6C", "XMN7", "XMN7C"}
+        "XM1", "XM2", "XM3", "XM5", "XMC1", "XMC2", "XMC5", "XMR", "XMN6a", "XMN6b", "XMN6C", "XMN7a", "XMN7b", "XMN7C"}
 
 
 def test_core_groups_missing_group_fails():

@@ -33,6 +33,7 @@ PASSING = {
     "startup_off_point": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (1, 0), "vref_peak_v": (0.636, 1e-9), "over_us": (0, 0)}),
     "startup_overshoot": ("startup", {"settle_us": (18.9 - 9.99, 1e-6), "degenerate": (0, 0), "vref_peak_v": (0.72, 1e-9), "over_us": (OVER_US, 1e-4)}),
     "startup_held": ("startup", {"settle_us": (LEFT_US, 1e-4), "degenerate": (1, 0), "vref_peak_v": (0.8, 1e-9), "over_us": (90 - 3 * math.log(0.8 / 0.14), 0.01)}),
+    "startup_triode": ("startup", {"settle_us": (SETTLE_CLEAN_US, 0.01), "degenerate": (1, 0), "vref_peak_v": (0.6, 1e-9), "over_us": (0, 0)}),
     "startup_long_ramp": ("startup", {"settle_us": (SETTLE_LONG_US, 0.01), "degenerate": (0, 0), "vref_peak_v": (0.6, 1e-9), "over_us": (0, 0)}),
     "idd_known": ("idd", {"idd_ua": (12.5, 1e-6), "vref_v": (0.6, 1e-5)}),
 }
@@ -151,6 +152,13 @@ def test_startup_that_never_regulates_is_degenerate_with_its_reason():
     assert code == 0 and figures(out)["degenerate"] == 1
     assert "the power-on .op does not regulate: implausible operating point: VREF = 0.8 V" in err
     assert "V(S) ends at 0.4 V" in err
+
+
+def test_startup_with_the_mirror_in_triode_is_degenerate():
+    code, out, err = post_here("startup", CASES / "startup_triode")
+    assert code == 0 and figures(out)["degenerate"] == 1
+    assert "VDD - VTOP ends at 7 mV, under 100 mV: the mirror is in triode" in err
+    assert "V(VREF)" not in err and "V(S)" not in err
 
 
 def test_post_prints_numbers_that_parse():

@@ -98,21 +98,22 @@ def ramp(time, ramp_s=10e-6):
     return np.clip(time / ramp_s, 0, 1) * VDD
 
 
-def startup_case(folder, vref, op_vref=NOMINAL, s_end=0.002, time=TIME, ramp_s=10e-6, stop_s=None):
-    """A start-up run: VA, VB and PB follow VREF's shape; S falls to s_end once VREF rises.
+def startup_case(folder, vref, op_vref=NOMINAL, s_end=0.002, time=TIME, ramp_s=10e-6, stop_s=None, top_end=0.8):
+    """A start-up run: VA, VB, PB and VTOP follow VREF's shape; S falls to s_end once VREF rises.
 
     stop_s, when given, is written into the .op file as the deck states its own stop time.
+    VTOP ends at top_end.
     """
     folder.mkdir(exist_ok=True)
     share = vref / op_vref
-    va, vb, pb = 0.70 * share, 0.70 * share, VDD - 0.75 * share
+    va, vb, pb, vtop = 0.70 * share, 0.70 * share, VDD - 0.75 * share, top_end * share
     s = np.where(share > 0.5, s_end, 0.3)
     stated = () if stop_s is None else (("stop_s", stop_s),)
     op(folder / "startup_op.raw", op_vref, VDD - 0.75, extra=(("v(va)", 0.70), ("v(vb)", 0.70), ("v(s)", s_end)) + stated)
     # The .op file of the startup bench holds v(vref) v(pb) v(va) v(vb) v(s); v(vdd) is there too here.
-    names = ["v(vref)", "v(vdd)", "v(pb)", "v(va)", "v(vb)", "v(s)"]
+    names = ["v(vref)", "v(vdd)", "v(pb)", "v(va)", "v(vb)", "v(s)", "v(vtop)"]
     variables = [("time", "time")] + [(name, "voltage") for name in names]
-    write(folder / "startup.raw", [(TITLE, "Transient Analysis", variables, np.column_stack([time, vref, ramp(time, ramp_s), pb, va, vb, s]))])
+    write(folder / "startup.raw", [(TITLE, "Transient Analysis", variables, np.column_stack([time, vref, ramp(time, ramp_s), pb, va, vb, s, vtop]))])
 
 
 def settling(time, tau, start=10e-6, final=NOMINAL):
@@ -175,6 +176,8 @@ def main():
     startup_case(case("startup_overshoot"), overshooting(TIME))
     # a start-up that never lets go: the power-on .op and the run both end with VREF near VTOP
     startup_case(case("startup_held"), settling(TIME, 3e-6, final=0.8), op_vref=0.8, s_end=0.4)
+    # every node as in regulation but VTOP, 7 mV under VDD: the mirror in triode
+    startup_case(case("startup_triode"), settling(TIME, 3e-6), top_end=VDD - 0.007)
     # A 1 ms ramp: coarse steps up to 990 us, then 0.25 us steps to the stated stop of 1.09 ms.
     long_time = np.concatenate([np.linspace(0, 990e-6, 100)[:-1], np.linspace(990e-6, 1090e-6, 401)])
     startup_case(case("startup_long_ramp"), settling(long_time, 3e-6, start=1e-3), time=long_time, ramp_s=1e-3, stop_s=1090e-6)

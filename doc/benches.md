@@ -34,7 +34,8 @@ runs one power-on op a supply, because Newton from the previous point fails at s
 | `psrr` | `python3 -m meegap.poweron psrr benches/psrr.sp` | 1 V AC on VDD, 10 Hz..100 MHz | PSRR at 1 kHz and at the lowest frequency |
 | `loop` | `python3 -m meegap.poweron loop benches/loop.sp` | Tian probe between PBA and PB | phase margin, DC loop gain, unity-gain frequency |
 | `startup` | `benches/startup.sp` | VDD ramp from 0 V (`ramp_us`, `pause_v`, `pause_us`; 10 us by default) | settling time, degenerate flag, peak VREF, time above 1.1 × nominal |
-| `accuracy` | `python3 -m meegap.accuracy` | one mismatch sample | VREF against the typical VREF |
+| `accuracy` | `python3 -m meegap.accuracy` | one mismatch sample, powered up | VREF against the typical VREF; whether the sample regulates, and its settling time |
+| `cascode_state` | `python3 -m meegap.cascode_state` | the whole reference started from the cascode-held state, MR 4 mV strong | settling time from the release; whether it regulates at the end |
 | `model` | `python3 -m meegap.model` | block decks and the whole reference, -40..125 C in 5 C steps, at the corner's supply | largest difference between the Verilog-A model's VREF and the transistors' (`doc/model.md`) |
 | `bias` | `benches/bias.sp` | VA from nine npn13G2 fed VT ln 8 / R1, -40..125 C | Ibias, BUP, V(S), the block's current |
 | `amp` | `benches/amp.sp` | the amplifier alone | gain, Gm spread, pair handover, offset, current |
@@ -102,11 +103,44 @@ signoff runs `python3 -m meegap.accuracy` once for each mismatch sample at the r
 It writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 90 us to
 settle. `accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply
 and temperature). `accuracy_typ.sp` swaps the header's `.lib` sections for the kit's typical
-ones without mismatch, at 27 C and 1.2 V. The bench prints `in_band` (1 when the sample lies
-within 4% of the typical VREF), `vref_v`, `vref_typ_v` and `err_pct`. It exits 1 when ngspice
-fails, VREF has not settled (it moves more than 0.1% over the last 20 us) or lies outside the
-supply, or the typical VREF lies outside ±10% of nominal. A sample that ends far from typical,
-even a dead one, is a value (`in_band = 0`), not an error.
+ones without mismatch, at 27 C and 1.2 V. Both save VREF, VDD, VA, VB, VTOP and S.
+
+Each run is first judged on whether it regulates. It does when VREF settles within 1% by 50 us
+after the ramp and, at the end, VREF lies within 10% of nominal, |VB - VA| is under 3 mV, VDD -
+VTOP is at least 0.1 V (the mirror out of triode) and S is at most 50 mV. A sample can settle
+flat in a state that is not regulation: in the cascode-held state VREF sat flat at 0.806 V in the
+0.6 V range, which a flatness test alone would have read as a settled value and counted as one
+of the two misses that the accuracy row allows. A sample that does not regulate is a dead part:
+it prints `regulates = 0` with its reasons, and `in_band = 0`. The rows `regulates` and
+`regulates_1v0` require every sample to regulate, at 1.08 V and at 1.0 V, from the same runs as
+the accuracy rows (signoff runs each sample once for all the rows that share its conditions).
+
+The bench prints `in_band` (1 when a regulating sample lies within 4% of the typical VREF),
+`regulates`, `settle_us`, `vref_v`, `vref_typ_v` and `err_pct`. It exits 1 when ngspice fails,
+VREF lies outside the supply, a regulating sample moves more than 0.1% over the last 20 us, or
+the typical run does not regulate.
+
+## The cascode-held state
+
+`python3 -m meegap.cascode_state` starts the whole reference from the state in which the mirror
+sits in triode and the cascodes set the current (`doc/core.md`). Initial conditions put VTOP,
+D1, D2 and D5 10 mV under VDD, PB at 0.3 V, VGC 0.44 V under VDD and S at 0 V, and MR's
+threshold is moved 4 mV nearer zero with `alter` on its PSP instance, found in the netlist by its
+nodes (the pfet_lv with its gate on VGC between VTOP and VGC), so the same bench runs on the
+schematic and on the extracted core. The deck reads the threshold back and the bench checks that
+the run starts at the initial conditions. Without an imbalance the old circuit left the state
+by itself, so a mismatch sample that stayed in it could not be replayed by number: a changed
+netlist redraws every sample, since ngspice hands out the draws in netlist order. The fixed 4 mV
+(about 3.5 sigma of MR against MC5 and MN6 against MN7) held the old circuit in the state for
+100 us at every corner at -40 C, 1.08 V.
+
+The operating point under the initial conditions needs up to 1000 Newton iterations and a 1 TOhm
+shunt on every node (`rshunt`, 1 pA a volt): at slow, -40 C, RSEL 0 Newton and the stepping
+failed within ngspice's default 100 iterations, and the transient op that ngspice then falls
+back to ignores the initial conditions and lands in regulation. The bench prints `settle_us`
+from the release and `regulates`, judged as above, and the rows `cascode_state` and
+`cascode_state_settle` require regulation within 50 us at each corner, both ranges, -40 C,
+1.08 V.
 
 The command benches run ngspice through `meegap/ngspice.py`, which fails on any error line in
 the log, a non-zero exit or a crash. No clock stops a run, because a slow machine must not turn

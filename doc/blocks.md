@@ -15,6 +15,7 @@ tt at 27 C unless named); doc/characterisation.md has the corner runs.
 | INN | in | VA |
 | OUT | out | PB, the mirror gates of the core; high impedance |
 | IBN | in | Ibias from mg_bias, 1.0 uA at 27 C, PTAT |
+| S | in | the start-up node; high while the start-up kicks |
 | VDD, VSS | supply | |
 
 The amplifier has an nMOS and a pMOS input pair, both in weak inversion, whose tails sum to one
@@ -49,6 +50,23 @@ resistance. A top of W/L 0.25 in strong inversion, as first built, gave 41 dB at
 The kit's nMOS devices have a low output resistance in weak inversion, so every nMOS mirror fed
 from IBN is cascoded and the output's nMOS cascodes are regulated (MA1, MA2). Without that the
 gain and the tail currents move by tens of percent per volt.
+
+Every device lies inside the range over which the kit's PSP models are fitted (L up to 10 um,
+fingers up to 10 um wide). The longer ones are series stacks of fingers on one gate: MND and
+each unit of MBS1 and MBS2 (4/20 um) are two 4/10 um devices, and MAL1 and MAL2 (1/20 um) two
+1/10 um devices. `tests/test_netlists.py` reads every netlist in `spice/` against the ranges in
+the headers of the kit's model files.
+
+At power-up the folded branches wait for VBF, the gate of MFD, MF1, MF2 and MPX. VBF starts near
+VDD, and only MFC's share of the tail (0.1-0.15 uA) pulls it down, into about 5 pF of gates.
+That took 5-10 us after the bias arrived, and meanwhile VB - VA sat at +100 mV or more with PB
+still. MSF, three 0.15/10 um nfets in series gated by the start-up node S, pulls VBF down while
+the start-up kicks. MFD then clamps VBF a little under its operating point, so the branches
+already run when the tail current arrives. At slow, -40 C, 1.08 V, RSEL 0 (schematic), S falls
+0.8 us after the ramp ends and PB starts to rise about 1.5 us later, where it used to stay put
+for 5 us or more. A stronger MSF of two such devices made the power-on transient of single
+operating points stop on "timestep too small" at fast, 1.32 V (`doc/failures.md`). In regulation
+S is within 10 mV of VSS and MSF carries nothing.
 
 Operating point at 27 C, Ibias 1 uA, CM 0.6 V: tail 1.01 uA, all of it in the nMOS pair; top
 sources 0.45 uA each, mirror 0.40 uA each, bottom sinks 0.35 uA each; 3.3 uA from VDD besides
@@ -89,8 +107,9 @@ Because Q3 only conducts once VA is above about 0.4 V, the bias is a slave of th
 reference then has exactly one degenerate state, with every current at zero, and one start-up
 removes it.
 
-MB4 is 0.5/32 um. The long diode keeps BUP at 0.31 V or more at every corner, which MSC in the
-start-up needs to hold its node S near VSS when it is cold (see below).
+MB4 is 0.5/32 um, built as four 0.5/8 um devices in series. The long diode keeps BUP at 0.31 V or
+more at every corner, which MSC in the start-up needs to hold its node S near VSS when it is cold
+(see below).
 
 The bias testbench (`benches/bias.sp`) drives VA from a stand-in for Q1: nine npn13G2 units fed
 with VT ln 8 / R1, where R1 is built of the core's own rhigh units, so the corner's sheet
@@ -113,7 +132,7 @@ temperatures from -40 to 125 C.
 |---|---|---|
 | PB | out | pulled low to start the loop |
 | BUP | in | from mg_bias |
-| S | out | the start-up node, high while the start-up kicks; drives MSG in mg_core |
+| S | out | the start-up node, high while the start-up kicks; drives MSG in mg_core and MSF in mg_amp |
 | VDD, VSS | supply | |
 
 The start-up has three transistors, in the manner of section 2.2 of "A bandgap reference based
@@ -122,7 +141,14 @@ translation). MSA, a long and narrow pfet with its gate on VSS, always pulls the
 weakly. With S high, MSB pulls the mirror gates PB low and every current in the core starts.
 Once bias flows, BUP turns MSC on, S falls to within a few mV of VSS and MSB lets go. S is
 also a port: in the core it drives MSG, a weak thick-oxide nfet that pulls the cascodes' gate
-down during the same kick, so the cascodes start with the mirror (`doc/core.md`).
+down during the same kick, so the cascodes start with the mirror (`doc/core.md`), and in the
+amplifier MSF, which readies the folded branches (above). MSA is 0.3/30 um, drawn as three
+0.3/10 um devices in series on one gate, so the start-up is still three transistors.
+
+The start-up no longer has to end every state but the zero one. Once S has fallen, the core can
+in principle hold a second live state, with the mirror in triode and the cascodes setting the
+current. MC5 in the core, 1.25 times MR's width, makes that state unstable (`doc/core.md`), so
+nothing in the start-up has to watch for it.
 
 MSB is a thick-oxide nfet of 1/2 um. An LV device leaked 12 nA into PB at fast and 125 C, which
 the amplifier has to cancel with an input offset; the thick-oxide device leaks 3.6 pA there with PB at 0.9 V.
@@ -146,7 +172,7 @@ for a ramp that stops at 0.8 V for 20 us). The deck writes its stop time into
 | Figure | Meaning |
 |---|---|
 | settle_us | from the end of the ramp until VREF stays within 1% of its final value |
-| degenerate | 0 when the end state matches the `.op` within 0.5%, V(S) is at most 50 mV and VREF is flat within 0.1% over the last 20 us, else 1 |
+| degenerate | 0 when the end state matches the `.op` within 0.5%, V(S) is at most 50 mV, VDD - VTOP is at least 0.1 V (the mirror out of triode) and VREF is flat within 0.1% over the last 20 us, else 1 |
 | vref_peak_v | highest VREF after the ramp starts |
 | over_us | time VREF spends above 1.1 x nominal after the ramp starts |
 

@@ -58,21 +58,39 @@ to 3 mV above VTOP. No row needs the cold figure, so MR's drain gets no replica 
 
 MR's current comes from M5, one mirror unit (I/8): M5 feeds MN6, and MN7 copies the current out
 of VGC. M3 has a ninth unit that supplies MR, so the string still carries I (M1 = M2 = 8 units,
-M3 = 9, M5 = 1). MC5 holds M5's drain at VTOP too, so M5 follows VDD as M3's units do. The kit's
+M3 = 9, M5 = 1). MC5 holds M5's drain near VTOP too, so M5 follows VDD as M3's units do. The kit's
 nfet_lv has a gds/I near 0.1 /V at any length, and MN6's drain (its own gate, 0.3-0.64 V) and
 MN7's (VGC, 0.35-0.54 V) differ, so a plain pair of 1/16 um devices copied 1.7% high at fast_mos,
-125 C. MN6 and MN7 are therefore self-cascoded: a long bottom device (0.5/20 um) under a wide top
-device (8/2 um) on the same gate. The bottoms then sit at nearly the same VDS, and the copy holds
+125 C. MN6 and MN7 are therefore self-cascoded: a long bottom device (0.5/20 um, built as two
+0.5/10 um in series, since the kit's models are fitted up to L = 10 um) under a wide top device
+(8/2 um) on the same gate. The bottoms then sit at nearly the same VDS, and the copy holds
 within 0.15% hot at tt, fast and the two crossings, and runs MR 0.9% lean at slow, 125 C. A 1% error of the copy moves
 VTOP by about 0.12%.
 
 The cascodes have a zero state of their own: with PB pulled low at start-up and VTOP near VDD,
 MC5 carries nothing and VGC would float up with VTOP, holding MC1 and MC2 off. MSG, a weak
-thick-oxide nfet of 0.3/20 um from VGC to VSS, is driven by the start-up node S, so it pulls VGC
-down exactly while the start-up kicks PB. In regulation S sits within 10 mV of VSS and MSG leaks
-pA into VGC. An earlier bleed from PB into MN6 ran MR 0.8% dense hot. A drain of M1 above VTOP
-could in principle hold a second state with M3 in triode; runs started from VTOP, D1 and D2 near
-VDD return to the regulating point (`doc/failures.md`).
+thick-oxide nfet of 0.3/20 um (two 0.3/10 um in series) from VGC to VSS, is driven by the
+start-up node S, so it pulls VGC down exactly while the start-up kicks PB. In regulation S sits
+within 10 mV of VSS and MSG leaks pA into VGC. An earlier bleed from PB into MN6 ran MR 0.8%
+dense hot.
+
+The cascodes can also hold a second, live state. With PB low, M1, M2, M3 and M5 can sit in deep
+triode with their drains a few mV under VDD, and the cascodes then set the current. In that state
+VTOP and D5 are both at VDD, so MR and MC5 see one VSG, and with equal widths MN7 sinks exactly
+what MR sources: the loop through MR, MN6, MN7 and MC5 has a gain of one and nothing moves VGC.
+The amplifier keeps VA = VB through the cascodes instead of the mirror, and VREF sits at the
+tapped fraction of VDD (0.806 V in the 0.6 V range at 1.08 V). A mismatch sample with MR a little
+stronger than MC5 powered up into it and stayed for 200 us (slow_mos, -40 C). Any pull on VGC
+keyed on PB only moves the state, because the amplifier then finds a PB at which the pull
+balances the imbalance and still regulates through the cascodes. So MC5 is 5/2 um, 1.25 times
+MR's width. In the triode state it passes 1.25 times MR's current at the same VSG, MN7 pulls VGC
+down, and VGC keeps falling until M5 leaves triode and sets MC5's current again. In regulation
+that extra width only puts D5 nVT ln 1.25 (6-10 mV) under VTOP. Twice MR's width left the state
+faster, but M5 then sat 20-30 mV further from triode than M3, and the difference in their gds/I
+cost 8 dB of PSRR at tt, 125 C, 1.08 V. With 1.25 the hot PSRR at 1.08 V changes by -5 to +2 dB
+over the five corners (`doc/characterisation.md`). The forced start from the state with MR's
+threshold 4 mV nearer zero (the `cascode_state` bench) regulates within 32 us at every corner at
+-40 C, where the circuit with MC5 as wide as MR stayed in it.
 
 The RSEL inverter uses minimum devices. The two transmission gates carry no DC current, only
 the load's charge. The pfet passes 0.8 V and the nfet helps at 0.6 V; w 2 um keeps the on
@@ -102,13 +120,13 @@ it with a Via1.
 
 ![mg_core layout](mg_core_layout.png)
 
-From the bottom up (the cell is 183.4 x 269.4 um):
+From the bottom up (the cell is 184.6 x 270.4 um):
 
 | Group | Placement |
 |---|---|
 | Q1, Q2 | 11 x 11 npn13G2 array at 8.5 um pitch. Q1 is the centre 3 x 3, Q2 the rest of the inner 9 x 9, and a ring of dummies with every terminal on VSS surrounds them. A ptap strip runs above each row of units. |
 | R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
-| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger 4/2 um device and an ntap strip on its source net. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: MN6 and MN7 (0.5/20 um) side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide, 0.3/20 um), all under one ptap strip. |
+| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger device of L = 2 um and an ntap strip on its source net. The fingers are 4 um wide, and MC5's 5 um. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: the bottoms of MN6 and MN7 side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide). Each bottom and MSG is a two-finger device of L = 10 um whose middle diffusion is the node between its two series halves. All sit under one ptap strip. |
 | RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
 | M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.7 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 

@@ -270,3 +270,48 @@ while the transistor amplifier was being designed.
    FAIL. The same deck at 0.1 us steps settled (VREF 0.60306 V, flat within 2 nV over the last
    20 us). Fix: `meegap.accuracy` runs a deck that stops on "timestep too small" once more at
    0.1 us steps.
+## One regulating state from every start
+
+42. **A mismatch sample powered up into a second live state.** CI's accuracy runs at slow, -40 C,
+   1.0 V and a draw at slow_mos, -40 C, 1.08 V on the extracted core: VREF flat at 0.804-0.807 V
+   in the 0.6 V range for up to 200 us, VDD - VTOP 6-8 mV, PB falling towards 0 V, VB - VA -6 to
+   -29 mV. The mirror sat in triode and the cascodes set the current, and with MR and MC5 of one
+   width at one VSG, MN7 sank what MR sourced, so nothing moved VGC. Without mismatch the state
+   let go, so a forced start with MR's threshold 4 mV nearer zero stands in for the sample. On the
+   schematics 8 of 32 power-ups at slow_mos, -40 C settled after 50 us or not at all. Fix: MC5
+   1.25 times MR's width (below); 64 of 64 power-ups at slow_mos, -40 C, 1.0 and 1.08 V then
+   settled within 24 us on the schematics (`signoff sim` of the startup bench with `--samples 16`
+   on a scratch configuration holding the slow_mos corner, 2026-12-26).
+43. **A pull-down on VGC keyed on VGC - PB only moved the state.** A pfet from VGC to VSS, gate on
+   PB, its well on VGC (1/1, 4/0.5, 10/0.5 and 10/0.13 um), in the forced start at slow_mos,
+   -40 C, 1.08 V, RSEL 0 (schematic, with the one-finger MC5): VREF stayed at 0.804 V through
+   150 us with PB at 0.32-0.34 V and VGC at 0.636 V in every size. The amplifier found the PB at
+   which the pull matched MR's excess and went on regulating through the cascodes, since a lower
+   PB now also raised the cascodes' current. Any pull that the amplifier can set through PB
+   does the same. Fix: the MR-MC5 loop itself given a gain above one in triode (entry 44).
+44. **Twice MR's width in MC5 cost 8 dB of PSRR hot.** With MC5 as two 4/2 um fingers every forced
+   start and all 32 mismatch power-ups at slow_mos regulated, but PSRR at tt, 125 C, 1.08 V,
+   RSEL 1 fell from 63.5 to 55.7 dB (schematic): in regulation D5 sat nVT ln 2 (up to 30 mV hot)
+   under VTOP, and M5, further from triode than M3, no longer followed VDD as M3's units do. Fix:
+   one 5/2 um finger, 1.25 times MR. D5 then sits 6-10 mV under VTOP, the hot PSRR at 1.08 V
+   moves by -5 to +2 dB over the five corners, and the forced start leaves the state within
+   30 us at -40 C. A 4.5 um finger kept more PSRR but took up to 54 us at slow_mos, 1.0 V.
+45. **The model bench lost MN6's and MN7's bottoms.** `make corners` at tt and slow, 2026-12-26:
+   "the mirror at -40 C: no rising zero crossing in a sweep from 0.28 to 0.88" in both ranges,
+   once the bottoms became series pairs (XMN6a, XMN6b). The model picks the core's mirror group
+   by instance name and still asked for XMN6 and XMN7, so the copy's bottoms were missing from
+   its mirror deck. Fix: the group takes XMN6a/b and XMN7a/b; the test of the groups lists them.
+46. **The forced start's operating point fell back to a transient op that ignored the initial
+   conditions.** `signoff sim` of the `cascode_state` bench at slow, -40 C, 1.08 V, RSEL 0:
+   Newton, gmin and source stepping failed within 100 iterations, and ngspice's transient op then
+   started the run in regulation (VTOP 0.85 V against the 1.07 V asked); with `optran` in the deck
+   every corner started so. Fix: 1000 iterations and a 1 TOhm shunt on every node (`rshunt`), and
+   the bench fails unless the run's first point holds VTOP and VGC at their initial conditions.
+47. **A stronger VBF pull stopped the power-on transient at single points.** With MSF as two
+   0.15/10 um nfets, `make corners CORNER=fast` (2026-12-26): the tempco deck at 1.32 V, RSEL 0
+   failed its power-on op at -30 C with "timestep too small" at Q1, and on the extracted core
+   (`signoff sim signoff/meegap.toml tempco --corner fast`) at 1.32 V, RSEL 1 at -40 C. The same
+   op converged without MSF, or at 50 or 200 ns steps, so it was the stiffer first microseconds
+   and not the step. Fix: MSF as three 0.15/10 um in series. The tempco and line decks then
+   converged at every point at tt, slow and fast on the extracted core and at the five corners on
+   the schematics, and PB starts to move 0.5 us later than with two.

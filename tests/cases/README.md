@@ -29,6 +29,7 @@ Every case is in the 0.600 V range (RSEL = 0). The expected figures and messages
 | startup_off_point | settles 6% off the .op, as with a start-up that still leaks into PB | degenerate 1 |
 | startup_overshoot | VREF up to 1.2 x nominal at 12 us, back to nominal by 19 us | settle_us 8.91, vref_peak_v 0.72, over_us 6.167 |
 | startup_held | the .op and the run both end at 0.8 V with S at 0.4 V (a start-up that never lets go) | degenerate 1, with the .op's reason |
+| startup_triode | regulation in every node but VTOP, which ends 7 mV under VDD (the mirror in triode) | degenerate 1, with the VTOP reason |
 | startup_long_ramp | a 1 ms ramp whose .op file states stop_s = 1.09 ms | settle_us 14.82 |
 | startup_short, startup_truncated, startup_long_short | a run that stopped at 40 us; a cut file; 100 us against a stated 1.09 ms | exit 1 |
 | idd_known | i(vdd) from -12 to -13 uA over the last 10 us, uneven steps | idd_ua = 12.5 |
