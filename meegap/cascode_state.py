@@ -15,7 +15,7 @@ from .raw import RawError, read_one
 ROOT = Path(__file__).resolve().parents[1]
 # MR's threshold 4 mV nearer zero: about 3.5 sigma of the imbalance of MR against MC5 and of MN6
 # against MN7, referred to MR. It held the state for 150 us at slow_mos, -40 C on the circuit
-# whose MC5 was one finger; 2 mV held it too, 1 mV did not.
+# whose MC5 was as wide as MR; 2 mV held it too, 1 mV did not.
 DELVTO_V = -0.004
 # The state: the mirror in triode with its drains 10 mV under VDD, PB low, VGC 0.44 V under VDD.
 TOP_BELOW_V, PB_V, VGC_BELOW_V = 0.010, 0.3, 0.44
@@ -118,7 +118,8 @@ def main(argv=None):
             raise Unjudgeable(f"SIGNOFF_VDD is {os.environ['SIGNOFF_VDD']!r}, not a number") from None
         mr = cascode_reference(netlist.read_text())
         (folder / "cascode_state.raw").unlink(missing_ok=True)
-        log = ngspice.run(folder, "cascode_state", deck(header, netlist, top, vdd, int(nominal == 0.8), mr), ngspice.environment(folder))
+        rsel = int(float(os.environ["SIGNOFF_RSEL"]))
+        log = ngspice.run(folder, "cascode_state", deck(header, netlist, top, vdd, rsel, mr), ngspice.environment(folder))
         applied = re.search(r"^mr_delvto_v = (\S+)", log, re.M)
         if not applied or not np.isclose(float(applied[1]), DELVTO_V, rtol=1e-6, atol=0):
             raise Unjudgeable(f"MR's delvto reads {applied[1] if applied else 'nothing'} after the alter, not {DELVTO_V:g}")

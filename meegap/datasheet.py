@@ -349,13 +349,15 @@ def overshoot_rows(runs):
 
 
 def accuracy_samples(runs, row):
-    """{rsel: [(err_pct, in_band) of each sample]} of the accuracy row's own runs (its `at` settings, nothing else)."""
+    """{rsel: [(err_pct, in_band, regulates, settle_us) of each sample]} of the accuracy row's own runs (its `at`
+    settings, nothing else)."""
     keys = set(row.at) | {"sample"}
     found = {}
     for run in runs:
         if set(run.settings) != keys or run.corner not in row.corners:
             continue
-        found.setdefault(int(run.settings["rsel"]), []).append((figure_of(run, "err_pct"), figure_of(run, "in_band")))
+        found.setdefault(int(run.settings["rsel"]), []).append(tuple(figure_of(run, name) for name in
+                                                                     ("err_pct", "in_band", "regulates", "settle_us")))
     for rsel in RANGES:
         count = len(found.get(rsel, []))
         if count != row.samples:
@@ -581,7 +583,7 @@ def startup_figure(run, title):
 def histogram_figure(samples, title, band):
     figure, axes = panels(title)
     for rsel in RANGES:
-        errors = [err for err, _ in samples[rsel]]
+        errors = [sample[0] for sample in samples[rsel]]
         axes[rsel].hist(errors, bins=16, color="tab:blue", alpha=0.8, label=f"{len(errors)} samples")
         for edge in (-band, band):
             axes[rsel].axvline(edge, color="tab:red", linewidth=0.8)
@@ -820,14 +822,19 @@ def write_sheet(sheet, root, meegap_run, core_run, models, allow_dirty):
     row = sheet.accuracy_row
     lines += ["", "### Accuracy spread", "",
               f"The accuracy row takes {row.samples} mismatch samples a range at slow, -40 C, 1.08 V ({a}). The error "
-              "is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).", ""]
+              "is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is "
+              "powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with "
+              "|VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.", ""]
     spread_rows = []
     for rsel in RANGES:
-        errors = [err for err, _ in sheet.accuracy[rsel]]
+        samples = sheet.accuracy[rsel]
+        errors = [sample[0] for sample in samples]
         mean, sigma, _, _ = mc.spread(errors)
         spread_rows.append([rsel, len(errors), f"{mean:+.3g}", f"{sigma:.3g}", f"{mc.worst(errors):+.3g}",
-                            f"{sum(in_band for _, in_band in sheet.accuracy[rsel]):g}"])
-    lines += table(["RSEL", "Samples", "Mean error (%)", "Sigma (%)", "Worst error (%)", "In band (in_band = 1)"], spread_rows)
+                            f"{sum(sample[1] for sample in samples):g}", f"{sum(sample[2] for sample in samples):g}",
+                            f"{max(sample[3] for sample in samples):.3g}"])
+    lines += table(["RSEL", "Samples", "Mean error (%)", "Sigma (%)", "Worst error (%)", "In band (in_band = 1)",
+                    "Regulate", "Longest settling (us)"], spread_rows)
 
     lines += ["", "## Curves", ""]
     for name, title, _, caption in sheet.figures:
