@@ -14,12 +14,13 @@ meegap specification ("Binding rows"), locked in `signoff/meegap.limits.toml`.
        │              │              │              │             │
    mg_start      M1 (8 u) ─┤PB   M2 (8 u) ─┤PB   M3 (9 u) ─┤PB    M5 ─┤PB   mirror unit: two 4/8.7 um fingers
   MSA MSB MSC         │              │              │             │
-       │ kick PB     MC1 ─┤VGC      MC2 ─┤VGC       VTOP ── MR ── VGC     cascodes hold D1, D2 at VTOP
+       │ kick PB     MC1 ─┤VGC      MC2 ─┤VGC       VTOP ── MR ── VGC    MC5 ─┤VGC (1.25 × MR)
        ▼  S ──────────┼──────────────┼─── MSG ─ VGC  │      (MN6/MN7, self-cascoded, sink MR's I/8)
       PB ◀── mg_amp   ├─ R2a         R1             RS (20 rhigh units)
         OUT  │ ▲ ▲    │   Q1 9×      Q2 72× ─ R2b   ├─ 0.8 V tap ─ TG ─┐
              │ │ └─ INN = VA, INP = VB               └─ 0.6 V tap ─ TG ─┴─ VREF ─ Cload ≤ 10 pF
    mg_bias ──┘ └──── IBN: PTAT bias, Q3 on VA                RSEL ─ inv ─ TG gates
+   S ──▶ mg_amp: MSF pulls VBF down during the kick
  VSS ──────────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -27,9 +28,13 @@ Blocks, one a file: `spice/mg_core.spice` (core, mirror with its cascodes, strin
 `spice/mg_amp.spice`, `spice/mg_bias.spice`, `spice/mg_start.spice`, and `spice/meegap.spice`
 (`meegap_open`, with the loop opened between the amplifier's output PBA and the mirror gates PB,
 and `meegap`, which closes it, with the wire loads of the route from the amplifier to the core).
-The core is drawn (`layout/mg_core.py`, 183 x 269 um); the amplifier, bias and start-up are
+The core is drawn (`layout/mg_core.py`, 185 x 270 um); the amplifier, bias and start-up are
 schematics. The start-up node S also drives MSG in the core, which pulls the cascodes' gate VGC
-down while the start-up kicks PB.
+down while the start-up kicks PB, and MSF in the amplifier, which readies its folded branches
+for the bias to come. MC5 is 1.25 times as wide as MR, so a mirror in triode pulls VGC down
+until it leaves triode: the reference has one regulating state, which every mismatch sample
+reaches (`doc/core.md`). Every MOS lies inside the kit's model range (L up to 10 um, fingers up
+to 10 um); longer devices are series stacks on one gate.
 
 ![mg_core layout](doc/mg_core_layout.png)
 

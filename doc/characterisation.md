@@ -4,10 +4,12 @@ These runs go beyond CI. They take the blocks to the crossings of the corners, t
 other supply ramps, and the mismatch samples through tempco and line regulation. They were made
 with `signoff sim`, and the fault check with `signoff run --only faults`, so none of them is a
 sign-off. Each section gives the command, the date, the commit and the result, misses included.
-The corner, headroom and swapped-corner runs are of the circuit with the wider mirror (commit
-ff9461c). The sections from "Start-up ramps" on ran on the circuit before it (commit 3b27e65
-and the working tree of that day) and are kept as that circuit's record until they are run
-again.
+The corner runs, the start-up ramps, the cascode-held state and the mismatch runs are of the
+circuit with MC5 1.25 times MR (commit 22d9fdd and after). The headroom and swapped-corner runs
+are of the circuit before it, with the wider mirror (commit ff9461c); its corner run put the
+headroom at 74.6 mV where the new one gives 74.4 mV. The sections on the planted faults ran on
+older circuits still (commit 3b27e65 and the working tree of that day) and are kept as their
+record.
 
 ## Corners
 
@@ -28,45 +30,69 @@ schematics, the amplifier's, the bias generator's and the start-up's own benches
 (the reference's tempco at 1.2 V), the whole reference's `tempco`, `line`, `psrr` and `loop`
 benches, the model bench and the `headroom` bench.
 
-Run: `make corners CORNER=NAME` for each of the five, two at a time, 2026-12-26 07:44-08:06 UTC,
-commit ff9461c. Every row was met at every corner but one: the mirror's headroom at slow,
-125 C, 1.08 V (74.6 mV against the 80 mV that the headroom bench asks for). `make` ended with
-exit status 2 at slow and 0 at the other four. Worst values:
+Run: `make corners CORNER=NAME` for each of the five, two at a time, 2026-12-26 13:36-13:55 UTC,
+commit 22d9fdd (MC5 1.25 times MR, MSF, the series stacks). Every row was met at every corner but
+one: the mirror's headroom at slow, 125 C, 1.08 V (74.4 mV against the 80 mV that the headroom
+bench asks for). `make` ended with exit status 2 at slow and 0 at the other four. Worst values,
+with those of the run at commit ff9461c (07:44-08:06 UTC, the circuit before) where they moved:
 
 | Row | Limit | Unit | tt | slow | fast | slow_mos | fast_mos |
 |---|---|---|---|---|---|---|---|
-| Amplifier DC gain, OUT at a core mirror unit's gate | at least 60 | dB | 65.55 | 67.19 | 61.91 | 67.19 | 61.91 |
-| Amplifier DC gain, OUT at VDD - 0.295 V | at least 60 | dB | 60.64 | 60.91 | 60.12 | 60.91 | 60.12 |
-| Amplifier Gm over CM 0.05-0.8 V | at most 30 | % | 11.19 | 10.83 | 11.41 | 10.83 | 11.41 |
+| Amplifier DC gain, OUT at a core mirror unit's gate | at least 60 | dB | 65.64 | 67.30 | 62.00 | 67.30 | 62.00 |
+| Amplifier DC gain, OUT at VDD - 0.295 V | at least 60 | dB | 60.71 | 60.97 | 60.19 | 60.97 | 60.19 |
+| Amplifier Gm over CM 0.05-0.8 V | at most 30 | % | 11.20 | 10.84 | 11.41 | 10.84 | 11.41 |
 | Pair handover CM | at most 0.32 | V | 0.255 | 0.287 | 0.225 | 0.287 | 0.225 |
-| Amplifier systematic offset | -30 .. 30 | uV | -17.2 | -16.7 | -19.4 | -16.7 | -19.4 |
-| Start-up node S with bias flowing | at most 10 | mV | 3.66 | 2.70 | 4.54 | 5.93 | 2.41 |
+| Amplifier systematic offset | -30 .. 30 | uV | -17.8 | -17.0 | -21.9 (-19.4) | -17.0 | -21.9 (-19.4) |
+| Start-up node S with bias flowing | at most 10 | mV | 2.57 | 1.81 | 3.43 | 3.22 (5.93) | 2.00 |
 | Bias generator's current at 27 C | at most 2.5 | uA | 1.14 | 1.50 | 0.91 | 0.91 | 1.51 |
-| Start-up settling, 10 us ramp | at most 50 | us | 28.9 | 26.8 | 29.8 | 40.4 | 18.9 |
+| Start-up settling, 10 us ramp | at most 50 | us | 15.9 (28.9) | 13.6 (26.8) | 25.3 (29.8) | 21.4 (40.4) | 23.0 (18.9) |
 | Degenerate end state | at most 0 | count | 0 | 0 | 0 | 0 | 0 |
-| Tempco at 1.2 V (core_tc) | at most 60 | ppm/C | 12.53 | 48.99 | 51.81 | 49.37 | 41.50 |
-| Lowest VREF at 1.2 V, RSEL 0 | at least 0.576 | V | 0.6012 | 0.6097 | 0.5916 | 0.5922 | 0.6093 |
-| Highest VREF at 1.2 V, RSEL 0 | at most 0.624 | V | 0.6024 | 0.6145 | 0.5967 | 0.5971 | 0.6134 |
-| Lowest VREF at 1.2 V, RSEL 1 | at least 0.768 | V | 0.8015 | 0.8129 | 0.7887 | 0.7896 | 0.8124 |
-| Highest VREF at 1.2 V, RSEL 1 | at most 0.832 | V | 0.8032 | 0.8193 | 0.7956 | 0.7961 | 0.8178 |
-| Tempco, 1.08 and 1.32 V | at most 60 | ppm/C | 12.80 | 49.25 | 52.24 | 49.67 | 41.79 |
-| Line regulation | at most 1 | %/V | 0.038 | 0.033 | 0.052 | 0.035 | 0.051 |
-| PSRR at 1 kHz, 10 pF | at least 45 | dB | 61.80 | 60.78 | 60.84 | 60.75 | 61.16 |
-| Phase margin | at least 50 | deg | 63.50 | 64.79 | 62.25 | 62.29 | 64.79 |
-| Model against transistors | at most 2 | mV | 0.262 | 0.375 | 0.411 | 0.479 | 0.310 |
-| Least VSD - VDsat of M1-M3, 1.08 V | at least 0.080 | V | 0.105 | **0.0746** | 0.126 | 0.123 | 0.0804 |
+| Tempco at 1.2 V (core_tc) | at most 60 | ppm/C | 12.45 | 50.38 | 51.91 | 49.05 | 41.56 |
+| Lowest VREF at 1.2 V, RSEL 0 | at least 0.576 | V | 0.6011 | 0.6096 | 0.5916 | 0.5922 | 0.6093 |
+| Highest VREF at 1.2 V, RSEL 0 | at most 0.624 | V | 0.6024 | 0.6146 | 0.5967 | 0.5971 | 0.6134 |
+| Lowest VREF at 1.2 V, RSEL 1 | at least 0.768 | V | 0.8015 | 0.8128 | 0.7887 | 0.7896 | 0.8123 |
+| Highest VREF at 1.2 V, RSEL 1 | at most 0.832 | V | 0.8032 | 0.8194 | 0.7956 | 0.7961 | 0.8178 |
+| Tempco, 1.08 and 1.32 V | at most 60 | ppm/C | 12.77 | 50.65 (49.25) | 52.37 | 49.38 | 41.87 |
+| Line regulation | at most 1 | %/V | 0.055 | 0.031 | 0.065 | 0.047 | 0.079 (0.051) |
+| PSRR at 1 kHz, 10 pF | at least 45 | dB | 59.90 (61.80) | 62.15 | 58.91 (60.84) | 61.10 | 54.88 (61.16) |
+| Phase margin | at least 50 | deg | 63.33 | 64.61 | 62.09 | 62.07 | 64.65 |
+| Model against transistors | at most 2 | mV | 0.288 | 0.327 | 0.410 | 0.485 | 0.310 |
+| Least VSD - VDsat of M1-M3, 1.08 V | at least 0.080 | V | 0.105 | **0.0744** | 0.126 | 0.123 | 0.0804 |
 | VDD - PB, 1.32 V | at least 0.295 | V | 0.366 | 0.441 | 0.297 | 0.397 | 0.340 |
 
 The amplifier's bench feeds its bias from an ideal PTAT source, so its rows do not see the
 passive corners, and slow_mos repeats slow (fast_mos repeats fast).
 
-Against the circuit before the wider mirror, PSRR at the crossing fast_mos, 125 C, 1.08 V went
-from 44.15 dB (RSEL 0; no figure at RSEL 1, whose run was stopped by the clock) to 63.79 dB
-and 61.16 dB, and the worst PSRR of the five corners is now 60.75 dB. The tempco at slow_mos
-went from 59.13 to 49.67 ppm/C, while slow went from 37.81 to 49.25 and fast from 48.38 to
-52.24 ppm/C. The goal of 48 ppm/C at every corner is missed at slow, fast and slow_mos; the
-table of swapped corners below shows why. The start-up at slow_mos now takes 40.4 us to settle,
-against 34.3 us, within the 50 us of the row.
+The start-up settles 5 to 19 us sooner at four corners, as the amplifier now acts about 1.5 us
+after its bias arrives (MSF) and no run lingers in the cascode-held state; at fast_mos it takes
+4 us longer, still within the row. The price of MC5's extra width is PSRR hot at 1.08 V: D5 sits
+6-10 mV under VTOP, so M5 works a little further from triode than M3, and the worst PSRR of the
+five corners fell from 60.75 to 54.88 dB (fast_mos, 125 C, 1.08 V, RSEL 1), 9.9 dB above the
+limit. The other rows moved by less than their last shown digit or as the table gives. The tempco
+goal of 48 ppm/C stays missed at slow, fast and slow_mos (the table of swapped corners below).
+
+Before that, against the circuit before the wider mirror (commit ff9461c against 3b27e65), PSRR
+at the crossing fast_mos, 125 C, 1.08 V went from 44.15 dB (RSEL 0; no figure at RSEL 1, whose
+run was stopped by the clock) to 63.79 dB and 61.16 dB. The tempco at slow_mos went from 59.13
+to 49.67 ppm/C, while slow went from 37.81 to 49.25 and fast from 48.38 to 52.24 ppm/C.
+
+### PSRR hot at 1.08 V against MC5's width
+
+`signoff sim char/corners.toml psrr --corner tt,slow,fast,slow_mos,fast_mos --at temp=125 --at
+vdd=1.08 --at rsel=0,1` with MC5 at three widths and MSF of two devices, 2026-12-26 (schematic;
+PSRR at 1 kHz in dB, the worse range of each corner):
+
+| MC5 | tt | slow | fast | slow_mos | fast_mos | Forced start at -40 C, 1.08 V (longest, us) |
+|---|---|---|---|---|---|---|
+| 4/2 um (as MR) | 63.53 | 59.87 | 60.80 | 63.51 | 61.30 | held in the state |
+| 4.5/2 um | 61.45 | 64.24 | 59.72 | 62.37 | 57.16 | 41.9 (54.2 at 1.0 V) |
+| 5/2 um, as built | 59.90 | 62.20 | 58.91 | 61.49 | 54.88 | 29.9 (31.8 at 1.0 V) |
+| two 4/2 um fingers | 55.72 | | | | | 20.6 |
+
+At slow the residual error of the old circuit has the other sign, and the offset of D5 first
+cancels it. Two fingers were run at tt only, since 8 dB there settled the choice. At 4.5 um
+fast_mos, RSEL 0 gave no figure: its settled pass landed 73 uV from the power-on state, and the
+bench refuses that.
 
 ### PSRR at the crossings
 
@@ -153,6 +179,41 @@ swapped-corner run gives 51.8 and 48.8. R2/R1 already centres the slow and fast 
 1.08 V), and the next step that whole units allow is far coarser than the 0.1% a recentring
 would take. The miss is listed in `signoff/pending` with its best figure.
 
+## The cascode-held state
+
+The `cascode_state` bench (`doc/benches.md`) starts the reference with the mirror in triode and
+MR's threshold 4 mV nearer zero. Runs at -40 C, both ranges, on the circuit before (commit
+5a19127, MC5 as wide as MR) and on the new one (commit 22d9fdd), 2026-12-26. Extracted:
+`signoff sim signoff/meegap.toml cascode_state --corner tt,slow,fast --at temp=-40 --at
+vdd=1.08 --at rsel=0,1`; schematic: the same bench on a scratch configuration with the five
+corners of `char/corners.toml`, at 1.0 and 1.08 V. Settling from the release, in us, the worse
+range:
+
+| Circuit | Netlist | VDD (V) | tt | slow | fast | slow_mos | fast_mos |
+|---|---|---|---|---|---|---|---|
+| MC5 as MR | extracted | 1.08 | held | held | held | | |
+| MC5 as MR | schematic | 1.08 | held | held | held | held | held |
+| MC5 1.25 times MR | extracted | 1.08 | 22.3 | 23.9 | 25.3 | | |
+| MC5 1.25 times MR | schematic | 1.08 | 22.1 | 23.8 | 25.2 | 29.9 | 16.8 |
+| MC5 1.25 times MR | schematic | 1.0 | 24.0 | 27.9 | 26.2 | 31.8 | 18.7 |
+
+"Held" means VREF still at 0.804-0.807 V (0.6 V range) or 1.072-1.076 V (0.8 V range) and VDD -
+VTOP 4-8 mV after 100 us. On the old circuit the forced start left the state at tt and fast at
+27 and 125 C (19-71 us) and held at slow and slow_mos up to 27 C, so the rows take -40 C. The
+fault `tests/faults/mc5_as_mr.patch` puts the old width back: on the schematics it held at tt,
+slow and fast.
+
+Power-up with mismatch at slow_mos, -40 C, 16 samples a point (scratch configuration, default
+seed, schematic, `startup` bench):
+
+| Circuit | VDD (V) | RSEL 0 | RSEL 1 |
+|---|---|---|---|
+| MC5 as MR, MSF absent | 1.08 | 3 never settled, 1 settled at 66.8 us; 4 degenerate | 4 settled at 52.6-66.3 us; 1 degenerate |
+| MC5 1.25 times MR, MSF | 1.08 | 16 settled, 16.4-21.5 us | 16 settled, 20.1-23.4 us |
+| MC5 1.25 times MR, MSF | 1.0 | 16 settled, 17.4-24.3 us | 16 settled, 20.0-24.9 us |
+
+The two rows of the new circuit draw other samples than the old one, as the netlist changed.
+
 ## Start-up ramps
 
 The specification's start-up row uses a 10 us ramp. `make startup-ramps` runs the `startup`
@@ -161,64 +222,89 @@ bench of `signoff/meegap.toml` at tt, slow and fast with a 1 us and a 1 ms ramp
 (`--at pause_v=0.8 --at pause_us=20`). Each corner runs both ranges at -40 and 125 C and at
 1.08 and 1.32 V, eight runs a ramp. Settling counts from the end of the ramp, pause included.
 
-Run: `make startup-ramps`, 2026-12-25 17:15-17:18 UTC. All 72 runs settled within the 50 us of
-the start-up row, and none ended in a degenerate state.
+Run: `make startup-ramps`, 2026-12-26 13:58-14:04 UTC, commit 22d9fdd, on the extracted core.
+All 72 runs settled within the 50 us of the start-up row, and none ended in a degenerate state
+(which now also asks for VDD - VTOP of at least 0.1 V).
 
 | Ramp | Corner | Runs | Longest settling (us) | Degenerate | Highest VREF (V) | Longest above 1.1 x nominal (us) |
 |---|---|---|---|---|---|---|
-| 1 us | tt | 8 | 29.0 | 0 | 1.302 | 19.4 |
-| 1 us | slow | 8 | 27.9 | 0 | 1.301 | 20.4 |
-| 1 us | fast | 8 | 30.1 | 0 | 1.304 | 18.2 |
-| 10 us, 20 us at 0.8 V | tt | 8 | 19.2 | 0 | 1.295 | 12.5 |
-| 10 us, 20 us at 0.8 V | slow | 8 | 21.1 | 0 | 1.291 | 16.8 |
-| 10 us, 20 us at 0.8 V | fast | 8 | 17.3 | 0 | 1.105 | 7.6 |
-| 1 ms | tt | 8 | 0.0 | 0 | 0.823 | 0.0 |
-| 1 ms | slow | 8 | 0.0 | 0 | 0.847 | 0.0 |
-| 1 ms | fast | 8 | 0.0 | 0 | 0.798 | 0.0 |
+| 1 us | tt | 8 | 19.7 | 0 | 1.301 | 10.4 |
+| 1 us | slow | 8 | 16.1 | 0 | 1.295 | 9.0 |
+| 1 us | fast | 8 | 28.5 | 0 | 1.305 | 11.5 |
+| 10 us, 20 us at 0.8 V | tt | 8 | 11.3 | 0 | 0.915 | 1.9 |
+| 10 us, 20 us at 0.8 V | slow | 8 | 6.3 | 0 | 0.920 | 1.8 |
+| 10 us, 20 us at 0.8 V | fast | 8 | 21.7 | 0 | 0.884 | 1.0 |
+| 1 ms | tt | 8 | 0.0 | 0 | 0.809 | 0.0 |
+| 1 ms | slow | 8 | 0.0 | 0 | 0.820 | 0.0 |
+| 1 ms | fast | 8 | 0.0 | 0 | 0.800 | 0.0 |
 
 With the 1 ms ramp the reference is regulating before the supply reaches its end, so the
-settling time is 0. Cold, the reference already runs during the pause, with VREF near 0.78 V at
-VDD = 0.8 V (tt, -40 C, RSEL 1), and the overshoot after the pause is shorter than after a
-plain 10 us ramp. Hot, VREF is still rising at the end of the pause (0.54 V at tt, 125 C,
-RSEL 1) and settles after it. The worst cases in every ramp are cold, in the 0.8 V range.
+settling time is 0. Cold, the reference already runs during the pause, and the overshoot after
+it is short. The 1 us ramp still takes VREF to the supply in the 0.8 V range cold (1.30 V at
+1.32 V) for up to 11.5 us, against 20.4 us in the run of 2026-12-25 17:15 UTC on the circuit
+before the wider mirror (same command): the amplifier now acts as soon as its
+bias arrives. No row bounds the peak. In that earlier run the longest settling was 30.1 us (1 us,
+fast) and the longest time above 1.1 x nominal after a pause 16.8 us (slow).
 
 ## Mismatch
 
-`make mc SEED=1` runs the accuracy row's 40 mismatch samples at the slow corner, -40 C (and the
-stretch row's 40 at 1.0 V), then the tempco and line benches on 40 samples of the tt models with
-mismatch at 1.08 V, both ranges. `python3 -m meegap.mc` reads every sample's figures from the
-run folders and prints the table. The error is each sample's VREF against the typical VREF
-(tt, no mismatch, 27 C, 1.2 V). The accuracy runs used the extracted core, the tempco and line
-runs its schematic.
+`make mc SEED=N` runs the accuracy row's 40 mismatch samples at the slow corner, -40 C, at 1.08 V
+and at 1.0 V (the stretch row's supply), and the power-up of 40 samples at slow_mos, -40 C, at
+the same two supplies (`char/mc.toml`), all on the extracted core and in both ranges. It then
+runs the tempco and line benches on 40 samples of the tt models with mismatch at 1.08 V, both
+ranges, on the schematics. `python3 -m meegap.mc` reads every sample's figures from the run
+folders and prints two tables. The error is each sample's VREF against the typical VREF (tt, no
+mismatch, 27 C, 1.2 V). A sample regulates when it settles within 1% by 50 us after the 10 us
+ramp and ends with VREF within 10% of nominal, |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more
+and S at most 50 mV (`doc/benches.md`).
 
-Run: `make mc SEED=1`, 2026-12-25 17:43-18:33 UTC. make ended with exit status 2, as the
-mc_tempco row was missed.
+Runs: `make mc SEED=1`, 2026-12-26 14:27-15:04 UTC, and `make mc SEED=2`, 15:04-15:41 UTC, both
+on commit 07b275c (the circuit of commit 22d9fdd). make ended with exit status 2 with SEED=1, as
+the mc_tempco row was missed, and 0 with SEED=2.
 
-Every sample of both accuracy rows stayed within 4% of typical. The per-sample tempco missed the
-specification's 60 ppm/C in 3 of 40 samples in each range; line regulation was met by every
-sample.
+Every one of the 640 power-ups regulated, and the longest settled 25.4 us after the ramp (slow_mos,
+1.0 V, RSEL 0, SEED=1), within the goal of 35 us:
 
-| Figure | Conditions | Samples | Mean | Sigma | Least | Greatest | Limit | Outside |
+| Power-up | SEED=1: regulate | longest settling (us) | SEED=2: regulate | longest settling (us) |
+|---|---|---|---|---|
+| slow, 1.08 V, RSEL 0 / 1 | 40 / 40 | 14.2 / 15.0 | 40 / 40 | 13.6 / 14.8 |
+| slow, 1.0 V, RSEL 0 / 1 | 40 / 40 | 17.0 / 16.8 | 40 / 40 | 16.6 / 16.6 |
+| slow_mos, 1.08 V, RSEL 0 / 1 | 40 / 40 | 22.3 / 23.8 | 40 / 40 | 21.5 / 23.7 |
+| slow_mos, 1.0 V, RSEL 0 / 1 | 40 / 40 | 25.4 / 25.3 | 40 / 40 | 24.8 / 25.2 |
+
+Every accuracy sample stayed within 4% of typical, and line regulation was met by every sample.
+The per-sample tempco missed the specification's 60 ppm/C in 5 of 40 samples in each range with
+SEED=1 and in none with SEED=2:
+
+| Figure | Conditions | SEED | Mean | Sigma | Least | Greatest | Limit | Outside |
 |---|---|---|---|---|---|---|---|---|
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 40 | 1.51 | 0.90 | -0.17 | 3.75 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 40 | 1.50 | 0.88 | -0.32 | 3.53 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 40 | 1.55 | 0.91 | -0.13 | 3.87 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 40 | 1.54 | 0.89 | -0.28 | 3.65 | within 4% | 0 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 40 | 32.4 | 19.7 | 6.2 | 87.7 | at most 60 | 3 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 40 | 32.4 | 19.8 | 6.0 | 87.9 | at most 60 | 3 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 40 | 0.018 | 0.013 | 0.001 | 0.051 | at most 1 | 0 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 40 | 0.018 | 0.013 | 0.001 | 0.051 | at most 1 | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 1 | 1.40 | 0.88 | -0.18 | 3.34 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 1 | 1.39 | 0.87 | -0.07 | 3.40 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 1 | 1.40 | 0.88 | -0.17 | 3.34 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 1 | 1.40 | 0.87 | -0.05 | 3.41 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 2 | 1.31 | 0.91 | -0.57 | 3.62 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 2 | 1.30 | 0.91 | -0.54 | 3.71 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 2 | 1.32 | 0.91 | -0.57 | 3.64 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 2 | 1.31 | 0.91 | -0.54 | 3.73 | within 4% | 0 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 1 | 31.3 | 22.3 | 5.4 | 94.6 | at most 60 | 5 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 1 | 31.2 | 22.4 | 5.2 | 94.9 | at most 60 | 5 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 2 | 22.9 | 14.3 | 4.8 | 55.6 | at most 60 | 0 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 2 | 22.9 | 14.4 | 4.8 | 55.8 | at most 60 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 1 | 0.018 | 0.012 | 0.000 | 0.046 | at most 1 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 1 | 0.018 | 0.012 | 0.000 | 0.045 | at most 1 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 2 | 0.020 | 0.013 | 0.001 | 0.049 | at most 1 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 2 | 0.020 | 0.013 | 0.001 | 0.049 | at most 1 | 0 |
 
-The accuracy's mean of +1.5% is the slow corner's own shift, and its worst sample (+3.75%) leaves
-0.25% of margin. The tempco spread comes from a PTAT error term: the worst sample (10017,
-RSEL 1) falls in a straight line from 0.7836 V at -40 C to 0.7720 V at 125 C, 70 uV/K, and sits
-2.7% low at 27 C, as an error of c T would. Each npn13G2 instance draws its own IS mismatch of
-10%, so with Q1 at 9 units and Q2 at 72 the spread of dVBE is about 0.9 mV at 27 C. R2/R1 and
-RS/R2 carry that to about 5 mV on VREF, or about 22 ppm/C as a slope, close to the 19.7 ppm/C
-seen. The amplifier's offset drift may add to it and was not separated in these runs. The
-specification's tempco row is judged without mismatch and is met. Over these mismatch samples
-the limit is not, and bringing the spread under it needs a change in the core, such as more npn
-units, since the specification asks for an untrimmed part.
+The two seeds draw different samples, and a sigma of 40 samples is itself uncertain by about
+11%, so the two tempco spreads (22.4 and 14.4 ppm/C) straddle the 19.7 ppm/C of the run on the
+circuit before the wider mirror (`make mc SEED=1`, 2026-12-25: 3 of 40 over 60 ppm/C, worst
+87.9). The spread comes from a PTAT error term: each npn13G2 instance draws its own IS mismatch of
+10%, so with Q1 at 9 units and Q2 at 72 the spread of ΔVBE is about 0.9 mV at 27 C, about 22
+ppm/C as a slope; MR's copy adds about 5 ppm/C (review S5). The accuracy's mean of +1.3 to +1.4%
+is the slow corner's own shift, and its worst sample (+3.73%) leaves 0.27% of margin. The
+specification's tempco row is judged without mismatch and is met; over these samples with SEED=1
+it is not, which needs more npn units in the core, since the specification asks for an untrimmed
+part.
 
 ## Planted start-up fault
 

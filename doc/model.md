@@ -57,10 +57,12 @@ difference. The `model` row holds it to 2 mV at tt, slow and fast in both ranges
 The `model` row in `.ci/run` on a clean clone (started 2026-12-26 08:42 UTC, commit 47b893e) gave 0.270, 0.378 and
 0.400 mV at tt, slow and fast in the 0.8 V range, and 0.224, 0.298 and 0.287 mV in the 0.6 V
 range. The dense sweeps of the cards (`make model`, 2026-12-26, on the circuit of commit
-47b893e) found the same largest errors at 1 C steps, and at most 0.38 mV over the supply. The
-model's tempco differs from the transistors' by up to 3.8 ppm/C (slow: 44.9 against 48.7 ppm/C;
-fast: 53.4 against 51.8), most of it from the hot end, where the amplifier's offset and the
-leakage grow faster than a quadratic.
+22d9fdd, with MC5 1.25 times MR; the cards name commit 07b275c-dirty, made while documents were
+uncommitted) found 0.245, 0.263 and 0.286 mV (0.6 V range) and 0.296, 0.331 and 0.398 mV
+(0.8 V range) at 1 C steps, and at most 0.39 mV over the supply. The model's tempco differs from
+the transistors' by up to 3.5 ppm/C (slow: 46.5 against 49.9 ppm/C; fast: 53.5 against 51.9),
+most of it from the hot end, where the amplifier's offset and the leakage grow faster than a
+quadratic.
 
 Left out: the model has no mismatch, so it carries no Monte Carlo yield; the accuracy row's 40
 samples and `make mc` on the transistors stand for it (`doc/characterisation.md`).
