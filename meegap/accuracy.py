@@ -14,7 +14,9 @@ from .raw import RawError, read_one
 
 BAND = 0.04                 # the row: within 4% of the typical VREF
 TYP_TEMP, TYP_VDD = 27, 1.2
-RAMP_S, STOP_S, STEP_S = 10e-6, 100e-6, 1e-6    # 1 us steps: 40% faster than 0.1 us; a slow sample moved 4 nV
+# 80 us: the ramp, the 50 us in which a sample must settle, and the 20 us over which it must be flat.
+# 1 us steps: 40% faster than 0.1 us; a slow sample moved 4 nV.
+RAMP_S, STOP_S, STEP_S = 10e-6, 80e-6, 1e-6
 # A sample whose transient stops on 'timestep too small' at 1 us steps runs again at 0.1 us.
 RETRY_STEP_S = 0.1e-6
 TOO_SMALL = re.compile(r"timestep too small", re.I)

@@ -126,5 +126,5 @@ def test_a_failed_simulation_exits_nonzero(tmp_path):
 def test_the_retry_deck_takes_finer_steps():
     first = accuracy.deck("t", "h", "n", "top", 1.08, 0, "accuracy_sample")
     retry = accuracy.deck("t", "h", "n", "top", 1.08, 0, "accuracy_sample", accuracy.RETRY_STEP_S)
-    assert "\ntran 1e-06 0.0001\n" in first and "\ntran 1e-07 0.0001\n" in retry
+    assert "\ntran 1e-06 8e-05\n" in first and "\ntran 1e-07 8e-05\n" in retry
     assert accuracy.TOO_SMALL.search("doAnalyses: TRAN:  Timestep too small; time = 2.37e-05")

@@ -36,8 +36,8 @@ def test_known_psrr_from_the_power_on_state(tmp_path):
     assert found["psrr_dc_db"] == pytest.approx(44.437, abs=0.01)
     second = (tmp_path / "run" / "psrr_run.sp").read_text()
     assert ".nodeset v(vref)=" in second
-    assert "\noptran 1 1 1 30u 5m 0\n" in second and "100n 100u" not in second
-    assert "optran 0 0 0 100n 100u 0" in (tmp_path / "run" / "psrr_start.sp").read_text()
+    assert "\noptran 1 1 1 30u 5m 0\n" in second and "100n 60u" not in second
+    assert "optran 0 0 0 100n 60u 0" in (tmp_path / "run" / "psrr_start.sp").read_text()
 
 
 def test_a_failed_simulation_exits_nonzero(tmp_path):

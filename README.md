@@ -142,8 +142,9 @@ headroom at one of the five corners of `char/corners.toml`, over -40..125 C and 
 the schematics), `make swaps` (the reference's tempco with the MOS and passive corners swapped
 one at a time, `char/swaps.toml`), `make startup-ramps` (1 us and 1 ms ramps and a 10 us ramp
 that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1` (the accuracy row's 40
-mismatch samples, then tempco and line of 40 samples at tt, 1.08 V, in one table) and `make
-amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it
+mismatch samples at 1.08 V and 1.0 V, the power-up of 40 samples at slow_mos, -40 C, on the
+extracted core (`char/mc.toml`), then tempco and line of 40 samples at tt, 1.08 V; one table of
+spreads and one of how many samples regulate and how long they take) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it
 uses, builds the core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it
 made, and prints `signoff/pending`, with the time of each stage (`== pytest took N s`, one line
 for each signoff configuration) and the total. On a clean clone with an empty HOME, on an idle

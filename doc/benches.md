@@ -11,10 +11,11 @@ post exit 1 with a one-line reason, so the row fails instead of passing on a sta
 
 The reference has more than one DC solution, and Newton's method from ngspice's own guess can
 fail or land on the wrong one. A failed operating point then silently turns into a transient
-one. We therefore take every operating point from a 100 us power-on transient with no Newton
-start (`optran 0 0 0 100n 100u 0`), which lands on the state the part powers up into. VREF is
-the same after 100 us as after 1 ms (`doc/failures.md`, entry 11); the startup and bias benches
-keep 200 us. Steps of 100 ns, not 200 ns: with the wider mirror the first microseconds from
+one. We therefore take every operating point from a 60 us power-on transient with no Newton
+start (`optran 0 0 0 100n 60u 0`), which lands on the state the part powers up into. VREF after
+60 us differs from VREF after 100 us by at most 4.7 uV (fast, -40 C, 1.32 V), and after 100 us
+it is the same as after 1 ms (`doc/failures.md`, entries 11 and 48); the startup and bias
+benches keep 200 us. Steps of 100 ns, not 200 ns: with the wider mirror the first microseconds from
 0 V are steep enough that 200 ns steps stopped on "timestep too small" at Q1 in one op of 34
 (`doc/failures.md`, entry 40), for about 7% more run time.
 
@@ -75,7 +76,7 @@ the npn13G2 instances belong to its last time step, not to DC. An `.ac` run afte
 up to a factor of 8 at low frequency. `python3 -m meegap.poweron` therefore runs `psrr` and
 `loop` twice in the run folder:
 
-1. `BENCH_start.sp`, the deck's circuit with the 100 us power-on transient as its operating
+1. `BENCH_start.sp`, the deck's circuit with the 60 us power-on transient as its operating
    point, writing every node voltage.
 2. `BENCH_run.sp`, the deck with a `.nodeset` on every node at its power-on value and its
    optran line replaced by `optran 1 1 1 30u 5m 0`. Newton's method runs first, then gmin and
@@ -100,8 +101,8 @@ figures and `op_step_us` (0 for Newton's operating points, else the largest tran
 ## Accuracy
 
 signoff runs `python3 -m meegap.accuracy` once for each mismatch sample at the row's corner.
-It writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 90 us to
-settle. `accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply
+It writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 70 us to
+settle: the 50 us in which a sample must settle and the 20 us over which it must then be flat. `accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply
 and temperature). `accuracy_typ.sp` swaps the header's `.lib` sections for the kit's typical
 ones without mismatch, at 27 C and 1.2 V. Both save VREF, VDD, VA, VB, VTOP and S.
 

@@ -315,3 +315,15 @@ while the transistor amplifier was being designed.
    and not the step. Fix: MSF as three 0.15/10 um in series. The tempco and line decks then
    converged at every point at tt, slow and fast on the extracted core and at the five corners on
    the schematics, and PB starts to move 0.5 us later than with two.
+48. **CI came within 25 s of its 30 minutes.** `.ci/run` on a clean clone with an empty HOME,
+   2026-12-26 15:43 UTC, commit d2ffdd6: green, but 1775 s, of which signoff/meegap.toml took
+   1750 s (spec 1470 s, faults 280 s) beside signoff/mg_core.toml's 403 s. The rows added here
+   cost little (the regulates rows share the accuracy runs, the cascode-held state is six short
+   runs); the time goes into the power-on transients, 34 of them in each tempco run (about 300 s a
+   run on the extracted core), and into the accuracy runs (160 of about 24 s). Fix: the power-on
+   transient of 60 us in place of 100 us, which moved VREF by at most 4.7 uV (tempco and line
+   decks at fast and tt, -40 C, 1.32 V, and slow, 1.08 V, extracted core) and cut a tempco run by
+   28%, and the accuracy transient of 80 us in place of 100 us, the least that its 50 us of
+   settling and 20 us of flatness need (sample 1 at slow, RSEL 0 moved from 0.741084% to
+   0.741081%). PSRR, phase margin and the model row at tt and fast came out as in CI to the last
+   printed digit.
