@@ -18,7 +18,7 @@ Vpauset pauset 0 {pause_us}
 set filetype=binary
 
 * regulating point: a power-on transient with no Newton start
-optran 0 0 0 200n 200u 0
+optran 0 0 0 100n 60u 0
 op
 let va = v(x1.va)
 let vb = v(x1.vb)
@@ -31,7 +31,7 @@ let stop_s = ramp_s + pause_s + 90e-6
 write startup_op.raw v(vref) v(pb) va vb s stop_s
 
 * ramp from 0 V, with a flat step at pause_v if asked
-let step_s = 20e-9*stop_s/100e-6
+let step_s = 50e-9*stop_s/100e-6
 let t1 = ramp_s*pause_v/vfinal
 let t2 = t1 + pause_s
 let t3 = ramp_s + pause_s

@@ -14,8 +14,8 @@ fail or land on the wrong one. A failed operating point then silently turns into
 one. We therefore take every operating point from a 60 us power-on transient with no Newton
 start (`optran 0 0 0 100n 60u 0`), which lands on the state the part powers up into. VREF after
 60 us differs from VREF after 100 us by at most 4.7 uV (fast, -40 C, 1.32 V), and after 100 us
-it is the same as after 1 ms (`doc/failures.md`, entries 11 and 48); the startup and bias
-benches keep 200 us. Steps of 100 ns, not 200 ns: with the wider mirror the first microseconds from
+it is the same as after 1 ms (`doc/failures.md`, entries 11 and 48); the bias bench keeps
+200 us. Steps of 100 ns, not 200 ns: with the wider mirror the first microseconds from
 0 V are steep enough that 200 ns steps stopped on "timestep too small" at Q1 in one op of 34
 (`doc/failures.md`, entry 40), for about 7% more run time.
 

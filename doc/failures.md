@@ -326,4 +326,7 @@ while the transistor amplifier was being designed.
    28%, and the accuracy transient of 80 us in place of 100 us, the least that its 50 us of
    settling and 20 us of flatness need (sample 1 at slow, RSEL 0 moved from 0.741084% to
    0.741081%). PSRR, phase margin and the model row at tt and fast came out as in CI to the last
-   printed digit.
+   printed digit. That CI run took 1715 s, only 60 s less, so the startup bench got the same
+   60 us power-on point and a transient of 50 ns steps in place of 20 ns (the step scales with the
+   run's length): 25% less time a run, settling within 0.32 us and the peak within 0.6 mV of the
+   20 ns runs at slow and fast, -40 and 125 C, RSEL 1.
