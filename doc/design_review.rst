@@ -311,7 +311,8 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - medium
      - A deterministic case: the forced start from the cascode-held state with MR's threshold 4
        mV nearer zero, which stays in the state on the circuit with MC5 as wide as MR (tt, slow,
-       fast, extracted; the five corners, schematic) and leaves it within 26 us on the new one
+       fast, extracted; the five corners, schematic) and leaves it on the new one within 26 us
+       on the extracted core and 32 us on the schematics
      - rows ``cascode_state`` and ``cascode_state_settle``; the runs on both circuits in
        ``doc/characterisation.md``
    * - V4
@@ -319,7 +320,7 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
        VTOP (0.27 V in regulation cold) can't be one device; feeding MR without MC5 costs about
        13 dB
      - medium
-     - Neither is used; the width of MC5 gives the MR-MC5 loop its direction, and the lead of a
+     - Neither is used; the width of MC5 gives the MR-MC5 loop its direction, and the suggestion of a
        pull on VGC keyed on VGC - PB was tried and found to balance, not end, the state
        (``doc/failures.md``)
      - rows ``cascode_state`` and ``psrr``

@@ -46,79 +46,88 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone started 2026-12-26 08:42 UTC (commit 47b893e). Each run's
+inside `.ci/run` on a clean clone started 2026-12-26 17:08 UTC (commit 3de8f4a). Each run's
 `spec/table.md` holds every value. The full table, with the curves and what was and wasn't run,
 is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A |
-| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A |
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A |
 | Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
-| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | not measured | — | extracted core | A |
+| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
 | VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6017 | — | — | extracted core | A |
-| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8023 | — | — | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5916 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6145 | 0.5967 | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8129 | 0.7887 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8193 | 0.7956 | extracted core | A |
-| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.03444 | 0.0333 | 0.03886 | extracted core | A |
-| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 60.13 | 59.99 | 59.62 | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8022 | — | — | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5915 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6146 | 0.5967 | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8128 | 0.7887 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8195 | 0.7956 | extracted core | A |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.05102 | 0.03046 | 0.05086 | extracted core | A |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 59.48 | 61.14 | 59.16 | extracted core | A |
 | Supply current, settled after power-up | ≤ 30 | uA | 12.69 | — | — | extracted core | A |
-| Phase margin of the whole reference loop | ≥ 50 | deg | 63.48 | 64.85 | 62.14 | extracted core | A |
-| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 27.2 | 24.84 | 28.19 | extracted core | A |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 63.3 | 64.66 | 61.98 | extracted core | A |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 15.59 | 13.39 | 25.56 | extracted core | A |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A |
-| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2704 | 0.3781 | 0.3996 | model against extracted core | A |
-| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 3.656 | 2.704 | 4.54 | schematic (bias alone) | A |
-| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005389 | 0.002429 | 0.01276 | extracted core | A |
-| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8583 | 0.6463 | 1.084 | extracted core | A |
-| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.55 | 67.19 | 61.91 | schematic (amplifier alone) | A |
-| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.64 | 60.91 | 60.12 | schematic (amplifier alone) | A |
-| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.19 | 10.83 | 11.4 | schematic (amplifier alone) | A |
+| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2962 | 0.3304 | 0.3978 | model against extracted core | A |
+| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 2.571 | 1.815 | 3.428 | schematic (bias generator alone) | A |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005383 | 0.002426 | 0.01274 | extracted core | A |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.7952 | 0.5925 | 1.024 | extracted core | A |
+| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.64 | 67.3 | 62 | schematic (amplifier alone) | A |
+| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.71 | 60.97 | 60.19 | schematic (amplifier alone) | A |
+| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.2 | 10.84 | 11.41 | schematic (amplifier alone) | A |
 | CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A |
-| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.18 .. 0.6848 | -16.69 .. -0.3493 | -19.44 .. 3.931 | schematic (amplifier alone) | A |
-| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.066 | — | — | schematic (amplifier alone) | A |
-| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.5 | 49 | 51.77 | extracted core | B |
+| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.83 .. 0.6837 | -16.95 .. -0.3311 | -21.94 .. 3.89 | schematic (amplifier alone) | A |
+| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.061 | — | — | schematic (amplifier alone) | A |
+| Every mismatch sample regulates after power-up, 1.08 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A |
+| Every mismatch sample regulates after power-up, 1.0 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A |
+| Forced start from the cascode-held state, MR 4 mV strong: regulates | ≥ 1 | count | 1 | 1 | 1 | extracted core | A |
+| Forced start from the cascode-held state, MR 4 mV strong: settling within 1% | ≤ 50 | us | 22.27 | 23.93 | 25.31 | extracted core | A |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.43 | 50.39 | 51.9 | extracted core | B |
 
-Every binding row is met, on the extracted core. The Verilog-A model (`model/meegap.va`,
-`doc/model.md`) agrees with the transistors within 0.40 mV at every corner. The stretch
-tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the schematic",
-because three blocks are not drawn. The stretch accuracy row at 1.0 V, below the specified
-supply, is not measured: 2 of its 80 samples had not settled after 100 us (VREF still moving
-1.8 mV over the last 20 us at slow, -40 C). PSRR and phase margin come from Newton's operating point,
-from gmin or source stepping, or else from a settled transient operating point, whose largest
-step is printed as `op_step_us` (`doc/benches.md`). The planted faults:
+Every binding row is met, on the extracted core, and so is the stretch accuracy row at 1.0 V.
+Every one of the 160 mismatch power-ups of the accuracy rows regulates (at 1.08 and 1.0 V), and
+the forced start from the state in which the cascodes hold the current, with MR's threshold
+4 mV nearer zero, regulates within 26 us at every corner; the circuit before, with MC5 as wide
+as MR, stayed in that state at all three (`doc/characterisation.md`). The Verilog-A model
+(`model/meegap.va`, `doc/model.md`) agrees with the transistors within 0.40 mV at every corner.
+The stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
+schematic", because three blocks are not drawn. PSRR and phase margin come from Newton's
+operating point, from gmin or source stepping, or else from a settled transient operating point,
+whose largest step is printed as `op_step_us` (`doc/benches.md`). The planted faults:
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-66 deg, a listed miss |
+| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-66 deg at 35 of 36 points, no value at the 36th; a listed miss |
 | MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
 | One of R1's five parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `vref_0v8` |
+| MC5 drawn as wide as MR, schematic and layout alike | `tests/faults/mc5_as_mr.patch` | row `cascode_state` |
 
-Figures without a row (the startup bench of run A; the corner runs and `make mc`, whose runs
-are in `doc/characterisation.md`):
+Figures without a row (the startup and accuracy benches of run A; the corner runs and `make mc`,
+whose runs are in `doc/characterisation.md`):
 
 | Figure | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| Peak VREF at power-up, 10 us ramp | 1.299 V | 1.295 V | 1.302 V | extracted core | A |
-| Time above 1.1 × nominal after the ramp starts | 19.88 us | 18.66 us | 19.32 us | extracted core | A |
-| Least VSD - VDsat of M1-M3 at 1.08 V | 105.0 mV | 74.6 mV | 126.1 mV | schematic | `make corners`, 2026-12-26 |
-| Worst PSRR at the crossings slow_mos and fast_mos | | 60.75 dB (slow_mos) | 61.16 dB (fast_mos) | schematic | `make corners`, 2026-12-26 |
-| Accuracy, 40 samples at 1.08 V, -40 C: mean, sigma, worst error (RSEL 0 / 1) | | +1.22 / +1.25%, 0.93 / 0.90%, +3.33 / +3.29% | | extracted core | A |
-| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst | 32.4, 19.7, 87.9 ppm/C | | | schematic, circuit before the wider mirror | `make mc SEED=1`, 2026-12-25 |
+| Peak VREF at power-up, 10 us ramp (0.8 V range) | 1.277 V | 1.280 V | 1.207 V | extracted core | A |
+| Time above 1.1 × nominal after the ramp starts (0.8 V range) | 7.17 us | 7.29 us | 5.77 us | extracted core | A |
+| Least VSD - VDsat of M1-M3 at 1.08 V | 105.0 mV | 74.4 mV | 126.2 mV | schematic | `make corners`, 2026-12-26, commit 22d9fdd |
+| Worst PSRR at the crossings slow_mos and fast_mos | | 61.10 dB (slow_mos) | 54.88 dB (fast_mos) | schematic | `make corners`, 2026-12-26, commit 22d9fdd |
+| Accuracy, 40 samples at 1.08 V, -40 C: mean, sigma, worst error (RSEL 0 / 1) | | +1.11 / +1.13%, 0.79 / 0.79%, +2.75 / +2.72% | | extracted core | A |
+| Power-ups of 40 samples at slow_mos, -40 C, 1.08 and 1.0 V, both ranges: regulating, longest settling | | 160 of 160, 25.4 us (SEED=1); 160 of 160, 25.2 us (SEED=2) | | extracted core | `make mc`, 2026-12-26 |
+| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst (SEED=1; SEED=2) | 31.2, 22.4, 94.9; 22.9, 14.4, 55.8 ppm/C | | | schematic | `make mc`, 2026-12-26 |
 
 The mirror is sized between two bounds: its headroom at 1.08 V and 125 C, and PB's distance
 from VDD at 1.32 V and 125 C, where the amplifier must keep 60 dB. The bounds do not overlap,
-so the headroom is 74.6 mV at slow, 125 C, short of the 80 mV aimed for (PSRR there is still
-60 dB or more), and PSRR at the crossing corners rose from 44.15 dB to 60.7 dB or more
-(`doc/core.md`). The tempco is at most 52.2 ppm/C at the five corners, against a goal of 48;
-what is left is the spread of VBE over the passive and npn corners, as the runs with swapped
-corners show. Both are listed in `signoff/pending` with their attempts. Over mismatch the tempco
-exceeded 60 ppm/C in 3 of 40 samples in each range on the circuit before the wider mirror: the
-npn13G2 draws 10% IS mismatch for each instance, which tilts ΔVBE. That is listed too. Cold,
-in the 0.8 V range, VREF rises to the supply at power-up for up to 20 us, while the
-start-up holds PB at 0 V until the bias flows. No row of the specification bounds it.
+so the headroom is 74.4 mV at slow, 125 C, short of the 80 mV aimed for (PSRR there is still
+61 dB or more). MC5's extra width, which gives the reference one regulating state, costs PSRR
+hot at 1.08 V: the worst of the five corners fell from 60.75 to 54.88 dB (fast_mos), 9.9 dB
+above the limit (`doc/core.md`). The tempco is at most 52.4 ppm/C at the five corners, against a
+goal of 48; what is left is the spread of VBE over the passive and npn corners, as the runs with
+swapped corners show. Both are listed in `signoff/pending` with their attempts. Over mismatch the
+tempco exceeded 60 ppm/C in 5 of 40 samples in each range with SEED=1 and in none with SEED=2:
+the npn13G2 draws 10% IS mismatch for each instance, which tilts ΔVBE. That is listed too. Cold,
+in the 0.8 V range, VREF rises towards the supply at power-up for about 7 us, while the start-up
+holds PB low until the bias flows. No row of the specification bounds it.
 
 VREF against temperature and against supply at each corner, drawn by `make plots`
 (`meegap/plots.py`) from run A:
@@ -144,13 +153,14 @@ one at a time, `char/swaps.toml`), `make startup-ramps` (1 us and 1 ms ramps and
 that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1` (the accuracy row's 40
 mismatch samples at 1.08 V and 1.0 V, the power-up of 40 samples at slow_mos, -40 C, on the
 extracted core (`char/mc.toml`), then tempco and line of 40 samples at tt, 1.08 V; one table of
-spreads and one of how many samples regulate and how long they take) and `make amp`. Their results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it
-uses, builds the core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it
-made, and prints `signoff/pending`, with the time of each stage (`== pytest took N s`, one line
-for each signoff configuration) and the total. On a clean clone with an empty HOME, on an idle
-machine with 8 cores, it took 1541 s (25.7 min; pytest 11 s, signoff/meegap.toml 1519 s and
-signoff/mg_core.toml 344 s side by side), started 2026-12-26 09:20 UTC (commit a6e3e91). Its
-tables were identical to those of the run that the figures above come from.
+spreads and one of how many samples regulate and how long they take) and `make amp`. Their
+results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it uses, builds the
+core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it made, and prints
+`signoff/pending`, with the time of each stage (`== pytest took N s`, one line for each signoff
+configuration) and the total. On a clean clone with an empty HOME, on an idle machine with 8
+cores, it took 1564 s (26.1 min; pytest 16 s, signoff/meegap.toml 1536 s and
+signoff/mg_core.toml 309 s side by side), started 2026-12-26 17:08 UTC (commit 3de8f4a), the run
+that the figures above come from.
 
 ## Sign-off
 

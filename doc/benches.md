@@ -100,11 +100,12 @@ figures and `op_step_us` (0 for Newton's operating points, else the largest tran
 
 ## Accuracy
 
-signoff runs `python3 -m meegap.accuracy` once for each mismatch sample at the row's corner.
-It writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 70 us to
-settle: the 50 us in which a sample must settle and the 20 us over which it must then be flat. `accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply
-and temperature). `accuracy_typ.sp` swaps the header's `.lib` sections for the kit's typical
-ones without mismatch, at 27 C and 1.2 V. Both save VREF, VDD, VA, VB, VTOP and S.
+signoff runs `python3 -m meegap.accuracy` once for each mismatch sample at the row's corner. It
+writes two decks, each the whole reference with VDD ramped from 0 V in 10 us and 70 us to
+settle: the 50 us in which a sample must settle and the 20 us over which it must then be flat.
+`accuracy_sample.sp` uses the header as given (the sample at the row's corner, supply and
+temperature). `accuracy_typ.sp` swaps the header's `.lib` sections for the kit's typical ones
+without mismatch, at 27 C and 1.2 V. Both save VREF, VDD, VA, VB, VTOP and S.
 
 Each run is first judged on whether it regulates. It does when VREF settles within 1% by 50 us
 after the ramp and, at the end, VREF lies within 10% of nominal, |VB - VA| is under 3 mV, VDD -

@@ -164,19 +164,19 @@ judges the rules. From `make layout` on 2026-12-26:
 `signoff/mg_core.toml` runs DRC, LVS, C-only extraction and one row, `core_tc`: the tempco
 bench (`benches/tempco.sp`) at 1.2 V in both ranges, on the extracted core with the schematics
 of mg_amp, mg_bias and mg_start. Results of `signoff run signoff/mg_core.toml` inside `.ci/run`
-on a clean clone, started 2026-12-26 08:42 UTC (commit 47b893e), verdict SIGNOFF PASS:
+on a clean clone, started 2026-12-26 17:08 UTC (commit 3de8f4a), verdict SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC | clean in the kit's main, maximal and extra decks |
-| LVS | 203 devices and 8 ports match |
-| Extraction | 1739 fF and 112 resistors of wiring |
-| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 23 nets in the layout against 22, the open emitter on a net of its own |
+| LVS | the circuits match uniquely: 40 devices and 25 nets once netgen has merged parallel devices and series resistors, 8 ports |
+| Extraction | 1741 fF and 112 resistors of wiring |
+| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 26 nets in the layout against 25, the open emitter on a net of its own |
 
 | core_tc (limit 60 ppm/C) | tt | slow | fast |
 |---|---|---|---|
-| RSEL 0 | 12.47 | 49.00 | 51.55 |
-| RSEL 1 | 12.50 | 48.84 | 51.77 |
+| RSEL 0 | 12.39 | 50.39 | 51.64 |
+| RSEL 1 | 12.43 | 50.23 | 51.90 |
 
 Magic's extraction writes the npn13G2 without `selft`, so the kit's self-heating network comes
 back in every extracted unit, the 40 dummies included, while the schematic sets `selft=0`. The

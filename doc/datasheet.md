@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-26 09:16 UTC | 6a248c4 | SIGNOFF OPEN |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-26 08:52 UTC | 6a248c4 | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-26 17:34 UTC | 3de8f4a | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-26 17:14 UTC | 3de8f4a | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -47,195 +47,203 @@ Source *extracted core* means the whole reference with the drawn `mg_core` as ex
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A | met |
-| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.76 | 49.26 | 52.13 | extracted core | A | missed (stretch) |
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A | met |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A | missed (stretch) |
 | Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A | met |
-| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | not measured | — | extracted core | A | not measured (stretch) |
+| Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A | met (stretch) |
 | VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6017 | — | — | extracted core | A | met |
-| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8023 | — | — | extracted core | A | met |
-| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5916 | extracted core | A | met |
-| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6145 | 0.5967 | extracted core | A | met |
-| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8129 | 0.7887 | extracted core | A | met |
-| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8193 | 0.7956 | extracted core | A | met |
-| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.03444 | 0.0333 | 0.03886 | extracted core | A | met |
-| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 60.13 | 59.99 | 59.62 | extracted core | A | met |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8022 | — | — | extracted core | A | met |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5915 | extracted core | A | met |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6146 | 0.5967 | extracted core | A | met |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8128 | 0.7887 | extracted core | A | met |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8195 | 0.7956 | extracted core | A | met |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.05102 | 0.03046 | 0.05086 | extracted core | A | met |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 59.48 | 61.14 | 59.16 | extracted core | A | met |
 | Supply current, settled after power-up | ≤ 30 | uA | 12.69 | — | — | extracted core | A | met |
-| Phase margin of the whole reference loop | ≥ 50 | deg | 63.48 | 64.85 | 62.14 | extracted core | A | met |
-| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 27.2 | 24.84 | 28.19 | extracted core | A | met |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 63.3 | 64.66 | 61.98 | extracted core | A | met |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 15.59 | 13.39 | 25.56 | extracted core | A | met |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A | met |
-| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2704 | 0.3781 | 0.3996 | model against extracted core | A | met |
+| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2962 | 0.3304 | 0.3978 | model against extracted core | A | met |
 
 ### The project's own rows
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run | Status |
 |---|---|---|---|---|---|---|---|---|
-| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 3.656 | 2.704 | 4.54 | schematic (bias generator alone) | A | met |
-| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005389 | 0.002429 | 0.01276 | extracted core | A | met |
-| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.8583 | 0.6463 | 1.084 | extracted core | A | met |
-| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.55 | 67.19 | 61.91 | schematic (amplifier alone) | A | met |
-| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.64 | 60.91 | 60.12 | schematic (amplifier alone) | A | met |
-| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.19 | 10.83 | 11.4 | schematic (amplifier alone) | A | met |
+| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 2.571 | 1.815 | 3.428 | schematic (bias generator alone) | A | met |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005383 | 0.002426 | 0.01274 | extracted core | A | met |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.7952 | 0.5925 | 1.024 | extracted core | A | met |
+| Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.64 | 67.3 | 62 | schematic (amplifier alone) | A | met |
+| Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.71 | 60.97 | 60.19 | schematic (amplifier alone) | A | met |
+| Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.2 | 10.84 | 11.41 | schematic (amplifier alone) | A | met |
 | CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A | met |
-| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.18 .. 0.6848 | -16.69 .. -0.3493 | -19.44 .. 3.931 | schematic (amplifier alone) | A | met |
-| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.066 | — | — | schematic (amplifier alone) | A | met |
-| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.5 | 49 | 51.77 | extracted core | B | met |
+| Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.83 .. 0.6837 | -16.95 .. -0.3311 | -21.94 .. 3.89 | schematic (amplifier alone) | A | met |
+| Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.061 | — | — | schematic (amplifier alone) | A | met |
+| Every mismatch sample regulates after power-up, 1.08 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A | met |
+| Every mismatch sample regulates after power-up, 1.0 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A | met |
+| Forced start from the cascode-held state, MR 4 mV strong: regulates | ≥ 1 | count | 1 | 1 | 1 | extracted core | A | met |
+| Forced start from the cascode-held state, MR 4 mV strong: settling within 1% | ≤ 50 | us | 22.27 | 23.93 | 25.31 | extracted core | A | met |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.43 | 50.39 | 51.9 | extracted core | B | met |
 
 signoff calls every row of run A "on the schematic" because mg_amp, mg_bias and mg_start are not drawn. The status column leaves those words out.
 
 ### Start-up overshoot
 
-At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC), from their figures vref_peak_v and over_us.
+At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC), from their figures vref_peak_v and over_us.
 
 | Corner | RSEL | Peak VREF (V) | At | Time above 1.1 × nominal (us) | At |
 |---|---|---|---|---|---|
-| tt | 0 | 0.9772 | -40 C, 1.32 V | 19.88 | -40 C, 1.08 V |
-| tt | 1 | 1.299 | -40 C, 1.32 V | 17.18 | -40 C, 1.08 V |
-| slow | 0 | 0.9738 | -40 C, 1.32 V | 18.66 | -40 C, 1.08 V |
-| slow | 1 | 1.295 | -40 C, 1.32 V | 16.54 | -40 C, 1.08 V |
-| fast | 0 | 0.9786 | -40 C, 1.32 V | 19.32 | -40 C, 1.08 V |
-| fast | 1 | 1.302 | -40 C, 1.32 V | 16.65 | -40 C, 1.08 V |
+| tt | 0 | 0.9311 | -40 C, 1.32 V | 6.08 | -40 C, 1.32 V |
+| tt | 1 | 1.277 | -40 C, 1.32 V | 7.172 | -40 C, 1.32 V |
+| slow | 0 | 0.9505 | -40 C, 1.32 V | 6.254 | -40 C, 1.32 V |
+| slow | 1 | 1.28 | -40 C, 1.32 V | 7.29 | -40 C, 1.32 V |
+| fast | 0 | 0.8806 | -40 C, 1.32 V | 5.282 | -40 C, 1.32 V |
+| fast | 1 | 1.207 | -40 C, 1.32 V | 5.774 | -40 C, 1.32 V |
 
 ### Accuracy spread
 
-The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V).
+The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.
 
-| RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) |
-|---|---|---|---|---|---|
-| 0 | 40 | +1.22 | 0.926 | +3.33 | 40 |
-| 1 | 40 | +1.25 | 0.901 | +3.29 | 40 |
+| RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) | Regulate | Longest settling (us) |
+|---|---|---|---|---|---|---|---|
+| 0 | 40 | +1.11 | 0.793 | +2.75 | 40 | 40 | 13.7 |
+| 1 | 40 | +1.13 | 0.792 | +2.72 | 40 | 40 | 14.7 |
 
 ## Curves
 
 ![VREF against temperature](datasheet_vref_temp.png)
 
-VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC.
+VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC.
 
 ![VREF against supply](datasheet_vref_vdd.png)
 
-VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC.
+VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
+PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
 
 ![Loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. Each curve is the run with the smallest phase margin at its corner and range.
+Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC. Each curve is the run with the smallest phase margin at its corner and range.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. This is the run that settles last (fast, RSEL 0, -40 C, 1.08 V).
+Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC. This is the run that settles last (fast, RSEL 1, 125 C, 1.08 V).
 
 ![Mismatch](datasheet_mismatch.png)
 
-Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
+Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
 
 ![Model against transistors](datasheet_model.png)
 
-Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. The model is dashed, the transistors solid.
+Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC. The model is dashed, the transistors solid.
 
 ![mg_core layout](mg_core_layout.png)
 
-Layout: the drawn core, from `make layout` (layout/mg_core.py), as committed in 8fe37b4 of 2026-12-26.
+Layout: the drawn core, from `make layout` (layout/mg_core.py), as committed in 22d9fdd of 2026-12-26.
 
 ## What was run and what was not
 
 The rows by what they simulate:
 
-- extracted core: `tempco`, `tempco_30`, `accuracy`, `accuracy_1v0`, `vref_0v6`, `vref_0v8`, `vref_band_0v6_low`, `vref_band_0v6_high`, `vref_band_0v8_low`, `vref_band_0v8_high`, `line`, `psrr`, `idd`, `pm`, `startup`, `degenerate`, `msb_leak`, `start_node`, `core_tc`
+- extracted core: `tempco`, `tempco_30`, `accuracy`, `accuracy_1v0`, `vref_0v6`, `vref_0v8`, `vref_band_0v6_low`, `vref_band_0v6_high`, `vref_band_0v8_low`, `vref_band_0v8_high`, `line`, `psrr`, `idd`, `pm`, `startup`, `degenerate`, `msb_leak`, `start_node`, `regulates`, `regulates_1v0`, `cascode_state`, `cascode_state_settle`, `core_tc`
 - model against extracted core: `model`
 - schematic (bias generator alone): `bias_start_node`
 - schematic (amplifier alone): `amp_gain`, `amp_gain_top`, `amp_gm_spread`, `amp_handover`, `amp_offset`, `amp_current`
 
 Only mg_core is drawn. mg_amp, mg_bias and mg_start are not drawn and enter every run as schematics.
 
-The compensation fault is a listed miss. signoff/pending gives for `meegap:faults:cc_tenth`: "a listed miss: with the compensation capacitor at 0.5 pF the phase margin on the extracted core is still 58.27-65.91 deg over all 36 points of the pm row (faults check of .ci/run on a clean clone, 2026-12-26, commit ff9461c), as PB also carries about 15 pF of mirror gates; the design is not weakened to catch it"
+The compensation fault is a listed miss. signoff/pending gives for `meegap:faults:cc_tenth`: "a listed miss: with the compensation capacitor at 0.5 pF the phase margin on the extracted core is still 58.05-65.74 deg at 35 of the 36 points of the pm row, and at the 36th (tt, -40 C, 1.32 V, RSEL 1) the loop bench's power-on transient stops on 'timestep too small' at an npn13G2, so that point gives no value and signoff counts no catch (faults check of .ci/run on a clean clone started 2026-12-26 17:08 UTC, commit 3de8f4a); PB also carries about 15 pF of mirror gates; the design is not weakened to catch it"
 
 The planted faults, each a patch that signoff applies to a copy of the project:
 
 | Fault | What it plants | Meant to fail | Result | signoff's words |
 |---|---|---|---|---|
-| `tests/faults/cc_tenth.patch` | the error amplifier's compensation capacitor written ten times too small (cc=0.5p in place of 5p), a slip a designer could make in a unit. | `spec:pm` | not caught | no item of spec:pm went from pass to fail; see build/signoff/meegap/faults/cc_tenth |
+| `tests/faults/cc_tenth.patch` | the error amplifier's compensation capacitor written ten times too small (cc=0.5p in place of 5p), a slip a designer could make in a unit. | `spec:pm` | not caught | no item of spec:pm went from pass to fail (error pm: 1 of 36 runs gave no value: at tt rsel=1 temp=-40 vdd=1.32, the command of bench loop exited with 1: poweron loop: ngspice failed on loop_start.sp: Error: Transient op failed, timestep too small (see /tmp/ci3/build/signoff/meegap/faults/cc_tenth/run/spec/loop/tt_rsel_1_temp_-40_vdd_1.32/loop_start.log); see /tmp/ci3/build/signoff/meegap/faults/cc_tenth/run/spec/loop/tt_rsel_1_temp_-40_vdd_1.32/command.log); see build/signoff/meegap/faults/cc_tenth |
 | `tests/faults/msc_gate_vss.patch` | the start-up's MSC has its gate on VSS instead of BUP, a slip a designer could make when wiring mg_start. | `spec:degenerate` | caught | caught by spec:degenerate: 1 count (at most 0) at tt rsel=0 temp=-40 vdd=1.08; 24 values from 1 to 1, 24 outside |
-| `tests/faults/r1_branch_open.patch` | one of R1's five parallel 2-unit branches (XR1_g4a, XR1_g4b) left out, in spice/mg_core.spice and in layout/mg_core.py alike, a slip a designer could make when counting the branches. | `spec:vref_0v8` | caught | caught by spec:vref_0v8: 0.792409 V (at least 0.795, at most 0.805) at tt rsel=1 |
-| `tests/faults/q2_emitter_open.patch` | the first Q2 unit of the npn array is drawn with its emitter left unconnected (no stub to VSS). | `lvs` | caught | caught by lvs:mg_core: npn13g2: 3 in the layout, 2 in the schematic (parallel ones as one); 23 nets in the layout, 22 in the schematic; in the layout, port VSS also has 1 npn13g2 substrate; unmatched nets of the layout: well@(57.155,14.6) (2 npn13g2 base, 2 npn13g2 collector, 1 rhigh end), (emitter)@(58.17,17.07) (1 npn13g2 emitter); unmatched nets of the schematic: e2 (1 npn13g2 base, 1 npn13g2 collector, 1 rhigh end) |
+| `tests/faults/r1_branch_open.patch` | one of R1's five parallel 2-unit branches (XR1_g4a, XR1_g4b) left out, in spice/mg_core.spice and in layout/mg_core.py alike, a slip a designer could make when counting the branches. | `spec:vref_0v8` | caught | caught by spec:vref_0v8: 0.792391 V (at least 0.795, at most 0.805) at tt rsel=1 |
+| `tests/faults/mc5_as_mr.patch` | the cascode MC5 drawn like MR, 4/2 um in place of 5/2 um, in the schematic and the layout alike, a slip a designer could make by copying MR's line. | `spec:cascode_state` | caught | caught by spec:cascode_state: 0 count (at least 1) at tt rsel=0 temp=-40 vdd=1.08; 6 values from 0 to 0, 6 outside |
+| `tests/faults/q2_emitter_open.patch` | the first Q2 unit of the npn array is drawn with its emitter left unconnected (no stub to VSS). | `lvs` | caught | caught by lvs:mg_core: npn13g2: 3 in the layout, 2 in the schematic (parallel ones as one); 26 nets in the layout, 25 in the schematic; in the layout, port VSS also has 1 npn13g2 substrate; unmatched nets of the layout: well@(57.715,14.6) (2 npn13g2 base, 2 npn13g2 collector, 1 rhigh end), (emitter)@(58.73,17.07) (1 npn13g2 emitter); unmatched nets of the schematic: e2 (1 npn13g2 base, 1 npn13g2 collector, 1 rhigh end) |
 
 Open items in signoff/pending besides the listed miss:
 
 | Item | Reason |
 |---|---|
-| `mc-tempco` | tempco of 40 mismatch samples at tt, 1.08 V, schematic (make mc SEED=1, 2026-12-25, on the circuit before the wider mirror of 2026-12-26, not run again since): 3 of 40 samples in each range over the specification's 60 ppm/C (worst 87.9, mean 32.4, sigma 19.7 ppm/C); the spread follows the npn13G2's 10% IS mismatch per instance over the core's 9 and 72 units (about 22 ppm/C predicted); no fix attempted yet; the locked tempco row, at every corner without mismatch, is met |
+| `mc-tempco` | tempco of 40 mismatch samples at tt, 1.08 V, schematic: with make mc SEED=1 (2026-12-26, commit 07b275c) 5 of 40 samples in each range over the specification's 60 ppm/C (worst 94.9, mean 31.2, sigma 22.4 ppm/C); with SEED=2 none (worst 55.8, sigma 14.4); the spread follows the npn13G2's 10% IS mismatch per instance over the core's 9 and 72 units (about 22 ppm/C predicted), with MR's copy adding about 5 ppm/C; no fix attempted yet; the locked tempco row, at every corner without mismatch, is met |
 | `schematic-blocks` | mg_amp, mg_bias and mg_start are not drawn (only mg_core is), so signoff marks every row of signoff/meegap.toml 'on the schematic' although each simulates the extracted mg_core |
-| `mirror-headroom` | VSD - VDsat of the mirror M1-M3 at 1.08 V: 74.6 mV at slow, 125 C, against the 80 mV that the headroom bench asks for (80.4 mV at fast_mos, 105 mV or more elsewhere; make corners CORNER=slow, 2026-12-26, commit ff9461c, schematic); three sizes tried: 4/6 um fingers gave 88 mV but PB at VDD - 0.272 V, where no amplifier top tried reached 60 dB; 4/8.5 um gave 75 mV with PB 0.1 mV above the amplifier's tested top; 4/8.7 um, as built, 74.6 mV; PSRR there is 60.78 dB, every locked row is met |
-| `tempco-goal` | the goal of 48 ppm/C at every one of the five corners: worst 52.24 ppm/C at fast, 1.08 V (49.25 slow, 49.67 slow_mos, 41.79 fast_mos, 12.80 tt; make corners, 2026-12-26, commit ff9461c, schematic); the MOS term is down from 10.8 to 2.4 ppm/C (make swaps); three attempts on the amplifier's share (MT1/MT2 of 16/8, 24/8 and 12/8 um) gave 51.7, 53.8 and 50.8 ppm/C at fast, the last with 59.8 dB at the amplifier's top; what is left is the spread of VBE over the passive and npn corners; the specification's 60 ppm/C is met everywhere |
-| `accuracy-1v0` | the stretch row accuracy_1v0 (40 samples at slow, -40 C, 1.0 V, below the specified 1.08 V) is not measured: 2 of its 80 runs had not settled after the accuracy bench's 100 us (VREF still moving 1.812 mV over the last 20 us at RSEL 0, sample 2; .ci/run on a clean clone, 2026-12-26, commit 47b893e); a stretch row gates nothing, and the binding accuracy row at 1.08 V is met by all 80 samples |
+| `mirror-headroom` | VSD - VDsat of the mirror M1-M3 at 1.08 V: 74.4 mV at slow, 125 C, against the 80 mV that the headroom bench asks for (80.4 mV at fast_mos, 105 mV or more elsewhere; make corners CORNER=slow, 2026-12-26, commit 22d9fdd, schematic); three sizes tried: 4/6 um fingers gave 88 mV but PB at VDD - 0.272 V, where no amplifier top tried reached 60 dB; 4/8.5 um gave 75 mV with PB 0.1 mV above the amplifier's tested top; 4/8.7 um, as built, 74.4 mV; PSRR there is 62.2 dB, every locked row is met |
+| `tempco-goal` | the goal of 48 ppm/C at every one of the five corners: worst 52.37 ppm/C at fast, 1.08 V (50.65 slow, 49.38 slow_mos, 41.87 fast_mos, 12.77 tt; make corners, 2026-12-26, commit 22d9fdd, schematic); the MOS term is down from 10.8 to 2.4 ppm/C (make swaps, commit ff9461c); three attempts on the amplifier's share (MT1/MT2 of 16/8, 24/8 and 12/8 um) gave 51.7, 53.8 and 50.8 ppm/C at fast, the last with 59.8 dB at the amplifier's top; what is left is the spread of VBE over the passive and npn corners; the specification's 60 ppm/C is met everywhere |
 
 signoff's notes on run A's rows:
 
 - mg_amp, mg_bias, mg_start: simulated from the SPICE netlist, with no layout extracted
-- stretch row tempco_30, missed on the schematic: 52.1289 ppm/C (at most 30) at fast rsel=1 vdd=1.08; 12 values from 12.338 to 52.129, 8 outside
+- stretch row tempco_30, missed on the schematic: 52.2878 ppm/C (at most 30) at fast rsel=1 vdd=1.08; 12 values from 12.25 to 52.288, 8 outside
 - accuracy: the specification sets accuracy at the slow corner, 1.08 V and -40 C
 - accuracy is 1 in every sample
-- stretch row accuracy_1v0, not measured: 2 of 80 runs gave no value: at slow rsel=0 vdd=1.0 sample 2, the command of bench accuracy exited with 1: accuracy: accuracy_sample: VREF moves 1.812 mV over the last 20 us, so it has no settled value; see build/signoff/meegap/spec/accuracy/slow_rsel_0_vdd_1.0_sample_2/command.log
+- stretch row accuracy_1v0, met on the schematic: 1 share of samples (at least 0.95) at slow rsel=0 vdd=1.0, mean of 40 samples; 2 values from 1 to 1
 - vref_0v6: the specification states the output at typical; corners and mismatch have their own rows
 - vref_0v8: the specification states the output at typical; corners and mismatch have their own rows
 - idd: the specification bounds supply current at the typical corner
 - mg_bias, mg_amp, mg_start: simulated from the SPICE netlist, with no layout extracted
 - mg_amp: simulated from the SPICE netlist, with no layout extracted
 - amp_current: the supply-current budget is set at typical, as the idd row is
+- regulates: the accuracy rows' runs: the specification sets accuracy at the slow corner, 1.08 V and -40 C
+- regulates is 1 in every sample
+- regulates_1v0: the runs of the accuracy row at 1.0 V, at the slow corner and -40 C
+- regulates_1v0 is 1 in every sample
 - bench tempco: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench line: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench startup: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
 - bench bias: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
-- the project's own commands, whose figures are taken as printed: accuracy, psrr, loop, model
+- the project's own commands, whose figures are taken as printed: accuracy, psrr, loop, model, cascode_state
 
 ## Model
 
-The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 09:16 UTC. The cards' own dense sweeps give:
+The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 17:34 UTC. The cards' own dense sweeps give:
 
 | Figure | tt (1.2 V) | slow (1.08 V) | fast (1.32 V) | Unit | About |
 |---|---|---|---|---|---|
-| `err_mv_rsel0` | 0.2244 | 0.2984 | 0.2865 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
-| `err_mv_rsel1` | 0.2704 | 0.3781 | 0.3996 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
-| `err_mv_dense_rsel0` | 0.2244 | 0.2984 | 0.2865 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
-| `tc_ppm_transistors_rsel0` | 12.47 | 48.74 | 51.61 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
-| `tc_ppm_model_rsel0` | 12.15 | 44.91 | 53.43 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
-| `err_mv_supply_rsel0` | 0.2469 | 0.3012 | 0.1525 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
-| `line_pct_per_v_transistors_rsel0` | 0.03444 | 0.03324 | 0.03886 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
-| `err_mv_dense_rsel1` | 0.2704 | 0.3781 | 0.3996 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
-| `tc_ppm_transistors_rsel1` | 12.51 | 48.59 | 51.83 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
-| `tc_ppm_model_rsel1` | 12.15 | 44.91 | 53.43 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
-| `err_mv_supply_rsel1` | 0.2986 | 0.3806 | 0.1848 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
-| `line_pct_per_v_transistors_rsel1` | 0.03308 | 0.0333 | 0.0351 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
+| `err_mv_rsel0` | 0.2448 | 0.2628 | 0.2856 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
+| `err_mv_rsel1` | 0.2962 | 0.3305 | 0.3978 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
+| `err_mv_dense_rsel0` | 0.2448 | 0.2628 | 0.286 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
+| `tc_ppm_transistors_rsel0` | 12.39 | 49.92 | 51.69 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
+| `tc_ppm_model_rsel0` | 12.11 | 46.47 | 53.46 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
+| `err_mv_supply_rsel0` | 0.2727 | 0.3067 | 0.1468 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
+| `line_pct_per_v_transistors_rsel0` | 0.05102 | 0.03047 | 0.05085 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
+| `err_mv_dense_rsel1` | 0.2962 | 0.3305 | 0.3978 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
+| `tc_ppm_transistors_rsel1` | 12.43 | 49.77 | 51.9 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
+| `tc_ppm_model_rsel1` | 12.11 | 46.47 | 53.46 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
+| `err_mv_supply_rsel1` | 0.3328 | 0.3882 | 0.2011 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
+| `line_pct_per_v_transistors_rsel1` | 0.05035 | 0.03006 | 0.04744 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
 
 Each card names the run that wrote it:
 
 | Card | Command | Date | Commit |
 |---|---|---|---|
-| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-26 | 60bbbb2-dirty |
-| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-26 | 47b893e-dirty |
-| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-26 | 47b893e-dirty |
+| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-26 | 07b275c-dirty |
+| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-26 | 07b275c-dirty |
+| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-26 | 07b275c-dirty |
 
 The fitted parameters of each model run (model_params.json):
 
 | Parameter | tt RSEL 0 | tt RSEL 1 | slow RSEL 0 | slow RSEL 1 | fast RSEL 0 | fast RSEL 1 |
 |---|---|---|---|---|---|---|
-| `dv0` | 2.1279 | 2.1279 | 2.1288 | 2.1288 | 2.12771 | 2.12771 |
-| `dv1` | 0.000357089 | 0.000357089 | 0.000360013 | 0.000360013 | 0.000358002 | 0.000358002 |
-| `dv2` | 1.64944e-07 | 1.64944e-07 | -5.19766e-08 | -5.19766e-08 | 2.26164e-07 | 2.26164e-07 |
-| `eta_x` | 1.45655 | 1.45655 | 1.41043 | 1.41043 | 1.50902 | 1.50902 |
-| `idd` | 1.26077e-05 | 1.26077e-05 | 1.65505e-05 | 1.65505e-05 | 1.03122e-05 | 1.03124e-05 |
-| `k0` | 1.00012 | 1.00012 | 1.00035 | 1.00035 | 0.999994 | 0.999994 |
-| `k1` | -4.94248e-07 | -4.94248e-07 | 1.93133e-06 | 1.93133e-06 | -2.47111e-07 | -2.47111e-07 |
-| `k2` | 5.66488e-09 | 5.66488e-09 | 6.32272e-08 | 6.32272e-08 | -4.15744e-09 | -4.15744e-09 |
+| `dv0` | 2.12808 | 2.12808 | 2.1285 | 2.1285 | 2.12771 | 2.12771 |
+| `dv1` | 0.000357942 | 0.000357942 | 0.00036025 | 0.00036025 | 0.000357998 | 0.000357998 |
+| `dv2` | 1.23608e-07 | 1.23608e-07 | 3.96554e-09 | 3.96554e-09 | 2.26214e-07 | 2.26214e-07 |
+| `eta_x` | 1.45883 | 1.45883 | 1.40746 | 1.40746 | 1.50897 | 1.50897 |
+| `idd` | 1.26067e-05 | 1.26067e-05 | 1.65472e-05 | 1.65473e-05 | 1.03134e-05 | 1.03136e-05 |
+| `k0` | 1.00009 | 1.00009 | 1.00026 | 1.00026 | 1 | 1 |
+| `k1` | -4.04866e-07 | -4.04866e-07 | 2.74115e-06 | 2.74115e-06 | -2.3028e-07 | -2.3028e-07 |
+| `k2` | 6.17371e-09 | 6.17371e-09 | 7.16353e-08 | 7.16353e-08 | -3.87082e-09 | -3.87082e-09 |
 | `r21` | 7.47059 | 7.47059 | 7.47059 | 7.47059 | 7.47059 | 7.47059 |
 | `ron` | 20000 | 20000 | 20000 | 20000 | 20000 | 20000 |
 | `rs` | 314711 | 314711 | 236435 | 236435 | 392987 | 392987 |
 | `rs2` | 0.787402 | 0.787402 | 0.787402 | 0.787402 | 0.787402 | 0.787402 |
 | `t0` | 300.15 | 300.15 | 300.15 | 300.15 | 300.15 | 300.15 |
 | `tap0` | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 | 0.75 |
-| `vbe0` | 0.608041 | 0.608041 | 0.623549 | 0.623549 | 0.596069 | 0.596069 |
-| `vg0` | 1.00686 | 1.00686 | 1.00732 | 1.00732 | 1.00606 | 1.00606 |
-| `vos0` | -4.87927e-05 | -4.87927e-05 | -2.70272e-05 | -2.70272e-05 | -8.69668e-05 | -8.69668e-05 |
-| `vos1` | -6.94387e-08 | -6.94387e-08 | -1.72647e-08 | -1.72647e-08 | -2.19266e-07 | -2.19266e-07 |
-| `vos2` | -1.4569e-10 | -1.4569e-10 | -4.04811e-10 | -4.04811e-10 | 9.99007e-10 | 9.99007e-10 |
+| `vbe0` | 0.608042 | 0.608042 | 0.623547 | 0.623547 | 0.596069 | 0.596069 |
+| `vg0` | 1.0068 | 1.0068 | 1.00739 | 1.00739 | 1.00606 | 1.00606 |
+| `vos0` | -4.8687e-05 | -4.8687e-05 | -2.68964e-05 | -2.68964e-05 | -8.67837e-05 | -8.67837e-05 |
+| `vos1` | -7.0249e-08 | -7.0249e-08 | -1.75702e-08 | -1.75702e-08 | -2.22986e-07 | -2.22986e-07 |
+| `vos2` | -1.7528e-10 | -1.7528e-10 | -4.18957e-10 | -4.18957e-10 | 8.51792e-10 | 8.51792e-10 |

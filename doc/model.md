@@ -54,9 +54,9 @@ difference. The `model` row holds it to 2 mV at tt, slow and fast in both ranges
 
 ## Results
 
-The `model` row in `.ci/run` on a clean clone (started 2026-12-26 08:42 UTC, commit 47b893e) gave 0.270, 0.378 and
-0.400 mV at tt, slow and fast in the 0.8 V range, and 0.224, 0.298 and 0.287 mV in the 0.6 V
-range. The dense sweeps of the cards (`make model`, 2026-12-26, on the circuit of commit
+The `model` row in `.ci/run` on a clean clone (started 2026-12-26 17:08 UTC, commit 3de8f4a)
+gave 0.296, 0.330 and 0.398 mV at tt, slow and fast in the 0.8 V range, and 0.245, 0.263 and
+0.286 mV in the 0.6 V range. The dense sweeps of the cards (`make model`, 2026-12-26, on the circuit of commit
 22d9fdd, with MC5 1.25 times MR; the cards name commit 07b275c-dirty, made while documents were
 uncommitted) found 0.245, 0.263 and 0.286 mV (0.6 V range) and 0.296, 0.331 and 0.398 mV
 (0.8 V range) at 1 C steps, and at most 0.39 mV over the supply. The model's tempco differs from
