@@ -132,14 +132,8 @@ def main(argv=None):
     parser.add_argument("--top", default="spice/meegap.spice", help="the top file that defines meegap (default: spice/meegap.spice)")
     args = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSEL"):
-            if not os.environ.get(name):
-                raise Unjudgeable(f"{name} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist, top = (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), Path(args.top).resolve())
-        for what, path in (("run folder", folder), ("header", header), ("netlist", netlist), ("top", top)):
-            if not path.exists():
-                raise Unjudgeable(f"the {what} {path} does not exist")
+        top = Path(args.top).resolve()
+        folder, header, netlist = ngspice.bench_inputs(files=[("top", top)])
         rsel = int(_number("SIGNOFF_RSEL"))
         nominal, vdd = nominal_vref(os.environ["SIGNOFF_RSEL"]), _number("SIGNOFF_VDD")
         typ_header = folder / "header_typ.spice"

@@ -102,15 +102,8 @@ def main(argv=None):
     parser.add_argument("--top", default="spice/meegap.spice", help="the top file that defines meegap_open (default: spice/meegap.spice)")
     args = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSEL", "SIGNOFF_VDD"):
-            if not os.environ.get(name):
-                raise Unjudgeable(f"{name} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         top = Path(args.top) if Path(args.top).is_absolute() else ROOT / args.top
-        for what, path in (("run folder", folder), ("header", header), ("netlist", netlist), ("top", top)):
-            if not path.exists():
-                raise Unjudgeable(f"the {what} {path} does not exist")
+        folder, header, netlist = ngspice.bench_inputs("SIGNOFF_VDD", files=[("top", top)])
         nominal = nominal_vref(os.environ["SIGNOFF_RSEL"])
         try:
             vdd = float(os.environ["SIGNOFF_VDD"])

@@ -466,12 +466,8 @@ def main(argv=None):
     parser.add_argument("--top", default="spice/meegap.spice")
     args = parser.parse_args(argv)
     try:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSEL", "SIGNOFF_VDD"):
-            if not os.environ.get(name):
-                raise Unjudgeable(f"{name} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         top = Path(args.top).resolve()
+        folder, header, netlist = ngspice.bench_inputs("SIGNOFF_VDD", files=[("top", top)])
         rsel = int(float(os.environ["SIGNOFF_RSEL"]))
         nominal, vdd = nominal_vref(os.environ["SIGNOFF_RSEL"]), float(os.environ["SIGNOFF_VDD"])
         environment = ngspice.environment(folder)

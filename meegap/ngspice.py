@@ -11,6 +11,25 @@ ERROR = re.compile(r"^[ \t]*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) abo
                    r"no such vector|is not available or has zero length|unable to open|cannot open|^undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
+SIGNOFF_PATHS = (("SIGNOFF_DIR", "run folder"), ("SIGNOFF_HEADER", "header"), ("SIGNOFF_NETLIST", "netlist"))
+
+
+def bench_inputs(*names, files=()):
+    """The run folder, header and netlist that signoff hands a command bench, resolved.
+
+    Those three, SIGNOFF_RSEL and every variable in names must be set, and the three paths and the
+    path of each (what, path) in files must exist; else Unjudgeable.
+    """
+    for name in (*(name for name, _ in SIGNOFF_PATHS), "SIGNOFF_RSEL", *names):
+        if not os.environ.get(name):
+            raise Unjudgeable(f"{name} is not set")
+    paths = [Path(os.environ[name]).resolve() for name, _ in SIGNOFF_PATHS]
+    for what, path in (*zip((what for _, what in SIGNOFF_PATHS), paths), *files):
+        if not path.exists():
+            raise Unjudgeable(f"the {what} {path} does not exist")
+    return paths
+
+
 def environment(folder):
     """ngspice's environment: signoff's start-up file where signoff runs us, else one like it in folder."""
     env = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")

@@ -124,15 +124,8 @@ def main(argv=None):
     try:
         if args.bench not in OP_FILES:
             raise Unjudgeable(f"no bench {args.bench!r}: one of {', '.join(OP_FILES)}")
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RSEL"):
-            if not os.environ.get(name):
-                raise Unjudgeable(f"{name} is not set")
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve()
         deck = Path(args.deck) if Path(args.deck).is_absolute() else ROOT / args.deck
-        for what, path in (("run folder", folder), ("header", header), ("netlist", netlist), ("deck", deck)):
-            if not path.exists():
-                raise Unjudgeable(f"the {what} {path} does not exist")
+        folder, header, netlist = ngspice.bench_inputs(files=[("deck", deck)])
         nominal = nominal_vref(os.environ["SIGNOFF_RSEL"])
         step = powered(args.bench, deck, folder, header, netlist, ngspice.environment(folder))
         figures = [*post.BENCHES[args.bench](folder, nominal), ("op_step_us", step)]

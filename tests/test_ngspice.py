@@ -19,6 +19,23 @@ def test_environment_writes_a_start_up_file(tmp_path, monkeypatch):
     assert "set num_threads=1" in text and "psp103.osdi" in text
 
 
+def test_bench_inputs_are_read_and_checked(tmp_path, monkeypatch):
+    for name, path in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h.spice"), ("SIGNOFF_NETLIST", tmp_path / "n.spice")):
+        monkeypatch.setenv(name, str(path))
+    monkeypatch.setenv("SIGNOFF_RSEL", "1")
+    (tmp_path / "h.spice").write_text("")
+    (tmp_path / "n.spice").write_text("")
+    assert ngspice.bench_inputs() == [tmp_path.resolve(), tmp_path / "h.spice", tmp_path / "n.spice"]
+    with pytest.raises(Unjudgeable, match="the top .*nokit.spice does not exist"):
+        ngspice.bench_inputs(files=[("top", tmp_path / "nokit.spice")])
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(Unjudgeable, match="SIGNOFF_VDD is not set"):
+        ngspice.bench_inputs("SIGNOFF_VDD")
+    (tmp_path / "n.spice").unlink()
+    with pytest.raises(Unjudgeable, match="the netlist .* does not exist"):
+        ngspice.bench_inputs()
+
+
 def test_environment_without_a_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
