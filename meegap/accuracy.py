@@ -1,6 +1,9 @@
 """One mismatch sample's VREF against the typical VREF, the accuracy row's command bench."""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
 import sys
@@ -117,6 +120,50 @@ def judge(run, nominal):
     return final, settle, reasons
 
 
+def typical_key(typ_header, netlist, top, rsel):
+    """One key for every sample of one netlist and range: the typical run has no mismatch, so the
+    header's title line and seed don't change it."""
+    lines = [re.sub(r"(?i)\bseed\s*=\s*\S+", "", line) for line in typ_header.splitlines() if not line.startswith("*")]
+    digest = hashlib.sha256()
+    for part in ("\n".join(lines), Path(netlist).read_text(), Path(top).read_text(), str(rsel), f"{STEP_S} {RETRY_STEP_S} {STOP_S}"):
+        digest.update(part.encode() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def typical(folder, typ_header, netlist, top, rsel, environment, nominal):
+    """The typical run's final VREF, run once for all samples in the bench's folder.
+
+    The first sample to take the lock runs it and leaves its VREF in the folder above; the others
+    wait on the lock and read it. A failed typical run leaves nothing, so each sample then fails
+    on its own run.
+    """
+    shared = folder.parent / "typical"
+    shared.mkdir(exist_ok=True)
+    key = typical_key(typ_header.read_text(), netlist, top, rsel)
+    result = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            found = json.loads(result.read_text())
+            (folder / "typical.txt").write_text(f"typical VREF {found['vref']!r} V from the run in {found['folder']}\n")
+            return found["vref"]
+        title = f"typical, no mismatch, {TYP_VDD:g} V, {TYP_TEMP} C, RSEL = {rsel}"
+        run = None
+        for step in (STEP_S, RETRY_STEP_S):
+            text = deck(title, typ_header, netlist, top, TYP_VDD, rsel, "accuracy_typ", step)
+            try:
+                run = simulate(folder, "accuracy_typ", text, environment, TYP_VDD)
+                break
+            except Unjudgeable as error:
+                if step == RETRY_STEP_S or not TOO_SMALL.search(str(error)):
+                    raise
+        vref, _, reasons = judge(run, nominal)
+        if reasons:
+            raise Unjudgeable(f"the typical run does not regulate ({'; '.join(reasons)}): no reference to judge the sample by")
+        result.write_text(json.dumps({"vref": vref, "folder": str(folder)}) + "\n")
+        return vref
+
+
 def _number(name):
     value = os.environ.get(name)
     if value is None:
@@ -139,22 +186,18 @@ def main(argv=None):
         typ_header = folder / "header_typ.spice"
         typ_header.write_text(typical_header(header.read_text()))
         environment = ngspice.environment(folder)
-        runs = {}
-        for name, used, supply, title in (("accuracy_sample", header, vdd, f"sample {os.environ.get('SIGNOFF_SEED', '')} at "
-                                           f"{os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, {os.environ.get('SIGNOFF_TEMP', '?')} C"),
-                                          ("accuracy_typ", typ_header, TYP_VDD, f"typical, no mismatch, {TYP_VDD:g} V, {TYP_TEMP} C")):
-            for step in (STEP_S, RETRY_STEP_S):
-                text = deck(f"{title}, RSEL = {rsel}", used, netlist, top, supply, rsel, name, step)
-                try:
-                    runs[name] = simulate(folder, name, text, environment, supply)
-                    break
-                except Unjudgeable as error:
-                    if step == RETRY_STEP_S or not TOO_SMALL.search(str(error)):
-                        raise
-        typ, _, reasons = judge(runs["accuracy_typ"], nominal)
-        if reasons:
-            raise Unjudgeable(f"the typical run does not regulate ({'; '.join(reasons)}): no reference to judge the sample by")
-        vref, settle, reasons = judge(runs["accuracy_sample"], nominal)
+        title = (f"sample {os.environ.get('SIGNOFF_SEED', '')} at {os.environ.get('SIGNOFF_CORNER', '?')}, {vdd:g} V, "
+                 f"{os.environ.get('SIGNOFF_TEMP', '?')} C, RSEL = {rsel}")
+        for step in (STEP_S, RETRY_STEP_S):
+            try:
+                sample = simulate(folder, "accuracy_sample", deck(title, header, netlist, top, vdd, rsel, "accuracy_sample", step),
+                                  environment, vdd)
+                break
+            except Unjudgeable as error:
+                if step == RETRY_STEP_S or not TOO_SMALL.search(str(error)):
+                    raise
+        typ = typical(folder, typ_header, netlist, top, rsel, environment, nominal)
+        vref, settle, reasons = judge(sample, nominal)
     except (Unjudgeable, RawError) as error:
         print(f"accuracy: {error}", file=sys.stderr)
         return 1

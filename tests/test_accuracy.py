@@ -128,3 +128,24 @@ def test_the_retry_deck_takes_finer_steps():
     retry = accuracy.deck("t", "h", "n", "top", 1.08, 0, "accuracy_sample", accuracy.RETRY_STEP_S)
     assert "\ntran 1e-06 8e-05\n" in first and "\ntran 1e-07 8e-05\n" in retry
     assert accuracy.TOO_SMALL.search("doAnalyses: TRAN:  Timestep too small; time = 2.37e-05")
+
+
+def test_samples_of_one_netlist_share_the_typical_run(tmp_path):
+    first, second = run(tmp_path / "seed1", 1), run(tmp_path / "seed2", 2)
+    assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
+    assert (tmp_path / "seed1" / "accuracy_typ.raw").exists() and not (tmp_path / "seed2" / "accuracy_typ.raw").exists()
+    assert "from the run in" in (tmp_path / "seed2" / "typical.txt").read_text()
+    assert figures(first.stdout)["vref_typ_v"] == figures(second.stdout)["vref_typ_v"]
+    other = run(tmp_path / "range1", 1, rsel="1.0")
+    assert other.returncode == 0, other.stderr
+    assert (tmp_path / "range1" / "accuracy_typ.raw").exists()
+
+
+def test_the_typical_key_leaves_out_title_and_seed(tmp_path):
+    netlist, top = STANDIN / "cells.spice", STANDIN / "meegap.spice"
+    one = accuracy.typical_key(accuracy.typical_header(header(1, "0")), netlist, top, 0)
+    assert one == accuracy.typical_key(accuracy.typical_header(header(9, "0")), netlist, top, 0)
+    assert one != accuracy.typical_key(accuracy.typical_header(header(1, "0")), netlist, top, 1)
+    changed = tmp_path / "cells.spice"
+    changed.write_text(netlist.read_text() + "* changed\n")
+    assert one != accuracy.typical_key(accuracy.typical_header(header(1, "0")), changed, top, 0)

@@ -330,3 +330,17 @@ while the transistor amplifier was being designed.
    60 us power-on point and a transient of 50 ns steps in place of 20 ns (the step scales with the
    run's length): 25% less time a run, settling within 0.32 us and the peak within 0.6 mV of the
    20 ns runs at slow and fast, -40 and 125 C, RSEL 1.
+49. **CI took 1859 s on a clean clone.** `.ci/run` with an empty HOME, 2026-12-26 18:08 UTC,
+   commit bc68bf5: green, but the spec stage of `signoff/meegap.toml` alone took 1514 s. The
+   circuit had not changed since the 1564 s run, and run for run the tempco decks took 317-357 s
+   at tt and slow on the extracted core. Each of their 34 power-on transients costs about 10 s
+   loaded: 600 steps of 100 ns on a matrix in which the 81 npn13G2 units bring about eight
+   internal nodes each. Every one of the 160 accuracy samples also ran the same typical transient
+   again (13 s of its 25 s). Fix: KLU as the linear solver in every configuration, the power-on
+   transient in 1 us steps, and the typical run made once for all samples of one netlist and
+   range (the first sample runs it, the others read its VREF). On the tempco deck at slow,
+   1.08 V, RSEL 0 and 1.32 V, RSEL 1 (extracted core, run alone) VREF moved by at most 0.91 uV
+   and a run took 98 s against 161 s. At both points the 1 us steps ran through, where 200 ns
+   steps had once stopped at Q1 on the schematics (entry 40). At tt the startup, line, PSRR and
+   loop benches gave CI's figures within 1e-4, but line regulation, which moved by up to 4%
+   (0.0108 against 0.0112 %/V, under 1 uV of VREF).
