@@ -2,6 +2,10 @@ mg_amp bench: offset, gain, Gm over common mode, pair handover, supply current
 
 .param cm=0.6
 
+* Sparse 1.3, not the configuration's KLU: with KLU the servoed op stopped on 'timestep too small' in
+* 6 of 18 runs. This bench holds no npn13G2, where KLU gains.
+.option sparse
+
 Vdd vdd 0 {vdd}
 * bias: PTAT, 1 uA at 27 C, times V(kb) (1 in use, 0.1 for the start-up check); Vib measures it
 Vkb kb 0 1

@@ -208,6 +208,8 @@ def amp_deck(header, netlist, vdd, va, pb, leak, temps=TEMPS_C, name="amp"):
     return _deck("* meegap model: amplifier offset at the loop's common mode and output",
                  [f'.include "{header}"',
                   f'.include "{netlist}"',
+                  "* Sparse 1.3, not the configuration's KLU: with KLU Newton landed 330 mV off PB at slow",
+                  ".option sparse",
                   f"vdd vdd 0 {vdd:g}",
                   "vinn inn 0 0.6",
                   f"vpbt pbt 0 {vdd - 0.5:g}",

@@ -344,3 +344,10 @@ while the transistor amplifier was being designed.
    steps had once stopped at Q1 on the schematics (entry 40). At tt the startup, line, PSRR and
    loop benches gave CI's figures within 1e-4, but line regulation, which moved by up to 4%
    (0.0108 against 0.0112 %/V, under 1 uV of VREF).
+50. **KLU stopped the amplifier's own bench and moved the model's amplifier deck.** `.ci/run` on a
+   clean clone, 2026-12-26 18:58 UTC, commit 540e090 (909 s): the amp bench stopped on "timestep
+   too small" in its transient op at 6 of 18 points, and the model bench's amplifier deck ended
+   330 mV off the loop's PB at slow, RSEL 0. Neither deck holds the core's npn13G2, so KLU gains
+   nothing there. Fix: both decks name the sparse solver (`.option sparse`) after the header. The
+   amp bench at tt, slow and fast and the model bench at tt, slow and fast, RSEL 0, then met every
+   row.
