@@ -131,13 +131,14 @@ def typical_key(typ_header, netlist, top, rsel):
 
 
 def typical(folder, typ_header, netlist, top, rsel, environment, nominal):
-    """The typical run's final VREF, run once for all samples in the bench's folder.
+    """The typical run's final VREF, run once for all samples of one signoff run.
 
-    The first sample to take the lock runs it and leaves its VREF in the folder above; the others
-    wait on the lock and read it. A failed typical run leaves nothing, so each sample then fails
-    on its own run.
+    signoff runs a sample in OUT/spec/accuracy/RUN, and the first sample to take the lock runs the
+    typical deck and leaves its VREF in OUT/accuracy_typical, where no reader of the bench's run
+    folders looks; the others wait on the lock and read it. A failed typical run leaves nothing,
+    so each sample then fails on its own run.
     """
-    shared = folder.parent / "typical"
+    shared = folder.resolve().parents[2] / "accuracy_typical"
     shared.mkdir(exist_ok=True)
     key = typical_key(typ_header.read_text(), netlist, top, rsel)
     result = shared / f"{key}.json"

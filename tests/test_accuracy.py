@@ -34,7 +34,7 @@ def header(seed, rsel, corner=("ss", "bcs", "wcs", "wcs"), temp=-40, vdd=1.08):
 
 
 def run(folder, seed=1, rsel="0.0", netlist=None, top=STANDIN / "meegap.spice"):
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header(seed, rsel))
     (folder / "cells.spice").write_text((netlist or STANDIN / "cells.spice").read_text())
     environment = {key: value for key, value in os.environ.items() if not key.startswith(("SIGNOFF_", "SPICE_USERINIT_DIR"))}
@@ -131,14 +131,17 @@ def test_the_retry_deck_takes_finer_steps():
 
 
 def test_samples_of_one_netlist_share_the_typical_run(tmp_path):
-    first, second = run(tmp_path / "seed1", 1), run(tmp_path / "seed2", 2)
+    bench = tmp_path / "out" / "spec" / "accuracy"
+    first, second = run(bench / "seed1", 1), run(bench / "seed2", 2)
     assert first.returncode == 0 and second.returncode == 0, first.stderr + second.stderr
-    assert (tmp_path / "seed1" / "accuracy_typ.raw").exists() and not (tmp_path / "seed2" / "accuracy_typ.raw").exists()
-    assert "from the run in" in (tmp_path / "seed2" / "typical.txt").read_text()
+    assert (bench / "seed1" / "accuracy_typ.raw").exists() and not (bench / "seed2" / "accuracy_typ.raw").exists()
+    assert "from the run in" in (bench / "seed2" / "typical.txt").read_text()
     assert figures(first.stdout)["vref_typ_v"] == figures(second.stdout)["vref_typ_v"]
-    other = run(tmp_path / "range1", 1, rsel="1.0")
+    assert [path.name for path in bench.iterdir()] and all((path / "header.spice").exists() for path in bench.iterdir())
+    assert len(list((tmp_path / "out" / "accuracy_typical").glob("*.json"))) == 1
+    other = run(bench / "range1", 1, rsel="1.0")
     assert other.returncode == 0, other.stderr
-    assert (tmp_path / "range1" / "accuracy_typ.raw").exists()
+    assert (bench / "range1" / "accuracy_typ.raw").exists()
 
 
 def test_the_typical_key_leaves_out_title_and_seed(tmp_path):
