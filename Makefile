@@ -58,17 +58,31 @@ swaps:
 	@signoff sim char/swaps.toml core_tc --corner $(SWAPS) --samples 0 -j 4 --out $(CHAR)/swaps; status=$$?; \
 	  cat $(CHAR)/swaps/spec/table.md; exit $$status
 
+# The mismatch budget of VREF at slow and tt, 1.08 V, both ranges, on the schematics: every device
+# one sigma off, one at a time, at -40, 27 and 125 C (char/corners.toml, meegap/budget.py). One
+# table of the groups' terms a run; the tables are printed even when a run fails.
+BUDGET_JOBS ?= 4
+
+.PHONY: budget
+budget:
+	@signoff sim char/corners.toml budget --corner slow,tt --samples 0 --at vdd=1.08 --at rsel=0,1 -j $(BUDGET_JOBS) \
+	  --out $(CHAR)/budget; status=$$?; \
+	  for table in $(CHAR)/budget/spec/budget/*/budget.md; do echo "== $$table"; cat $$table; done; exit $$status
+
 # The accuracy row's 40 mismatch samples (slow, -40 C, at 1.08 V and 1.0 V) and the power-up of
-# 40 samples at slow_mos (char/mc.toml), both ranges, on the extracted core; then tempco and line
-# of 40 samples at tt, 1.08 V; another draw for each SEED. One table of spreads and worst cases,
-# and one of the power-ups: how many regulate, and the longest settling.
+# 40 samples at slow_mos, both ranges, and the tempco and line of 40 samples at tt, 1.08 V
+# (char/mc.toml), all on the extracted core; another draw for each SEED. One table of spreads and
+# worst cases, and one of the power-ups: how many regulate, and the longest settling. Every
+# sample's figures are written to doc/mc_seed$(SEED).csv. We commit that file because CI does not
+# run these samples and the datasheet reads their tempco and accuracy spread from it.
 mc: $(EXTRACTED)
 	@$(SIM) accuracy --samples 40 --seed $(SEED) --at vdd=1.08,1.0 --at rsel=0,1 -j 8 --out $(CHAR)/mc/accuracy; first=$$?; \
-	  signoff sim char/mc.toml accuracy --samples 40 --seed $(SEED) --at vdd=1.08,1.0 --at rsel=0,1 -j 8 \
+	  signoff sim char/mc.toml accuracy --corner slow_mos --samples 40 --seed $(SEED) --at vdd=1.08,1.0 --at rsel=0,1 -j 8 \
 	    --out $(CHAR)/mc/slow_mos; second=$$?; \
-	  signoff sim char/corners.toml mc_tempco mc_line --samples 40 --seed $(SEED) -j 8 \
+	  signoff sim char/mc.toml mc_tempco mc_line --corner tt --samples 40 --seed $(SEED) -j 8 \
 	    --out $(CHAR)/mc/tempco_line; third=$$?; \
-	  $(PYTHON) -m meegap.mc $(CHAR)/mc/accuracy $(CHAR)/mc/tempco_line --start $(CHAR)/mc/slow_mos || exit 1; \
+	  $(PYTHON) -m meegap.mc $(CHAR)/mc/accuracy $(CHAR)/mc/tempco_line --start $(CHAR)/mc/slow_mos \
+	    --seed $(SEED) --csv doc/mc_seed$(SEED).csv || exit 1; \
 	  [ $$first -eq 0 ] && [ $$second -eq 0 ] && [ $$third -eq 0 ]
 
 # Start-up at tt, slow and fast with 1 us and 1 ms ramps, and a 10 us ramp that pauses for
@@ -98,7 +112,8 @@ model: $(EXTRACTED)
 	$(PYTHON) -m meegap.model card $(MODEL)/spec/model $(CORNER) model/meegap_$(CORNER).mod -j 4
 
 # The datasheet (doc/datasheet.md, doc/datasheet_*.png) from the last runs of signoff/meegap.toml
-# and signoff/mg_core.toml and the model cards; it fails when the runs' inputs differ from HEAD.
+# and signoff/mg_core.toml, the model cards and the committed mismatch samples (doc/mc_seed*.csv);
+# it fails when the runs' inputs differ from HEAD.
 datasheet:
 	$(PYTHON) -m meegap.datasheet
 
@@ -120,7 +135,7 @@ lvs: layout
 
 # Magic writes the npn13G2 without selft, and the kit's default self-heating network stalls the
 # solver on the dummies, which carry no current. The netlist that the configurations name gets
-# selft=0 on every npn13G2, as in the schematic, and leaves out the 40 dummy npn13G2 whose four
+# selft=0 on every npn13G2, as in the schematic, and leaves out the 64 dummy npn13G2 whose four
 # terminals all sit on VSS: they carry nothing and cost CI time. The extraction runs with that
 # name emptied, because signoff extract refuses a configuration whose named netlist does not
 # exist yet.

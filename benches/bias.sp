@@ -4,7 +4,7 @@
 VDD vdd 0 {vdd}
 Vsup vdd vddb 0
 
-* VA from a stand-in for Q1: nine npn13G2 units fed with VT ln 8 / R1, R1 of the core's own rhigh
+* VA from a stand-in for Q1: its 25 npn13G2 units fed with VT ln 8 / R1, R1 of the core's own rhigh
 * units, so the corner's sheet and TC reach the current as in the core
 Bdv dv 0 V=8.617333e-5*(temper+273.15)*ln(8)
 Vq1 dv r1 0
@@ -21,6 +21,14 @@ XR1_g3a r1_2 r1_g3 0 rhigh w=2u l=22u
 XR1_g3b r1_g3 0 0 rhigh w=2u l=22u
 XR1_g4a r1_2 r1_g4 0 rhigh w=2u l=22u
 XR1_g4b r1_g4 0 0 rhigh w=2u l=22u
+XR1_g5a r1_2 r1_g5 0 rhigh w=2u l=22u
+XR1_g5b r1_g5 0 0 rhigh w=2u l=22u
+XR1_g6a r1_2 r1_g6 0 rhigh w=2u l=22u
+XR1_g6b r1_g6 0 0 rhigh w=2u l=22u
+XR1_g7a r1_2 r1_g7 0 rhigh w=2u l=22u
+XR1_g7b r1_g7 0 0 rhigh w=2u l=22u
+XR1_g8a r1_2 r1_g8 0 rhigh w=2u l=22u
+XR1_g8b r1_g8 0 0 rhigh w=2u l=22u
 Fq1 vdd va Vq1 1
 XQ1_0 va va 0 0 npn13G2 Nx=1 selft=0
 XQ1_1 va va 0 0 npn13G2 Nx=1 selft=0
@@ -31,6 +39,22 @@ XQ1_5 va va 0 0 npn13G2 Nx=1 selft=0
 XQ1_6 va va 0 0 npn13G2 Nx=1 selft=0
 XQ1_7 va va 0 0 npn13G2 Nx=1 selft=0
 XQ1_8 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_9 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_10 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_11 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_12 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_13 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_14 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_15 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_16 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_17 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_18 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_19 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_20 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_21 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_22 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_23 va va 0 0 npn13G2 Nx=1 selft=0
+XQ1_24 va va 0 0 npn13G2 Nx=1 selft=0
 xva va 0 cparasitic c=150f
 
 * the block, with its loads: the amplifier on IBN, the start-up on BUP

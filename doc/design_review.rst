@@ -293,11 +293,12 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - ``tests/test_netlists.py`` against the ranges in the kit's model headers; ``make corners``
    * - S5
      - MR's copy adds a tempco term over mismatch: its strongly inverted bottoms err by about 1.3%
-       of I/8 at -40 C and 0.7% at 125 C, about 5 ppm/C sigma beside the npn term's 22
+       of I/8 at -40 C and 0.7% at 125 C
      - low
-     - Not changed here: the copy becomes a line of the mismatch budget of the matching work,
-       with its drift kept small against the npn term
-     - ``make mc`` tempco spread, two seeds (``doc/characterisation.md``)
+     - A line of the mismatch budget: MN6/MN7 give 6.0 ppm/C of the tempco's 20.8 ppm/C spread,
+       after Q1 (15.6) and M1/M2 (7.3), so it is kept as built
+     - ``make budget`` (``doc/core.md``); ``make mc`` tempco spread, two seeds
+       (``doc/characterisation.md``)
    * - V1
      - A regulation row judged only at the end of the 1.08 V runs passes the old circuit: samples
        at 1.0 V stayed above 0.70 V until 51-57 us and read as settled
@@ -324,3 +325,64 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
        pull on VGC keyed on VGC - PB was tried and found to balance, not end, the state
        (``doc/failures.md``)
      - rows ``cascode_state`` and ``psrr``
+   * - D2
+     - The tempco over mismatch: 3 to 5 of 40 samples over 60 ppm/C with the 9:72 array, as each
+       npn13G2 instance draws 10% of IS whatever its size
+     - high
+     - Q1:Q2 = 25:200, chosen from the mismatch budget (``doc/core.md``): the npn term falls to 0.6
+       of 9:72's; 36:288 would have halved it but doubled every run's time
+     - ``make mc SEED=1`` and ``SEED=2`` on the extracted core (``doc/characterisation.md``);
+       ``make budget``
+   * - D4
+     - Second-order gradients in the layout: Q1 the centre 3 x 3 of the array, MR's and MC5's
+       working finger at the end of its well, RS balanced as one group
+     - medium
+     - One Q1 unit at the centre of each 3 x 3 block of the 15 x 15 array, so Q1 and Q2 share the
+       centroid (mean squared distance 36.0 against 37.5 pitch²); MR's and MC5's finger fourth of
+       eight with dummies on both sides; RS dealt as two groups about the 0.6 V tap, each on the
+       string's centroid
+     - the centroids printed by ``make layout`` (``doc/core.md``); DRC and LVS of
+       ``signoff/mg_core.toml``
+   * - K1
+     - The plan's note on ``m=`` was too broad: the kit divides the MOS sigmas by √(m·W·L), so an
+       ``m=`` group has the right spread
+     - low
+     - The mirror keeps ``m=``; the budget takes each MOS sigma from the kit's formula with its m
+     - ``tests/test_budget.py``
+   * - P1
+     - A larger array starves the amplifier and moves VREF: Q3 was one unit on VA, VBE falls by
+       VT ln(n1/9) and the lowest common mode with it
+     - high
+     - Q3 as three units, MB2 and MB3 trimmed against a two-unit MB1 (``doc/blocks.md``); R2/R1
+       re-centred to 7.91 and R2's tail to put VREF back; the bias bench's stand-in follows the
+       array
+     - rows ``bias_current``, ``bias_start_node``, the ``amp`` rows at the new common mode, and
+       ``tempco``, ``vref_0v6``, ``vref_0v8``, ``startup`` at tt, slow and fast; ``make corners``
+       at slow_mos and fast_mos
+   * - W1
+     - Re-deriving the bias through MB2 alone leaves BUP low and S high cold
+     - high
+     - Q3 keeps its current near the old unit current (3/25 of Q1's against 1/9); MB3 copies half
+       of MB1, as a full copy let Q3's leakage hold S at power-up at fast, 125 C
+       (``doc/failures.md``, entry 51)
+     - row ``bias_start_node`` (S at most 6.9 mV with bias flowing, every corner of the bias
+       bench); rows ``startup`` and ``degenerate``
+   * - W2
+     - No array reaches an accuracy worst case of 3%: the mean is the slow corner's own shift
+     - medium
+     - The array is chosen by the tempco's spread; the accuracy goal is a sigma of at most 0.80%
+       with the worst sample within 3.5%
+     - ``make mc``, two seeds (``doc/characterisation.md``)
+   * - V3
+     - The first estimate of MR's copy term was three times too high
+     - low
+     - The budget takes it from simulation: MN6/MN7 give 6.0 ppm/C of the tempco's spread and
+       0.19% of the accuracy's
+     - ``make budget`` (``doc/core.md``)
+   * - V5
+     - A sigma of 0.75% is out of reach of the arrays named, since 0.69-0.72% of the spread is
+       not the npn's
+     - medium
+     - Goal set at 0.80%; the budget names what a lower sigma would cut (the amplifier's offset and
+       the M1/M2 pair, about 0.3% each) and its cost
+     - ``make budget``; ``make mc``, two seeds

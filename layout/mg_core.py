@@ -1,5 +1,7 @@
 # mg_core layout: the kit's PCells placed one at a time, joined by straight metal.
+import math
 import os
+import sys
 import pya
 
 KIT = "SG13_dev"
@@ -161,42 +163,149 @@ def mos_turned(row, kind, w, l, x, y, facing, tie, drain, gate):
         row.pins[facing].append((xr + 0.47, yc, gate, True))
 
 
-# Netlist of the resistor string, unit by unit
+# The npn and rhigh units, as the netlist holds them
 
-def chain(prefix, first, series, branches, last):
-    """Units (name, in net, out net, entry side) of a series chain ending in parallel pairs.
+NETLIST = "spice/mg_core.spice"
+GROUP_PREFIXES = {"XQ1_": "Q1", "XQ2_": "Q2", "XR1_": "r1", "XR2a_": "r2a", "XR2b_": "r2b", "XRS_": "rs"}
+RES_PARAMETERS = {"w": "2u", "l": "22u"}
 
-    The units snake: each enters on the side where the one before it left."""
+
+def read_netlist(path):
+    """Instances of mg_core as (name, nets, model, parameters)."""
+    lines = []
+    with open(path) as deck:
+        for text in deck:
+            text = text.strip()
+            if not text or text.startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+    instances, inside = [], False
+    for text in lines:
+        words = text.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == "mg_core"
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            positional = [word for word in words[1:] if "=" not in word]
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            instances.append((words[0], positional[:-1], positional[-1], parameters))
+    return instances
+
+
+def fail(message):
+    # KLayout ends with status 0 on a SystemExit that carries a message, so print it and exit with 1
+    print(f"{NETLIST}: {message}", file=sys.stderr)
+    raise SystemExit(1)
+
+
+npn_units = {"Q1": [], "Q2": []}
+res_units = {"r1": [], "r2a": [], "r2b": [], "rs": []}
+other_nets = set()
+for name, nets, model, parameters in read_netlist(NETLIST):
+    group = next((g for prefix, g in GROUP_PREFIXES.items() if name.startswith(prefix)), None)
+    if group is None:
+        if model in ("npn13G2", "rhigh"):
+            fail(f"{name} is a {model} outside the groups the layout draws")
+        other_nets.update(nets)
+    elif group in npn_units:
+        if model != "npn13G2" or len(nets) != 4:
+            fail(f"{name} is no four-terminal npn13G2")
+        collector, base, emitter, substrate = nets
+        if collector != base or emitter != "VSS" or substrate != "VSS":
+            fail(f"{name} is not a diode from its collector to VSS")
+        if parameters.get("Nx", "1") != "1" or "m" in parameters:
+            fail(f"{name} is not a single unit (Nx=1, no m)")
+        npn_units[group].append((name, collector))
+    else:
+        if model != "rhigh" or len(nets) != 3 or nets[2] != "VSS":
+            fail(f"{name} is no rhigh with its substrate on VSS")
+        if "m" in parameters or any(parameters.get(key) != value for key, value in RES_PARAMETERS.items()):
+            fail(f"{name} is not the {RES_PARAMETERS['w']}/{RES_PARAMETERS['l']} unit")
+        if nets[0] == nets[1]:
+            fail(f"{name} has both ends on {nets[0]}")
+        res_units[group].append((name, nets[0], nets[1]))
+
+npn_nets = {}
+for group, units in npn_units.items():
+    nets = {net for _, net in units}
+    if len(nets) != 1:
+        fail(f"{group} units on nets {sorted(nets)}, the array takes one net a group")
+    npn_nets[group] = nets.pop()
+if npn_nets["Q1"] != "VA" or npn_nets["Q2"] == "VA":
+    fail(f"Q1 on {npn_nets['Q1']} and Q2 on {npn_nets['Q2']}, the layout expects Q1 on VA")
+BLOCKS = math.isqrt(len(npn_units["Q1"]))
+if BLOCKS < 1 or BLOCKS ** 2 != len(npn_units["Q1"]) or len(npn_units["Q2"]) != 8 * BLOCKS ** 2:
+    fail(f"{len(npn_units['Q1'])}:{len(npn_units['Q2'])} npn units, the array takes N:8N with N square")
+for group, units in res_units.items():
+    if not units:
+        fail(f"no {group} units")
+
+
+def components(units, cut):
+    """Units joined through nets other than those in cut, each part in netlist order."""
+    parts = []
+    for index, unit in enumerate(units):
+        nets = set(unit[1:]) - cut
+        touching = [part for part in parts if part[1] & nets]
+        members = sorted([index] + [member for part in touching for member in part[0]])
+        parts = [part for part in parts if part not in touching]
+        parts.append((members, nets.union(*(part[1] for part in touching))))
+    return [[units[index] for index in members] for members, _ in parts]
+
+
+# RS splits at its tap into the units above it and those below
+rs_count = {}
+for _, start, end in res_units["rs"]:
+    for net in (start, end):
+        rs_count[net] = rs_count.get(net, 0) + 1
+rs_ends = {net for net, count in rs_count.items() if count == 1}
+rs_taps = sorted(set(rs_count) & other_nets - rs_ends)
+if rs_ends != {"vtop", "VSS"} or len(rs_taps) != 1:
+    fail(f"RS runs between {sorted(rs_ends)} with taps {rs_taps}, the layout takes one tap between vtop "
+         "and VSS")
+rs_parts = components(res_units["rs"], {rs_taps[0], "VSS"})
+rs_lower = [part for part in rs_parts if any("VSS" in unit[1:] for unit in part)]
+rs_upper = [part for part in rs_parts if not any("VSS" in unit[1:] for unit in part)]
+if len(rs_lower) != 1 or len(rs_upper) != 1:
+    fail(f"RS does not split at {rs_taps[0]} into one part above and one below")
+
+GROUPS = {"r1": res_units["r1"], "r2a": res_units["r2a"], "r2b": res_units["r2b"],
+          "rs_upper": rs_upper[0], "rs_lower": rs_lower[0]}
+
+
+def ends(units):
+    """Each unit's nets by side, every net of the group on one side wherever the units allow it."""
     flip = {"top": "bottom", "bottom": "top"}
-    units = []
-    node, entry = first, "top"
-    for index in range(series):
-        nxt = f"{prefix}_{index}"
-        units.append((f"{prefix}_{index}", node, nxt, entry))
-        node, entry = nxt, flip[entry]
-    for index in range(branches):
-        middle = f"{prefix}_g{index}"
-        units.append((f"{prefix}_g{index}a", node, middle, entry))
-        units.append((f"{prefix}_g{index}b", middle, last, flip[entry]))
-    return units
+    side = {}
+    while len(side) < len({net for unit in units for net in unit[1:]}):
+        fresh = next(unit for unit in units if unit[1] not in side and unit[2] not in side)
+        side[fresh[1]] = "top"
+        grown = True
+        while grown:
+            grown = False
+            for _, start, end in units:
+                for known, other in ((start, end), (end, start)):
+                    if known in side and other not in side:
+                        side[other] = flip[side[known]]
+                        grown = True
+    placed = []
+    for name, start, end in units:
+        if side[start] == side[end]:
+            # an odd loop of units: the net then has pins in both channels and its spine joins them
+            placed.append((name, {"top": start, "bottom": end}))
+        else:
+            placed.append((name, {side[start]: start, side[end]: end}))
+    return placed
 
 
-def rename_last(units, last):
-    name, start, _, entry = units[-1]
-    units[-1] = (name, start, last, entry)
-    return units
-
-
-GROUPS = {
-    "r1": chain("r1", "VB", 3, 5, "e2"),
-    "r2a": chain("r2a", "VA", 25, 5, "VSS"),
-    "r2b": chain("r2b", "VB", 25, 5, "VSS"),
-    "rs": rename_last(chain("rs", "vtop", 20, 0, None), "VSS"),
-}
-
-
-def common_centroid(counts, per_row, weight_y=10):
-    """Deal the groups over the rows, then swap units until each group's centroid is the array's."""
+def common_centroid(counts, per_row, weight_y=10, weight_spread=0.5):
+    """Deal the groups over the rows, then swap units until each group's centroid and mean squared
+    distance from the centre along the rows are the array's."""
     total = sum(counts.values())
     sequence, placed = [], {group: 0 for group in counts}
     for position in range(total):
@@ -207,6 +316,7 @@ def common_centroid(counts, per_row, weight_y=10):
     spots = [(index, row) for row, count in enumerate(per_row) for index in range(count)][:total]
     mean_x = sum(x for x, _ in spots) / total
     mean_y = sum(y for _, y in spots) / total
+    spread_x = sum((x - mean_x) ** 2 for x, _ in spots) / total
 
     def error(seq):
         cost = 0.0
@@ -214,6 +324,8 @@ def common_centroid(counts, per_row, weight_y=10):
             members = [spots[i] for i, g in enumerate(seq) if g == group]
             cost += abs(sum(x for x, _ in members) - counts[group] * mean_x)
             cost += weight_y * abs(sum(y for _, y in members) - counts[group] * mean_y)
+            spread = sum((x - mean_x) ** 2 for x, _ in members) / counts[group]
+            cost += weight_spread * abs(spread - spread_x)
         return cost
 
     best = error(sequence)
@@ -237,75 +349,80 @@ def common_centroid(counts, per_row, weight_y=10):
     return rows, best
 
 
-# npn array: 9 x 9 in common centroid inside a ring of dummies
+# npn array: Q1 at the centre of each 3 x 3 block and Q2 around it, inside a ring of dummies
 
 NPN_PITCH_X = 8.5
 NPN = pcell("npn13G2", {"Nx": 1})
+NPN_SIDE = 3 * BLOCKS + 2
 npn_rows = []
+npn_spots = {"Q1": [], "Q2": []}
 drawn = {"Q1": 0, "Q2": 0}
-for r in range(11):
+for r in range(NPN_SIDE):
     row = Row(f"npn_row{r}")
-    for c in range(11):
+    for c in range(NPN_SIDE):
         cx = 3.35 + c * NPN_PITCH_X
         cy = 3.33
         place(row.cell, NPN, cx, cy)
-        if r in (0, 10) or c in (0, 10):
+        if r in (0, NPN_SIDE - 1) or c in (0, NPN_SIDE - 1):
             kind = "dummy"
-        elif 4 <= r <= 6 and 4 <= c <= 6:
+        elif r % 3 == 2 and c % 3 == 2:
             kind = "Q1"
         else:
             kind = "Q2"
-        node = {"dummy": "VSS", "Q1": "VA", "Q2": "e2"}[kind]
+        node = npn_nets.get(kind, "VSS")
         # collector to base, beside the emitter
         rect(row.cell, "Metal1", cx + 0.62, cy - 1.2, cx + 0.87, cy + 1.2)
         row.pin("top", cx + 0.6, cy + 1.145, node)
         if kind != "dummy":
             drawn[kind] += 1
+            npn_spots[kind].append((c, r))
         row.pin("top", cx, cy + 0.5, "VSS", via=False)
-    tap(row, "ptap1", 0.3, 7.51, 11 * NPN_PITCH_X - 2.4, "VSS", "top")
+    tap(row, "ptap1", 0.3, 7.51, NPN_SIDE * NPN_PITCH_X - 2.4, "VSS", "top")
     npn_rows.append(row)
-assert drawn == {"Q1": 9, "Q2": 72}, drawn
+assert drawn == {group: len(units) for group, units in npn_units.items()}, drawn
 
-# rhigh rows: 103 units in common centroid over two rows, two dummies at each end
+# rhigh rows: the groups in common centroid over two rows, two dummies at each end
 
 RES_PITCH = 3.0
-RES = pcell("rhigh", {"w": "2u", "l": "22u"})
-unit_rows, _ = common_centroid({g: len(u) for g, u in GROUPS.items()}, [52, 51])
+RES = pcell("rhigh", RES_PARAMETERS)
+res_total = sum(len(units) for units in GROUPS.values())
+res_per_row = [(res_total + 1) // 2, res_total // 2]
+unit_rows, _ = common_centroid({g: len(u) for g, u in GROUPS.items()}, res_per_row)
 res_rows = []
 slot_of = {group: [] for group in GROUPS}
 for number, groups in enumerate(unit_rows):
     row = Row(f"rhigh_row{number}")
-    slots = ["dummy"] * 2 + groups + ["dummy"] * (2 + 52 - len(groups))
+    slots = ["dummy"] * 2 + groups + ["dummy"] * (2 + res_per_row[0] - len(groups))
     for slot, group in enumerate(slots):
         place(row.cell, RES, slot * RES_PITCH, 0.61)
         slot_of.setdefault(group, []).append((number, slot))
     res_rows.append(row)
 
-# each group's chain snakes along the first row and back along the second
+# each group's units snake along the first row and back along the second
 for group, units in GROUPS.items():
     spots = sorted(slot_of[group], key=lambda spot: (spot[0], spot[1] if spot[0] == 0 else -spot[1]))
-    for (number, slot), (name, net_in, net_out, entry) in zip(spots, units):
-        nets = {entry: net_in, "bottom" if entry == "top" else "top": net_out}
+    for (number, slot), (name, nets) in zip(spots, ends(units)):
         res_rows[number].pin("top", slot * RES_PITCH + 1.0, 0.61 + 22.28, nets["top"])
         res_rows[number].pin("bottom", slot * RES_PITCH + 1.0, 0.61 - 0.28, nets["bottom"])
 for number, slot in slot_of["dummy"]:
     for side, y in (("top", 0.61 + 22.28), ("bottom", 0.61 - 0.28)):
         res_rows[number].pin(side, slot * RES_PITCH + 1.0, y, "VSS")
-RES_WIDTH = 56 * RES_PITCH
+RES_WIDTH = (res_per_row[0] + 4) * RES_PITCH
 
 # Cascodes: four wells, each tied to its device's source; MR and MC5 carry seven dummy fingers
 
 cas_row = Row("cascode_row")
 CAS_WELL = 24.0
 WELL_MARGIN = 1.6
-# MR's and MC5's own finger sits at the left end of the eight, so that the seven dummies beside
-# it have every terminal on the well's net and LVS drops them. MC5's fingers are 5 um wide, the
-# others 4 um.
+# MR's and MC5's own finger is the fourth of the eight, its drain the middle strip, so that it
+# has dummies on both sides. The fifth finger shares that drain and is a device of its own in the
+# schematic (XMRd, XMC5d), gate and source on the well's net. The other six have every terminal on
+# the well's net and LVS drops them. MC5's fingers are 5 um wide, the others 4 um.
 cascodes = [
     # strip nets (9), finger gates (8), well net, finger width
-    (["n5"] + ["d5"] * 8, ["vgc"] + ["d5"] * 7, "d5", 5),
+    (["d5"] * 4 + ["n5"] + ["d5"] * 4, ["d5"] * 3 + ["vgc"] + ["d5"] * 4, "d5", 5),
     (["d1", "VA"] * 4 + ["d1"], ["vgc"] * 8, "d1", 4),
-    (["vgc"] + ["vtop"] * 8, ["vgc"] + ["vtop"] * 7, "vtop", 4),
+    (["vtop"] * 4 + ["vgc"] + ["vtop"] * 4, ["vtop"] * 3 + ["vgc"] + ["vtop"] * 4, "vtop", 4),
     (["d2", "VB"] * 4 + ["d2"], ["vgc"] * 8, "d2", 4),
 ]
 x = 0.0
@@ -437,7 +554,7 @@ class Channel:
 
 
 layout_rows = npn_rows + res_rows + [cas_row, switch_row, mirror_row]
-npn_width = 10 * NPN_PITCH_X + 6.7
+npn_width = (NPN_SIDE - 1) * NPN_PITCH_X + 6.7
 widths = {row.cell.name: npn_width for row in npn_rows}
 widths.update({row.cell.name: RES_WIDTH for row in res_rows})
 widths.update({"cascode_row": CAS_WIDTH, "switch_row": SWITCH_WIDTH, "mirror_row": MIRROR_WIDTH})
@@ -484,6 +601,11 @@ for net in spine_nets:
         channel.extra.setdefault(net, []).append(x)
 for channel in channels:
     channel.assign()
+# one track count for every channel of the npn array keeps its rows at one pitch, where the rows
+# holding Q1 would otherwise be spaced wider than the others
+npn_channels = [channel for channel in channels if channel.row in npn_rows]
+for channel in npn_channels:
+    channel.count = max(other.count for other in npn_channels)
 
 # vertical stack
 y = RING + 2.0
@@ -610,18 +732,41 @@ for name, limit in WIDE.items():
     shown = "none within 2 um" if least is None else f"{least:.2f} um"
     print(f"least space beside a wide {name} line: {shown}")
 
-for group in GROUPS:
-    spots = slot_of[group]
-    x = sum(slot for _, slot in spots) / len(spots) * RES_PITCH
-    y = sum(number for number, _ in spots) / len(spots)
-    print(f"{group} centroid: x {x:.2f} um, row {y:.3f}")
+
+def moments(points, centre):
+    """Centroid of (x, y) points and their mean squared distance from centre along x and y."""
+    count = len(points)
+    mean = [sum(point[axis] for point in points) / count for axis in (0, 1)]
+    spread = [sum((point[axis] - centre[axis]) ** 2 for point in points) / count for axis in (0, 1)]
+    return mean, spread
+
+
+pitches = {round(row_y[upper.cell.name] - row_y[lower.cell.name], 3)
+           for lower, upper in zip(npn_rows, npn_rows[1:])}
+assert len(pitches) == 1, pitches
+middle = (NPN_SIDE - 1) / 2
+print(f"npn array: {NPN_SIDE} x {NPN_SIDE} with its ring, pitch {NPN_PITCH_X:.2f} um across and "
+      f"{pitches.pop():.2f} um up, centre at column {middle:.1f}, row {middle:.1f}")
+for group, spots in npn_spots.items():
+    (x, y), (across, up) = moments(spots, (middle, middle))
+    print(f"{group} centroid: column {x:.3f}, row {y:.3f}; mean squared distance "
+          f"{across + up:.2f} pitch^2 (columns {across:.2f}, rows {up:.2f})")
+
+res_spots = {group: [(slot * RES_PITCH, number) for number, slot in slot_of[group]] for group in GROUPS}
+res_centre, _ = moments([spot for spots in res_spots.values() for spot in spots], (0, 0))
+print(f"resistor centre: x {res_centre[0]:.2f} um, row {res_centre[1]:.3f}")
+for group, spots in res_spots.items():
+    (x, y), (across, up) = moments(spots, res_centre)
+    print(f"{group} centroid: x {x:.2f} um, row {y:.3f}; mean squared distance x {across:.1f} um^2, "
+          f"row {up:.3f}")
+
 centre = (len(mirror_units[0]) - 1) / 2 * MIRROR_PITCH + FINGER_WIDTH / 2
 print(f"mirror centre: x {centre:.2f} um, row 0.500")
 for unit, name in (("A", "M1"), ("B", "M2"), ("C", "M3"), ("D", "M5")):
-    spots = mirror_slots[unit]
-    x = sum(slot for _, slot in spots) / len(spots) * MIRROR_PITCH + FINGER_WIDTH / 2
-    y = sum(number for number, _ in spots) / len(spots)
-    print(f"{name} centroid: x {x:.2f} um, row {y:.3f}")
+    spots = [(slot * MIRROR_PITCH + FINGER_WIDTH / 2, number) for number, slot in mirror_slots[unit]]
+    (x, y), (across, up) = moments(spots, (centre, 0.5))
+    print(f"{name} centroid: x {x:.2f} um, row {y:.3f}; mean squared distance x {across:.1f} um^2, "
+          f"row {up:.3f}")
 print(f"cell {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
 
 # GDS and picture

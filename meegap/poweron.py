@@ -91,7 +91,9 @@ def powered(bench, deck, folder, header, netlist, environment):
         if node not in state:
             raise Unjudgeable(f"{bench}_start.raw has no v({node})")
     nodesets = [f".nodeset v({node})={value:.12g}" for node, value in state.items()]
-    head = [title, f'.include "{header}"', f'.include "{netlist}"', *circuit,
+    # Sparse 1.3, not the configuration's KLU: KLU stopped this op on "out of memory" at every
+    # point of the schematics at slow_mos and fast_mos.
+    head = [title, f'.include "{header}"', ".option sparse", f'.include "{netlist}"', *circuit,
             f"* the power-on state of {bench}_start.sp, {len(nodesets)} nodes", *nodesets]
     if not any(line.strip().lower().startswith("optran") for line in control):
         raise Unjudgeable(f"{deck}: its .control block has no optran line to replace")

@@ -21,6 +21,9 @@ XM5 d5 PB VDD VDD sg13_lv_pmos w=4u l=8.7u m=2
 * (6-10 mV) under VTOP. Twice MR's width escaped faster but cost 8 dB of PSRR hot, as M5 then sat
 * 30 mV further from triode than M3.
 XMC5 d5 vgc n5 d5 sg13_lv_pmos w=5u l=2u
+* drawn dummies sharing MR's and MC5's drains
+XMRd vgc vtop vtop vtop sg13_lv_pmos w=4u l=2u
+XMC5d n5 d5 d5 d5 sg13_lv_pmos w=5u l=2u
 * MN6/MN7: self-cascoded copy, a long bottom device under a wide top one on the same gate, so the
 * bottoms sit at one VDS while VGC moves 0.35-0.54 V. Plain 1/16 um devices copied 1.7% high hot.
 * Each bottom is 0.5/20 um as two 0.5/10 um in series, inside the kit's model range.
@@ -36,8 +39,9 @@ XMN7C vgc n5 x7 VSS sg13_lv_nmos w=8u l=2u ng=2
 XMSGa vgc S msg VSS sg13_hv_nmos w=0.3u l=10u
 XMSGb msg S VSS VSS sg13_hv_nmos w=0.3u l=10u
 *
-* Q1 9 units, Q2 72, each its own instance so each draws its own IS mismatch.
-* selft=0: nothing heats at 0.3 uA a unit, and the thermal node stalls the solver at zero current.
+* Q1 25 units, Q2 200, each its own instance, as each draws its own IS mismatch. 25:200 cuts the
+* npn term of the spread to 0.6 of 9:72's, and the array to 17 x 17 with its dummies.
+* selft=0: nothing heats at 0.1 uA a unit, and the thermal node stalls the solver at zero current.
 XQ1_0 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_1 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_2 VA VA VSS VSS npn13G2 Nx=1 selft=0
@@ -47,6 +51,22 @@ XQ1_5 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_6 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_7 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ1_8 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_9 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_10 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_11 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_12 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_13 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_14 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_15 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_16 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_17 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_18 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_19 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_20 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_21 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_22 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_23 VA VA VSS VSS npn13G2 Nx=1 selft=0
+XQ1_24 VA VA VSS VSS npn13G2 Nx=1 selft=0
 XQ2_0 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_1 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_2 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
@@ -119,8 +139,137 @@ XQ2_68 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_69 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_70 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 XQ2_71 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_72 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_73 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_74 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_75 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_76 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_77 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_78 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_79 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_80 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_81 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_82 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_83 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_84 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_85 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_86 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_87 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_88 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_89 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_90 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_91 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_92 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_93 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_94 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_95 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_96 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_97 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_98 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_99 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_100 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_101 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_102 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_103 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_104 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_105 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_106 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_107 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_108 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_109 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_110 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_111 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_112 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_113 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_114 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_115 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_116 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_117 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_118 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_119 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_120 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_121 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_122 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_123 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_124 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_125 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_126 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_127 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_128 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_129 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_130 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_131 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_132 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_133 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_134 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_135 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_136 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_137 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_138 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_139 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_140 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_141 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_142 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_143 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_144 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_145 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_146 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_147 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_148 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_149 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_150 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_151 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_152 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_153 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_154 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_155 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_156 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_157 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_158 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_159 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_160 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_161 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_162 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_163 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_164 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_165 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_166 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_167 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_168 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_169 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_170 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_171 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_172 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_173 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_174 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_175 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_176 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_177 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_178 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_179 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_180 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_181 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_182 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_183 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_184 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_185 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_186 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_187 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_188 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_189 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_190 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_191 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_192 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_193 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_194 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_195 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_196 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_197 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_198 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
+XQ2_199 e2 e2 VSS VSS npn13G2 Nx=1 selft=0
 *
-* R1: 3.4 units (3, then five pairs in parallel); R2/R1 = 7.47 centres the slope between corners
+* R1: 3.22 units (3, then nine pairs in parallel); R2/R1 = 7.91 sets the slope between the slow and
+* fast corners
 XR1_0 VB r1_0 VSS rhigh w=2u l=22u
 XR1_1 r1_0 r1_1 VSS rhigh w=2u l=22u
 XR1_2 r1_1 r1_2 VSS rhigh w=2u l=22u
@@ -134,7 +283,15 @@ XR1_g3a r1_2 r1_g3 VSS rhigh w=2u l=22u
 XR1_g3b r1_g3 e2 VSS rhigh w=2u l=22u
 XR1_g4a r1_2 r1_g4 VSS rhigh w=2u l=22u
 XR1_g4b r1_g4 e2 VSS rhigh w=2u l=22u
-* R2a: 25.4 units
+XR1_g5a r1_2 r1_g5 VSS rhigh w=2u l=22u
+XR1_g5b r1_g5 e2 VSS rhigh w=2u l=22u
+XR1_g6a r1_2 r1_g6 VSS rhigh w=2u l=22u
+XR1_g6b r1_g6 e2 VSS rhigh w=2u l=22u
+XR1_g7a r1_2 r1_g7 VSS rhigh w=2u l=22u
+XR1_g7b r1_g7 e2 VSS rhigh w=2u l=22u
+XR1_g8a r1_2 r1_g8 VSS rhigh w=2u l=22u
+XR1_g8b r1_g8 e2 VSS rhigh w=2u l=22u
+* R2a: 25.5 units (25, then two in parallel)
 XR2a_0 VA r2a_0 VSS rhigh w=2u l=22u
 XR2a_1 r2a_0 r2a_1 VSS rhigh w=2u l=22u
 XR2a_2 r2a_1 r2a_2 VSS rhigh w=2u l=22u
@@ -160,16 +317,8 @@ XR2a_21 r2a_20 r2a_21 VSS rhigh w=2u l=22u
 XR2a_22 r2a_21 r2a_22 VSS rhigh w=2u l=22u
 XR2a_23 r2a_22 r2a_23 VSS rhigh w=2u l=22u
 XR2a_24 r2a_23 r2a_24 VSS rhigh w=2u l=22u
-XR2a_g0a r2a_24 r2a_g0 VSS rhigh w=2u l=22u
-XR2a_g0b r2a_g0 VSS VSS rhigh w=2u l=22u
-XR2a_g1a r2a_24 r2a_g1 VSS rhigh w=2u l=22u
-XR2a_g1b r2a_g1 VSS VSS rhigh w=2u l=22u
-XR2a_g2a r2a_24 r2a_g2 VSS rhigh w=2u l=22u
-XR2a_g2b r2a_g2 VSS VSS rhigh w=2u l=22u
-XR2a_g3a r2a_24 r2a_g3 VSS rhigh w=2u l=22u
-XR2a_g3b r2a_g3 VSS VSS rhigh w=2u l=22u
-XR2a_g4a r2a_24 r2a_g4 VSS rhigh w=2u l=22u
-XR2a_g4b r2a_g4 VSS VSS rhigh w=2u l=22u
+XR2a_p0 r2a_24 VSS VSS rhigh w=2u l=22u
+XR2a_p1 r2a_24 VSS VSS rhigh w=2u l=22u
 * R2b: as R2a
 XR2b_0 VB r2b_0 VSS rhigh w=2u l=22u
 XR2b_1 r2b_0 r2b_1 VSS rhigh w=2u l=22u
@@ -196,17 +345,9 @@ XR2b_21 r2b_20 r2b_21 VSS rhigh w=2u l=22u
 XR2b_22 r2b_21 r2b_22 VSS rhigh w=2u l=22u
 XR2b_23 r2b_22 r2b_23 VSS rhigh w=2u l=22u
 XR2b_24 r2b_23 r2b_24 VSS rhigh w=2u l=22u
-XR2b_g0a r2b_24 r2b_g0 VSS rhigh w=2u l=22u
-XR2b_g0b r2b_g0 VSS VSS rhigh w=2u l=22u
-XR2b_g1a r2b_24 r2b_g1 VSS rhigh w=2u l=22u
-XR2b_g1b r2b_g1 VSS VSS rhigh w=2u l=22u
-XR2b_g2a r2b_24 r2b_g2 VSS rhigh w=2u l=22u
-XR2b_g2b r2b_g2 VSS VSS rhigh w=2u l=22u
-XR2b_g3a r2b_24 r2b_g3 VSS rhigh w=2u l=22u
-XR2b_g3b r2b_g3 VSS VSS rhigh w=2u l=22u
-XR2b_g4a r2b_24 r2b_g4 VSS rhigh w=2u l=22u
-XR2b_g4b r2b_g4 VSS VSS rhigh w=2u l=22u
-* RS: 20 units, RS/R2 = 0.787 puts VTOP at 0.800 V; rs_4 is the 0.6 V tap
+XR2b_p0 r2b_24 VSS VSS rhigh w=2u l=22u
+XR2b_p1 r2b_24 VSS VSS rhigh w=2u l=22u
+* RS: 20 units, RS/R2 = 0.784 puts VTOP near 0.800 V; rs_4 is the 0.6 V tap
 XRS_0 vtop rs_0 VSS rhigh w=2u l=22u
 XRS_1 rs_0 rs_1 VSS rhigh w=2u l=22u
 XRS_2 rs_1 rs_2 VSS rhigh w=2u l=22u

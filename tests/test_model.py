@@ -18,8 +18,8 @@ CORE = (ROOT / "spice" / "mg_core.spice").read_text()
 
 def test_core_groups_counts():
     groups = model.core_groups(CORE)
-    assert len(groups["q1"]) == 9 and len(groups["q2"]) == 72
-    assert len(groups["r1"]) == 13 and len(groups["rs"]) == 20
+    assert len(groups["q1"]) == 25 and len(groups["q2"]) == 200
+    assert len(groups["r1"]) == 21 and len(groups["rs"]) == 20
     assert {line.split()[0] for line in groups["mirror"]} == {
         "XM1", "XM2", "XM3", "XM5", "XMC1", "XMC2", "XMC5", "XMR", "XMN6a", "XMN6b", "XMN6C", "XMN7a", "XMN7b", "XMN7C"}
 
@@ -35,17 +35,17 @@ def test_ratios_from_units():
     r1 = model.parallel_units(groups["r1"], "VB", "e2")
     r2 = model.parallel_units(groups["r2b"], "VB", "VSS")
     rs = model.parallel_units(groups["rs"], "vtop", "VSS")
-    assert r1 == pytest.approx(3.4)
-    assert r2 == pytest.approx(25.4)
-    assert r2 / r1 == pytest.approx(7.4706, abs=1e-4)
-    assert rs / r2 == pytest.approx(0.7874, abs=1e-4)
+    assert r1 == pytest.approx(3 + 2 / 9)
+    assert r2 == pytest.approx(25.5)
+    assert r2 / r1 == pytest.approx(7.9138, abs=1e-4)
+    assert rs / r2 == pytest.approx(0.7843, abs=1e-4)
     assert model.parallel_units(groups["rs"], "rs_4", "VSS") / rs == pytest.approx(0.75)
 
 
 def test_ratio_with_a_branch_left_out():
     groups = model.core_groups(CORE)
-    four = [line for line in groups["r1"] if not line.startswith(("XR1_g4a", "XR1_g4b"))]
-    assert model.parallel_units(groups["r2b"], "VB", "VSS") / model.parallel_units(four, "VB", "e2") == pytest.approx(7.257, abs=1e-3)
+    eight = [line for line in groups["r1"] if not line.startswith(("XR1_g8a", "XR1_g8b"))]
+    assert model.parallel_units(groups["r2b"], "VB", "VSS") / model.parallel_units(eight, "VB", "e2") == pytest.approx(7.846, abs=1e-3)
 
 
 def test_parallel_units_unreached_node_fails():
@@ -174,4 +174,4 @@ def test_r1_fault_moves_the_models_ratio(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     groups = model.core_groups((tmp_path / "spice" / "mg_core.spice").read_text())
     r21 = model.parallel_units(groups["r2b"], "VB", "VSS") / model.parallel_units(groups["r1"], "VB", "e2")
-    assert r21 == pytest.approx(7.257, abs=1e-3)
+    assert r21 == pytest.approx(7.846, abs=1e-3)

@@ -17,7 +17,7 @@ meegap specification ("Binding rows"), locked in `signoff/meegap.limits.toml`.
        │ kick PB     MC1 ─┤VGC      MC2 ─┤VGC       VTOP ── MR ── VGC    MC5 ─┤VGC (1.25 × MR)
        ▼  S ──────────┼──────────────┼─── MSG ─ VGC  │      (MN6/MN7, self-cascoded, sink MR's I/8)
       PB ◀── mg_amp   ├─ R2a         R1             RS (20 rhigh units)
-        OUT  │ ▲ ▲    │   Q1 9×      Q2 72× ─ R2b   ├─ 0.8 V tap ─ TG ─┐
+        OUT  │ ▲ ▲    │   Q1 25×     Q2 200× ─ R2b  ├─ 0.8 V tap ─ TG ─┐
              │ │ └─ INN = VA, INP = VB               └─ 0.6 V tap ─ TG ─┴─ VREF ─ Cload ≤ 10 pF
    mg_bias ──┘ └──── IBN: PTAT bias, Q3 on VA                RSEL ─ inv ─ TG gates
    S ──▶ mg_amp: MSF pulls VBF down during the kick
@@ -28,8 +28,8 @@ Blocks, one a file: `spice/mg_core.spice` (core, mirror with its cascodes, strin
 `spice/mg_amp.spice`, `spice/mg_bias.spice`, `spice/mg_start.spice`, and `spice/meegap.spice`
 (`meegap_open`, with the loop opened between the amplifier's output PBA and the mirror gates PB,
 and `meegap`, which closes it, with the wire loads of the route from the amplifier to the core).
-The core is drawn (`layout/mg_core.py`, 185 x 270 um); the amplifier, bias and start-up are
-schematics. The start-up node S also drives MSG in the core, which pulls the cascodes' gate VGC
+The core is drawn (`layout/mg_core.py`, 185 x 358 um, its npn array 17 x 17 units with Q1's
+25 spread one to each 3 x 3 block); the amplifier, bias and start-up are schematics. The start-up node S also drives MSG in the core, which pulls the cascodes' gate VGC
 down while the start-up kicks PB, and MSF in the amplifier, which readies its folded branches
 for the bias to come. MC5 is 1.25 times as wide as MR, so a mirror in triode pulls VGC down
 until it leaves triode: the reference has one regulating state, which every mismatch sample
@@ -100,7 +100,7 @@ whose largest step is printed as `op_step_us` (`doc/benches.md`). The planted fa
 | Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-66 deg at 35 of 36 points, no value at the 36th; a listed miss |
 | MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
-| One of R1's five parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `vref_0v8` |
+| One of R1's nine parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `tempco` |
 | MC5 drawn as wide as MR, schematic and layout alike | `tests/faults/mc5_as_mr.patch` | row `cascode_state` |
 
 Figures without a row (the startup and accuracy benches of run A; the corner runs and `make mc`,
@@ -151,9 +151,10 @@ headroom at one of the five corners of `char/corners.toml`, over -40..125 C and 
 the schematics), `make swaps` (the reference's tempco with the MOS and passive corners swapped
 one at a time, `char/swaps.toml`), `make startup-ramps` (1 us and 1 ms ramps and a 10 us ramp
 that pauses for 20 us at 0.8 V, at tt, slow and fast), `make mc SEED=1` (the accuracy row's 40
-mismatch samples at 1.08 V and 1.0 V, the power-up of 40 samples at slow_mos, -40 C, on the
-extracted core (`char/mc.toml`), then tempco and line of 40 samples at tt, 1.08 V; one table of
-spreads and one of how many samples regulate and how long they take) and `make amp`. Their
+mismatch samples at 1.08 V and 1.0 V, the power-up of 40 samples at slow_mos, -40 C, and the
+tempco and line of 40 samples at tt, 1.08 V, all on the extracted core (`char/mc.toml`); one table
+of spreads and one of how many samples regulate and how long they take, and `doc/mc_seedN.csv`
+for the datasheet), `make budget` (the mismatch budget, `doc/core.md`) and `make amp`. Their
 results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it uses, builds the
 core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it made, and prints
 `signoff/pending`, with the time of each stage (`== pytest took N s`, one line for each signoff

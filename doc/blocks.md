@@ -14,7 +14,7 @@ tt at 27 C unless named); doc/characterisation.md has the corner runs.
 | INP | in | VB; OUT rises when INP rises above INN |
 | INN | in | VA |
 | OUT | out | PB, the mirror gates of the core; high impedance |
-| IBN | in | Ibias from mg_bias, 1.0 uA at 27 C, PTAT |
+| IBN | in | Ibias from mg_bias, 0.9 uA at 27 C, PTAT |
 | S | in | the start-up node; high while the start-up kicks |
 | VDD, VSS | supply | |
 
@@ -98,10 +98,20 @@ holds PB at that corner and temperature. It prints:
 | BUP | out | tells the start-up that bias flows |
 | VDD, VSS | supply | |
 
-Q3 is one npn13G2 unit like each of Q1's nine, with its base on VA, so it carries Q1's unit
-current, (VT ln 8 / R1) / 9. That current is PTAT divided by R1's temperature coefficient. The
-pfet diode MB1 takes it and MB2 copies it eight times into IBN, about 0.9 uA at 27 C. MB3 copies
-it once more into the long nfet diode MB4, whose gate is BUP.
+Q3 is three npn13G2 units like Q1's, with their bases on VA, so it carries 3/25 of Q1's current,
+(VT ln 8 / R1) · 3/25. That current is PTAT divided by R1's temperature coefficient. The pfet
+diode MB1 (two units) takes it, and MB2 (15 units) copies it 7.5 times into IBN, about 0.9 uA at
+27 C, tt. MB3 (one unit) copies half of it into the long nfet diode MB4, whose gate is BUP.
+
+Q3's size follows the core's array. Beside a 9-unit Q1 it was one unit. With Q1 at 25 units each
+unit carries I/25, so Q3 is three units, which keeps its current near the I/9 of before, and MB2
+and MB3 are trimmed together against the two-unit MB1. MB3 copies only half because BUP has two
+jobs that pull apart. Before the core conducts, BUP rests on the leakage that MB1 copies from Q3.
+If BUP rises on that leakage, MSC holds S down and the start-up waits. With MB3 copying one to one,
+three units of Q3 leaked enough at fast, 125 C, 1.08 V to stretch the start-up to 56 us
+(`doc/failures.md`, entry 51). In regulation BUP must stay high enough for MSC to hold S near VSS
+when cold. At half the copy BUP's lowest point over temperature is 0.380 V at slow_mos and S stays
+within 6.9 mV with bias flowing at every corner of the bias bench.
 
 Because Q3 only conducts once VA is above about 0.4 V, the bias is a slave of the core. The whole
 reference then has exactly one degenerate state, with every current at zero, and one start-up
@@ -111,7 +121,7 @@ MB4 is 0.5/32 um, built as four 0.5/8 um devices in series. The long diode keeps
 more at every corner, which MSC in the start-up needs to hold its node S near VSS when it is cold
 (see below).
 
-The bias testbench (`benches/bias.sp`) drives VA from a stand-in for Q1: nine npn13G2 units fed
+The bias testbench (`benches/bias.sp`) drives VA from a stand-in for Q1: 25 npn13G2 units fed
 with VT ln 8 / R1, where R1 is built of the core's own rhigh units, so the corner's sheet
 resistance and temperature coefficient reach the current as they do in the core. IBN is loaded
 by the amplifier and BUP by the start-up. One operating point is solved at each of eight

@@ -179,6 +179,27 @@ swapped-corner run gives 51.8 and 48.8. R2/R1 already centres the slow and fast 
 1.08 V), and the next step that whole units allow is far coarser than the 0.1% a recentring
 would take. The miss is listed in `signoff/pending` with its best figure.
 
+## The 25:200 array: centring R2/R1
+
+With Q1 at 25 units VBE1 falls by VT ln(25/9) and its slope steepens, so R2/R1 had to rise. We
+kept R2 and tried three R1 tails of single units in parallel, then settled on nine pairs with R2's
+tail as two singles. Runs: `signoff sim char/corners.toml tempco --corner
+tt,slow,fast,slow_mos,fast_mos --at rsel=1 --samples 0` on the schematics, 2026-12-26 19:25-19:59
+UTC, working tree on commit e44df54 (25:200 array). Tempco in ppm/C, the worse of 1.08 and 1.32 V:
+
+| R1 (units) | R2 (units) | R2/R1 | tt | slow | fast | slow_mos | fast_mos | VREF at 27 C, tt (V) |
+|---|---|---|---|---|---|---|---|---|
+| 3.25 | 25.4 | 7.82 | 32.1 | 34.1 | 70.1 (1.32 V) | 67.5 | 24.5 (1.32 V) | 0.7969 |
+| 3.2 | 25.4 | 7.94 | 12.3 | 57.9 | 47.8 (1.32 V) | 45.5 | 49.1 (1.32 V) | 0.8025 |
+| 3.17 | 25.4 | 8.02 | 18.0 | 74.2 | 33.1 (1.32 V) | 30.9 | 66.0 (1.32 V) | 0.8063 |
+| 3.22 | 25.5 | 7.91 | 15.6 | 53.1 | 52.4 | 49.7 | 43.9 | |
+
+In the first three the bias copied BUP one to one from a three-unit Q3, and at fast and fast_mos,
+125 C, 1.08 V the power-on op ended before VREF settled (`doc/failures.md`, entry 51), so only
+1.32 V is given there. The last row has the bias as built. The slope at slow rises by about 190
+ppm/C for each unit of R2/R1 and falls at fast and slow_mos by about 180, so the two cross near
+7.91. Nine pairs in R1 (21 units) also match better than five.
+
 ## The cascode-held state
 
 The `cascode_state` bench (`doc/benches.md`) starts the reference with the mirror in triode and

@@ -1,7 +1,7 @@
 # mg_core: the core
 
-mg_core is the Banba core of meegap. Two diode-connected npn13G2 groups, Q1 (9 units) and Q2
-(72 units, so 8 times Q1), carry equal currents set by a pfet_lv mirror. Each branch current is
+mg_core is the Banba core of meegap. Two diode-connected npn13G2 groups, Q1 (25 units) and Q2
+(200 units, so 8 times Q1), carry equal currents set by a pfet_lv mirror. Each branch current is
 I = VBE1/R2 + ΔVBE/R1, with ΔVBE = VT ln 8. A third mirror leg, M3, copies I into the tapped
 string RS, so
 
@@ -16,13 +16,66 @@ own instance, so VREF rests on unit ratios:
 
 | Resistor | Units | Built from |
 |---|---|---|
-| R1 (VB to Q2) | 3.4 | 3 in series, then five pairs in parallel |
-| R2a (VA to VSS), R2b (VB to VSS) | 25.4 each | 25 in series, then five pairs in parallel |
+| R1 (VB to Q2) | 3.22 | 3 in series, then nine pairs in parallel |
+| R2a (VA to VSS), R2b (VB to VSS) | 25.5 each | 25 in series, then two in parallel |
 | RS (VTOP to VSS) | 20 | 20 in series, 0.6 V tap (rs_4) 15 units above VSS |
 
-R2/R1 = 7.47 centres the output's slope between the slow and fast corners, and RS/R2 = 0.787
-puts VTOP at 0.800 V at 27 C, tt. The branch current is about 2.3 uA at 27 C, tt, and about
-4.5 uA at slow, 125 C.
+R2/R1 = 7.91 centres the output's slope between the slow and fast corners, and RS/R2 = 0.784
+puts VTOP at 0.799 V at 27 C, tt. The branch current is about 2.4 uA at 27 C, tt, and about
+4.7 uA at slow, 125 C.
+
+### The npn array
+
+Each npn13G2 instance draws its own IS mismatch of 10% (one sigma), whatever its size, so the
+spread of ΔVBE falls with the number of units as VT · 0.1 · √(1/n1 + 1/(8 n1)). That term is the
+largest in the mismatch budget below, and the array is sized by it: 25:200 cuts it to 0.6 of the
+9:72 array's, 16:128 would give 0.75 and 36:288 0.5. Each unit of Q1 now carries I/25 rather than
+I/9, so VBE1 falls by VT ln(25/9), about 26 mV at 27 C, and its slope steepens by k/q · ln(25/9)
+= 0.088 mV/K. R2/R1 rises from 7.47 to 7.91 to put the slope back between the corners (the runs
+are in `doc/characterisation.md`), and the sum VBE1 + (R2/R1) ΔVBE, and with it VREF, stays
+within 0.5% of the old value.
+
+The array costs area and simulation time. It is drawn as 17 x 17 units with its dummy ring, and
+the cell grows from 184.6 x 270.4 um to 184.6 x 358.2 um (66300 um², 33% more). Each unit brings
+about eight internal nodes to the netlist, so a run on the extracted core takes about 1.65 times
+as long as with 81 units. 36:288 would have halved the npn term again but doubled the run time
+and put CI over its 30 minutes.
+
+### Mismatch budget
+
+`make budget` moves every device of the reference by one sigma of the kit's own mismatch, one at a
+time, and records VREF at -40, 27 and 125 C (`meegap/budget.py`, operating points on the
+schematics). The kit's figures are 10% of IS for each npn13G2 instance, 5%·um/√(W·L) of sheet
+resistance for each rhigh unit, and 2.2 mV·um (pfet_lv) or 3.9 mV·um (nfet_lv) of threshold and
+0.33% or 0.5%·um of mobility over √(m·W·L) for each MOS. The terms add as a root sum of squares.
+The tempco term is the sigma of the slope from -40 to 125 C, which the box-method tempco of a
+sample follows, as the bow of the nominal curve is small. Run of 2026-12-26 (slow, 1.08 V, RSEL 1),
+on the 25:200 array with R1 still 3.4 units of five pairs:
+
+| Term | Devices | Accuracy at -40 C (%) | Tempco (ppm/C) |
+|---|---|---|---|
+| Q1 | 25 | 0.359 | 15.6 |
+| Amplifier (input pair offset) | 45 | 0.303 | 2.1 |
+| M1/M2 | 2 | 0.296 | 7.3 |
+| M3 | 1 | 0.187 | 4.7 |
+| MN6/MN7 (MR's copy) | 6 | 0.185 | 6.0 |
+| RS and its tap | 20 | 0.171 | 0.4 |
+| R2b | 35 | 0.163 | 3.6 |
+| R1 | 13 | 0.129 | 5.6 |
+| Q2 | 200 | 0.113 | 5.0 |
+| M5 | 1 | 0.063 | 1.8 |
+| R2a | 35 | 0.060 | 1.3 |
+| The rest (MR, MC5, cascodes, bias, start-up, switch) | 34 | 0.005 | 0.2 |
+| Total | 410 | 0.686 | 20.8 |
+
+The npn units are still the largest term, but no longer most of the total. The accuracy's
+remaining spread sits in three terms of about 0.3% each: Q1, the amplifier's offset and the
+M1/M2 pair. A sigma well under 0.7% would have to cut the last two as well. Halving the offset
+needs an input pair of four times the area (its gate capacitance and the amplifier's second pole
+grow with it), and halving the M1/M2 term needs mirror units of four times the area, which puts
+about 60 pF on PB and costs the loop's phase margin. The tempco's spread is mostly Q1 (15.6 of
+20.8 ppm/C). After it come M1/M2, MR's copy in MN6/MN7 (its drift over temperature) and R1, each
+5-7 ppm/C.
 
 ## Mirror and cascodes
 
@@ -113,42 +166,72 @@ resistance under 50 kOhm at 1.08 V.
 
 `layout/mg_core.py` draws the cell with the kit's PCells (SG13_dev) and straight metal. `make
 layout` writes `build/gds/mg_core.gds` and the picture below (it is generated, so it is
-committed with its script). Each row of devices has a channel of Metal3 tracks above and below
-it. Metal2 stubs drop from each device terminal to its net's track, and Metal4 lines join a
-net's tracks across channels. A Metal2 stub that crosses a tap strip of its own net is tied to
-it with a Via1.
+committed with its script). The script reads the npn13G2 and rhigh units from
+`spice/mg_core.spice` by their name prefixes (XQ1_, XQ2_, XR1_, XR2a_, XR2b_, XRS_), so the size
+of the npn array, the resistor groups and their series and parallel structure follow the
+schematic. It stops with a message when the netlist holds a unit it can't place. Each row of
+devices has a channel of Metal3 tracks above and below it. Metal2 stubs drop from each device
+terminal to its net's track, and Metal4 lines join a net's tracks across channels. A Metal2 stub
+that crosses a tap strip of its own net is tied to it with a Via1.
 
 ![mg_core layout](mg_core_layout.png)
 
-From the bottom up (the cell is 184.6 x 270.4 um):
+From the bottom up (the cell is 184.6 x 358.2 um):
 
 | Group | Placement |
 |---|---|
-| Q1, Q2 | 11 x 11 npn13G2 array at 8.5 um pitch. Q1 is the centre 3 x 3, Q2 the rest of the inner 9 x 9, and a ring of dummies with every terminal on VSS surrounds them. A ptap strip runs above each row of units. |
-| R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). The groups are dealt over both rows and then swapped until each group's centroid matches the array's. Each group's chain snakes along the first row and back along the second. |
-| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger device of L = 2 um and an ntap strip on its source net. The fingers are 4 um wide, and MC5's 5 um. MR and MC5 use one finger at the well's left end, and the other seven are dummies with every terminal on the well's net. To the right, the self-cascoded copy: the bottoms of MN6 and MN7 side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide). Each bottom and MSG is a two-finger device of L = 10 um whose middle diffusion is the node between its two series halves. All sit under one ptap strip. |
+| Q1, Q2 | 17 x 17 npn13G2 array at 8.5 um across and 12.54 um up. The inner 15 x 15 is made of 3 x 3 blocks, and Q1 is the centre unit of each block (25 units) and Q2 the other eight (200). With N1 units in Q1 (a square number, k²) the inner array is 3k x 3k. A ring of dummies with every terminal on VSS surrounds it. A ptap strip runs above each row of units, and every channel of the array is given the three tracks of the rows that hold Q1, so all rows have one pitch. |
+| R1, R2a, R2b, RS | Two rows of 56 rhigh slots at 3 um pitch, all of one orientation, with two dummies at each end (a third at the end of the row with 51 units). RS is dealt as two groups, the 5 units from VTOP down to the tap rs_4 and the 15 from the tap to VSS. The five groups are dealt over both rows and then swapped until each group's centroid, and its mean squared distance from the centre along the rows, match the whole array's. Each group's units snake along the first row and back along the second. |
+| MC5, MC1, MR, MC2 | Four n-wells side by side, each with an 8-finger device of L = 2 um and an ntap strip on its source net. The fingers are 4 um wide, and MC5's 5 um. MR and MC5 use the fourth finger, whose drain is the middle strip, so dummies sit on both sides of it. The fifth finger shares that drain and keeps its gate and source on the well's net, so the schematic lists it as a device of its own (XMRd, XMC5d). The other six fingers have every terminal on the well's net. To the right, the self-cascoded copy: the bottoms of MN6 and MN7 side by side between MN6C and MN7C (two 4/2 um fingers each), then MSG (thick oxide). Each bottom and MSG is a two-finger device of L = 10 um whose middle diffusion is the node between its two series halves. All sit under one ptap strip. |
 | RSEL switch | The three small pfets in one VDD well, the three small nfets beside it under a ptap strip. VREF is labelled on its track just above them. |
 | M1, M2, M3, M5 | Two rows of 26 fingers of 4/8.7 um and a dummy at each end, turned by 90 degrees at 5.5 um pitch, in one VDD well. The rows share the ntap strip between them, which takes every finger's source; drains and gates face the channel on the row's own side. The lower row is `- ABCCBAABCCBA CD ABCCBAABCCBA -` and the upper `- BACCABBACCAB DC BACCABBACCAB -` (A M1, B M2, C M3, D M5, - a dummy with every terminal on VDD), so M1, M2, M3 and M5 all have the array's centroid. |
 
-VA and VB have Metal4 lines side by side over the same length. Their extracted wiring
-differs (VA 66 fF, VB 34 fF) because VA also runs over the three rows of the npn array that hold
-Q1, while VB meets Q2 through R1. A substrate-tie ring surrounds the cell, and the VSS line is
-tied to it at both ends. Every port is labelled in the top cell, on Metal4 where the net has a
-Metal4 line and on Metal3 for RSEL, VREF and S.
+VA and VB have Metal4 lines side by side over the same length. Their extracted wiring differs
+(VA 176 fF, VB 58 fF, from `signoff extract` on 2026-12-26) because VA also runs along the five
+rows of the npn array that hold Q1, while VB meets Q2 through R1. A substrate-tie ring surrounds
+the cell, and the VSS line is tied to it at both ends. Every port is labelled in the top cell, on
+Metal4 where the net has a Metal4 line and on Metal3 for RSEL, VREF and S.
 
-The resistor centroids, as printed by the script (x from the rows' left edge, row 0 or 1):
+Q1 and Q2 share the array's centre, and their mean squared distances from it differ by 4%, so a
+gradient that grows with the square of the distance shifts both groups nearly alike. The script
+prints these figures in pitches of the array, counting columns and rows from 0 at the ring's
+lower left corner (the centre is column 8, row 8):
 
-| Group | x (um) | Row |
+| Group | Units | Column | Row | Mean squared distance (pitch²) |
+|---|---|---|---|---|
+| Q1 | 25 | 8.000 | 8.000 | 36.00 |
+| Q2 | 200 | 8.000 | 8.000 | 37.50 |
+
+A column pitch and a row pitch count alike in the last column, although a row pitch is wider.
+Both groups are symmetric in rows and columns, so half of each figure lies along each axis.
+
+The script prints the resistor groups' figures below, with x from the rows' left edge and the
+rows numbered 0 and 1. The centre of all resistor units is at x 81.76 um, row 0.495. The table
+gives each group's mean squared distance from it along the rows. Across the rows it is 0.250 or
+0.251 row² for every group, since every unit sits half a row from the line between the rows.
+
+| Group | Units | x (um) | Row | Mean squared distance along x (um²) |
+|---|---|---|---|---|
+| R1 | 13 | 81.69 | 0.538 | 1995.4 |
+| R2a | 35 | 81.77 | 0.486 | 2036.2 |
+| R2b | 35 | 81.77 | 0.486 | 1939.0 |
+| RS, VTOP to rs_4 | 5 | 81.60 | 0.600 | 1999.5 |
+| RS, rs_4 to VSS | 15 | 81.80 | 0.467 | 1990.2 |
+
+R1 (13 units) and the upper part of RS (5 units) can't split evenly over two rows, so their row
+centroids sit 0.04 and 0.1 of a row from the others.
+
+The mirror's centre is at x 76.56 um, row 0.500, and every mirror group has its centroid there.
+Their mean squared distances from it along the rows are printed as follows.
+
+| Group | Fingers | Mean squared distance along x (um²) |
 |---|---|---|
-| R1 | 81.69 | 0.538 |
-| R2a | 81.77 | 0.486 |
-| R2b | 81.77 | 0.486 |
-| RS | 81.75 | 0.500 |
+| M1 | 16 | 1883.1 |
+| M2 | 16 | 1883.1 |
+| M3 | 18 | 1567.1 |
+| M5 | 2 | 7.6 |
 
-R1 has 13 units, so its split over the two rows (7 and 6) can't put its row centroid closer
-than 0.04 of a row to the others.
-
-The script also prints two figures of its own layout. They are measurements, and signoff's DRC
+The script also prints figures of its own layout. They are measurements, and signoff's DRC
 judges the rules. From `make layout` on 2026-12-26:
 
 | Figure | Value |
@@ -179,7 +262,7 @@ on a clean clone, started 2026-12-26 17:08 UTC (commit 3de8f4a), verdict SIGNOFF
 | RSEL 1 | 12.43 | 50.23 | 51.90 |
 
 Magic's extraction writes the npn13G2 without `selft`, so the kit's self-heating network comes
-back in every extracted unit, the 40 dummies included, while the schematic sets `selft=0`. The
+back in every extracted unit, the 64 dummies included, while the schematic sets `selft=0`. The
 dummies carry no current, and there the thermal node stalls the solver. The whole reference on
 Magic's netlist failed the tempco bench at slow, 1.08 V, RSEL 1: at -35 C ngspice reported "The
 temperature limiting function received NaN", a singular matrix at dummy npn units and "Transient
@@ -188,7 +271,7 @@ the drawn core, 2026-12-25). An earlier run of the same bench on a slightly diff
 had converged, so convergence with self-heating can't be relied on. `make pex` therefore
 writes `build/extracted/mg_core_selft0.spice`, Magic's netlist with `selft=0` added to every
 npn13G2 line, and `signoff/mg_core.toml` names it with `extracted`. The same netlist leaves
-out the 40 dummy npn13G2, whose four terminals all sit on VSS: they carry nothing, and leaving
+out the 64 dummy npn13G2, whose four terminals all sit on VSS: they carry nothing, and leaving
 them out saves CI time. signoff checks that this netlist matches the schematic and holds at
 least half of Magic's capacitance.
 

@@ -351,3 +351,25 @@ while the transistor amplifier was being designed.
    nothing there. Fix: both decks name the sparse solver (`.option sparse`) after the header. The
    amp bench at tt, slow and fast and the model bench at tt, slow and fast, RSEL 0, then met every
    row.
+51. **With Q3 at three units and MB3 copying MB1 one to one, S held the start-up at fast, hot.**
+   The 25:200 array with Q3 as three units and MB1, MB3 two units each (schematics, R1 of 3.2
+   units): at fast, 125 C, 1.08 V, RSEL 1 the startup bench settled at 56.3 us and ended
+   degenerate, and the tempco bench's 60 us power-on op there ended while VREF was still rising
+   (0.781 V against 0.791 V at 1.32 V; 133 ppm/C). S rose to only 0.09 V by the end of the ramp
+   and 0.43 V at 40 us, against 0.33 V and 0.52 V at 10 and 15 us with the 9:72 core. Cause: before
+   the core conducts, BUP rests on the leakage that MB1 copies from Q3, and three units leak three
+   times as much, so MSC fought MSA for S. In regulation each unit now carries I/25, so the margin
+   between the two states of BUP shrinks with the array whatever Q3's size. Fix: MB3 at half of
+   MB1 (MB1 two units, MB3 one). The startup then settled in 26.6 us there, the start-up node stayed
+   within 6.9 mV with bias flowing (bias bench, fast, 1.32 V), and BUP's lowest point over
+   temperature at slow_mos is 0.3795 V.
+52. **The R1 fault left VREF in its band.** With R1 as three units and nine parallel pairs, one
+   pair left out moves R2/R1 from 7.91 to 7.85 and VREF by about 3 mV, inside the vref rows'
+   0.795-0.805 V. Fix: the fault is aimed at the tempco row, which it fails at fast (64.7 ppm/C at
+   1.08 V and 64.5 ppm/C at 1.32 V, RSEL 1, schematics, against 52.4 and 52.1 without it).
+53. **KLU stopped the PSRR and loop benches on the schematics.** `make corners` at slow_mos and
+   fast_mos, 2026-12-26 (working tree on commit 2241764): every point of the psrr and loop
+   benches failed, as the op from the power-on nodesets ended in "doAnalyses: out of memory"
+   with KLU, on a machine with 21 GB free; with the sparse solver the same deck ran. On the
+   extracted core in CI the same benches had passed with KLU. Fix: that deck names the sparse
+   solver after the header, and only the power-on transient before it uses KLU.

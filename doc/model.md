@@ -35,7 +35,7 @@ corner's models and supply, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, an
 term from a block deck, every temperature from -40 to 125 C in 5 C steps in an ngspice run of
 its own (`doc/failures.md`, entry 28):
 
-1. Groups: Q1 (9 units), Q2 (72 units), R1, R2a and R2b, with `mg_bias` attached at VA for Q3.
+1. Groups: Q1 (25 units), Q2 (200 units), R1, R2a and R2b, with `mg_bias` attached at VA for Q3.
    One swept current feeds both branches, and the loop's solution is the current at which
    VB = VA. It gives VBE1, ΔVBE and the branch current I.
 2. Mirror: M1, M2, M3, M5, the cascodes with their bias and the RS string, with VA and VB held
