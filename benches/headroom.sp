@@ -6,7 +6,7 @@ X1 vdd 0 rsel vref pb pb meegap_open
 Cl vref 0 10p
 .control
 * device probes name schematic devices, so this bench runs on the schematic alone
-optran 0 0 0 1u 60u 0
+optran 0 0 0 500n 60u 0
 op
 let vdd_pb_v = v(vdd) - v(pb)
 let vsd_m3_v = v(vdd) - v(x1.xcore.vtop)

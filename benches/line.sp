@@ -8,7 +8,7 @@ ERS rsel 0 vdd 0 {rsel}
 .control
 set filetype=binary
 save v(vref) v(pb) v(vdd) v(x1.xcore.vtop) v(x1.xcore.d1) v(x1.xcore.d2) v(x1.va)
-optran 0 0 0 1u 60u 0
+optran 0 0 0 500n 60u 0
 setplot new
 set store = $curplot
 let supply = vector(13)*0.02 + 1.08

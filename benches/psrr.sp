@@ -10,7 +10,7 @@ Cl vref 0 10p
 set filetype=binary
 * A failed op ends the run here, since every analysis after it would repeat the whole fallback.
 set strict_errorhandling
-optran 0 0 0 1u 60u 0
+optran 0 0 0 500n 60u 0
 op
 let vtop = v(x1.xcore.vtop)
 let d1 = v(x1.xcore.d1)

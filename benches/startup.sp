@@ -18,7 +18,7 @@ Vpauset pauset 0 {pause_us}
 set filetype=binary
 
 * regulating point: a power-on transient with no Newton start
-optran 0 0 0 1u 60u 0
+optran 0 0 0 500n 60u 0
 op
 let va = v(x1.va)
 let vb = v(x1.vb)

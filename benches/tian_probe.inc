@@ -9,7 +9,7 @@ set filetype=binary
 * A failed op ends the run here, since every analysis after it would repeat the whole fallback.
 set strict_errorhandling
 save v(vref) v(pb) v(vdd) i(vtian)
-optran 0 0 0 1u 60u 0
+optran 0 0 0 500n 60u 0
 op
 write loop_op.raw v(vref) v(pb) v(vdd)
 ac dec 50 0.1 1g

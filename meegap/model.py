@@ -29,7 +29,7 @@ BOLTZMANN_Q = 1.380649e-23 / 1.602176634e-19     # k/q, V/K
 
 I_SWEEP = (0.25e-6, 12e-6, 0.025e-6)   # the branch current, every corner
 VSG_SWEEP = (0.20, 0.80, 0.002)     # mirror gate drive
-POWER_ON = "optran 0 0 0 1u 60u 0"
+POWER_ON = "optran 0 0 0 500n 60u 0"
 POWER_ON_RETRIES = (POWER_ON, "optran 0 0 0 100n 60u 0", "optran 0 0 0 50n 60u 0", "optran 0 0 0 1u 200u 0")
 SETTLED_V = 0.02                    # the amplifier's output against the loop's PB
 RON_OHM = 20e3                      # transmission gate, for the output resistance only

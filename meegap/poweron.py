@@ -11,7 +11,7 @@ from .measure import Unjudgeable, nominal_vref
 from .raw import RawError, canonical, read_one
 
 ROOT = Path(__file__).resolve().parents[1]
-POWER_ON = "optran 0 0 0 1u 60u 0"        # 60 us from 0 V, no Newton start, as the decks have it
+POWER_ON = "optran 0 0 0 500n 60u 0"        # 60 us from 0 V, no Newton start, as the decks have it
 # Newton from the .nodeset, then gmin and source stepping, else a transient op of coarse steps.
 # Straight after a failed Newton the transient op starts from Newton's last iterate and can wander
 # for a quarter of an hour; the stepping leaves it a start from which it settles in seconds. Where

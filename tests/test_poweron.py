@@ -37,7 +37,7 @@ def test_known_psrr_from_the_power_on_state(tmp_path):
     second = (tmp_path / "run" / "psrr_run.sp").read_text()
     assert ".nodeset v(vref)=" in second
     assert "\noptran 1 1 1 30u 5m 0\n" in second and "100n 60u" not in second
-    assert "optran 0 0 0 1u 60u 0" in (tmp_path / "run" / "psrr_start.sp").read_text()
+    assert "optran 0 0 0 500n 60u 0" in (tmp_path / "run" / "psrr_start.sp").read_text()
 
 
 def test_a_failed_simulation_exits_nonzero(tmp_path):

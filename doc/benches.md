@@ -12,12 +12,14 @@ post exit 1 with a one-line reason, so the row fails instead of passing on a sta
 The reference has more than one DC solution, and Newton's method from ngspice's own guess can
 fail or land on the wrong one. A failed operating point then silently turns into a transient
 one. We therefore take every operating point from a 60 us power-on transient with no Newton
-start (`optran 0 0 0 1u 60u 0`), which lands on the state the part powers up into. VREF after
+start (`optran 0 0 0 500n 60u 0`), which lands on the state the part powers up into. VREF after
 60 us differs from VREF after 100 us by at most 4.7 uV (fast, -40 C, 1.32 V), and after 100 us
 it is the same as after 1 ms (`doc/failures.md`, entries 11 and 48); the bias bench keeps
-200 us. The transient takes steps of 1 us, and ngspice cuts them where the start is steep. Against
-100 ns steps VREF moved by at most 0.91 uV and a tempco run took 40% less time
-(`doc/failures.md`, entry 49). Every configuration names KLU as the linear solver.
+200 us. The transient takes steps of 500 ns, and ngspice cuts them where the start is steep. Against
+100 ns steps VREF moved by at most 0.91 uV (1 us steps) and a tempco run took a third less time;
+1 us steps stopped at one point of the 25:200 core (`doc/failures.md`, entries 49 and 54). Every
+configuration names KLU as the linear solver, but the decks where KLU failed name the sparse
+solver after the header.
 
 Two sweeps are written as loops for this reason. `tempco` runs one power-on op a temperature
 (`option temp` in a `foreach`), because a `dc temp` sweep in this ngspice, without HSPICE

@@ -270,62 +270,51 @@ fast) and the longest time above 1.1 x nominal after a pause 16.8 us (slow).
 ## Mismatch
 
 `make mc SEED=N` runs the accuracy row's 40 mismatch samples at the slow corner, -40 C, at 1.08 V
-and at 1.0 V (the stretch row's supply), and the power-up of 40 samples at slow_mos, -40 C, at
-the same two supplies (`char/mc.toml`), all on the extracted core and in both ranges. It then
-runs the tempco and line benches on 40 samples of the tt models with mismatch at 1.08 V, both
-ranges, on the schematics. `python3 -m meegap.mc` reads every sample's figures from the run
-folders and prints two tables. The error is each sample's VREF against the typical VREF (tt, no
-mismatch, 27 C, 1.2 V). A sample regulates when it settles within 1% by 50 us after the 10 us
-ramp and ends with VREF within 10% of nominal, |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more
-and S at most 50 mV (`doc/benches.md`).
+and at 1.0 V (the stretch row's supply), the power-up of 40 samples at slow_mos, -40 C, at the
+same two supplies, and the tempco and line benches on 40 samples of the tt models with mismatch at
+1.08 V (`char/mc.toml`), all on the extracted core and in both ranges. `python3 -m meegap.mc`
+reads every sample's figures from the run folders, prints two tables and writes them to
+`doc/mc_seedN.csv`, which the datasheet reads. The error is each sample's VREF against the
+typical VREF (tt, no mismatch, 27 C, 1.2 V). A sample regulates when it settles within 1% by 50
+us after the 10 us ramp and ends with VREF within 10% of nominal, |VB - VA| under 3 mV, VDD -
+VTOP of 0.1 V or more and S at most 50 mV (`doc/benches.md`).
 
-Runs: `make mc SEED=1`, 2026-12-26 14:27-15:04 UTC, and `make mc SEED=2`, 15:04-15:41 UTC, both
-on commit 07b275c (the circuit of commit 22d9fdd). make ended with exit status 2 with SEED=1, as
-the mc_tempco row was missed, and 0 with SEED=2.
-
-Every one of the 640 power-ups regulated, and the longest settled 25.4 us after the ramp (slow_mos,
-1.0 V, RSEL 0, SEED=1), within the goal of 35 us:
-
-| Power-up | SEED=1: regulate | longest settling (us) | SEED=2: regulate | longest settling (us) |
-|---|---|---|---|---|
-| slow, 1.08 V, RSEL 0 / 1 | 40 / 40 | 14.2 / 15.0 | 40 / 40 | 13.6 / 14.8 |
-| slow, 1.0 V, RSEL 0 / 1 | 40 / 40 | 17.0 / 16.8 | 40 / 40 | 16.6 / 16.6 |
-| slow_mos, 1.08 V, RSEL 0 / 1 | 40 / 40 | 22.3 / 23.8 | 40 / 40 | 21.5 / 23.7 |
-| slow_mos, 1.0 V, RSEL 0 / 1 | 40 / 40 | 25.4 / 25.3 | 40 / 40 | 24.8 / 25.2 |
-
-Every accuracy sample stayed within 4% of typical, and line regulation was met by every sample.
-The per-sample tempco missed the specification's 60 ppm/C in 5 of 40 samples in each range with
-SEED=1 and in none with SEED=2:
+Runs on the 25:200 core (commit 2241764 with the working tree that became commit 0ac4566, the
+same circuit and layout): `make mc SEED=1`, 2026-12-26 19:59-21:24 UTC. The run shared the
+machine with other work, and its last step stopped on the typical run's folder, which this
+`meegap.mc` no longer takes for a sample; the same tables then came from `python3 -m meegap.mc`
+on its run folders, which also wrote `doc/mc_seed1.csv`.
 
 | Figure | Conditions | SEED | Mean | Sigma | Least | Greatest | Limit | Outside |
 |---|---|---|---|---|---|---|---|---|
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 1 | 1.40 | 0.88 | -0.18 | 3.34 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 1 | 1.39 | 0.87 | -0.07 | 3.40 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 1 | 1.40 | 0.88 | -0.17 | 3.34 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 1 | 1.40 | 0.87 | -0.05 | 3.41 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 2 | 1.31 | 0.91 | -0.57 | 3.62 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 2 | 1.30 | 0.91 | -0.54 | 3.71 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 2 | 1.32 | 0.91 | -0.57 | 3.64 | within 4% | 0 |
-| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 2 | 1.31 | 0.91 | -0.54 | 3.73 | within 4% | 0 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 1 | 31.3 | 22.3 | 5.4 | 94.6 | at most 60 | 5 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 1 | 31.2 | 22.4 | 5.2 | 94.9 | at most 60 | 5 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 2 | 22.9 | 14.3 | 4.8 | 55.6 | at most 60 | 0 |
-| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 2 | 22.9 | 14.4 | 4.8 | 55.8 | at most 60 | 0 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 1 | 0.018 | 0.012 | 0.000 | 0.046 | at most 1 | 0 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 1 | 0.018 | 0.012 | 0.000 | 0.045 | at most 1 | 0 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 2 | 0.020 | 0.013 | 0.001 | 0.049 | at most 1 | 0 |
-| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 2 | 0.020 | 0.013 | 0.001 | 0.049 | at most 1 | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 1 | 1.34 | 0.70 | 0.00 | 3.05 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 1 | 1.37 | 0.68 | -0.03 | 3.07 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 1 | 1.35 | 0.70 | 0.01 | 3.06 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 1 | 1.37 | 0.68 | -0.03 | 3.07 | within 4% | 0 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 1 | 23.6 | 12.8 | 11.4 | 58.8 | at most 60 | 0 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 1 | 23.5 | 12.9 | 11.2 | 58.8 | at most 60 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 1 | 0.022 | 0.013 | 0.004 | 0.052 | at most 1 | 0 |
+| Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 1 | 0.022 | 0.013 | 0.004 | 0.052 | at most 1 | 0 |
 
-The two seeds draw different samples, and a sigma of 40 samples is itself uncertain by about
-11%, so the two tempco spreads (22.4 and 14.4 ppm/C) straddle the 19.7 ppm/C of the run on the
-circuit before the wider mirror (`make mc SEED=1`, 2026-12-25: 3 of 40 over 60 ppm/C, worst
-87.9). The spread comes from a PTAT error term: each npn13G2 instance draws its own IS mismatch of
-10%, so with Q1 at 9 units and Q2 at 72 the spread of ΔVBE is about 0.9 mV at 27 C, about 22
-ppm/C as a slope; MR's copy adds about 5 ppm/C (review S5). The accuracy's mean of +1.3 to +1.4%
-is the slow corner's own shift, and its worst sample (+3.73%) leaves 0.27% of margin. The
-specification's tempco row is judged without mismatch and is met; over these samples with SEED=1
-it is not, which needs more npn units in the core, since the specification asks for an untrimmed
-part.
+Every one of the 320 power-ups regulated with SEED=1, and the longest settled 22.0 us after the
+ramp (slow_mos, 1.0 V, RSEL 1), within the goal of 35 us:
+
+| Power-up | SEED=1: regulate | longest settling (us) |
+|---|---|---|
+| slow, 1.08 V, RSEL 0 / 1 | 40 / 40 | 12.1 / 13.7 |
+| slow, 1.0 V, RSEL 0 / 1 | 40 / 40 | 12.6 / 14.8 |
+| slow_mos, 1.08 V, RSEL 0 / 1 | 40 / 40 | 19.1 / 21.7 |
+| slow_mos, 1.0 V, RSEL 0 / 1 | 40 / 40 | 19.9 / 22.0 |
+
+Against the 9:72 core (commit 07b275c, the same seed, other draws since the netlist changed) the
+tempco's sigma fell from 22.4 to 12.9 ppm/C and its worst sample from 94.9 to 58.8 ppm/C, and no
+sample exceeds 60 ppm/C where five did. The accuracy's sigma fell from 0.88 to 0.68-0.70%, within
+the goal of 0.80%, and its worst sample from 3.41% to 3.07%, within the goal of 3.5%. The sigma
+agrees with the budget's 0.69% (`doc/core.md`). The tempco's sigma is below the budget's 20.8
+ppm/C because the box method folds the slope: a sample's tempco is about |slope| plus the bow of
+the nominal curve, and for a normal slope of sigma 20.8 that gives a sigma near 12.5 and a mean
+near 17 plus the bow. The mean accuracy error of +1.3 to +1.4% is the slow corner's own shift,
+which no array changes.
 
 ## Planted start-up fault
 

@@ -68,6 +68,11 @@ on the 25:200 array with R1 still 3.4 units of five pairs:
 | The rest (MR, MC5, cascodes, bias, start-up, switch) | 34 | 0.005 | 0.2 |
 | Total | 410 | 0.686 | 20.8 |
 
+Q1's term is larger than VT · 0.1 · √(1/25) times RS/R1, because Q1's own VBE reaches VREF
+through RS/R2 as well. The run takes about two hours on two cores. Note that the kit's rhigh draws
+are `gauss(1, 1)`, whose mean is one in ngspice, so in every mismatch sample all units sit about
+0.68% high together. The ratios, and so VREF, hardly move.
+
 The npn units are still the largest term, but no longer most of the total. The accuracy's
 remaining spread sits in three terms of about 0.3% each: Q1, the amplifier's offset and the
 M1/M2 pair. A sigma well under 0.7% would have to cut the last two as well. Halving the offset

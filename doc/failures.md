@@ -373,3 +373,10 @@ while the transistor amplifier was being designed.
    with KLU, on a machine with 21 GB free; with the sparse solver the same deck ran. On the
    extracted core in CI the same benches had passed with KLU. Fix: that deck names the sparse
    solver after the header, and only the power-on transient before it uses KLU.
+54. **The power-on transient stopped at fast, -40 C, 1.32 V, RSEL 1 on the 25:200 core.**
+   `.ci/run` on a clean clone, 2026-12-26 21:24 UTC, commit 0ac4566: with KLU and 1 us steps the
+   first power-on op of the tempco, line, psrr and startup benches at that point stopped on
+   "timestep too small" after singular-matrix warnings at an rhigh unit's internal node, so the
+   rows there had no value and signoff ended FAIL. The same tempco deck ran all 34 ops with the
+   sparse solver at 1 us (209 s), with KLU at 500 ns (166 s) and at 100 ns (258 s), the four runs
+   side by side. Fix: the power-on transient at 500 ns steps, with KLU.
