@@ -28,7 +28,7 @@ Blocks, one a file: `spice/mg_core.spice` (core, mirror with its cascodes, strin
 `spice/mg_amp.spice`, `spice/mg_bias.spice`, `spice/mg_start.spice`, and `spice/meegap.spice`
 (`meegap_open`, with the loop opened between the amplifier's output PBA and the mirror gates PB,
 and `meegap`, which closes it, with the wire loads of the route from the amplifier to the core).
-The core is drawn (`layout/mg_core.py`, 185 x 358 um, its npn array 17 x 17 units with Q1's
+The core is drawn (`layout/mg_core.py`, 185 x 359 um, its npn array 17 x 17 units with Q1's
 25 spread one to each 3 x 3 block); the amplifier, bias and start-up are schematics. The start-up node S also drives MSG in the core, which pulls the cascodes' gate VGC
 down while the start-up kicks PB, and MSF in the amplifier, which readies its folded branches
 for the bias to come. MC5 is 1.25 times as wide as MR, so a mirror in triode pulls VGC down
@@ -118,16 +118,17 @@ whose runs are in `doc/characterisation.md`):
 
 The mirror is sized between two bounds: its headroom at 1.08 V and 125 C, and PB's distance
 from VDD at 1.32 V and 125 C, where the amplifier must keep 60 dB. The bounds do not overlap,
-so the headroom is 74.4 mV at slow, 125 C, short of the 80 mV aimed for (PSRR there is still
-61 dB or more). MC5's extra width, which gives the reference one regulating state, costs PSRR
-hot at 1.08 V: the worst of the five corners fell from 60.75 to 54.88 dB (fast_mos), 9.9 dB
-above the limit (`doc/core.md`). The tempco is at most 52.4 ppm/C at the five corners, against a
-goal of 48; what is left is the spread of VBE over the passive and npn corners, as the runs with
-swapped corners show. Both are listed in `signoff/pending` with their attempts. Over mismatch the
-tempco exceeded 60 ppm/C in 5 of 40 samples in each range with SEED=1 and in none with SEED=2:
-the npn13G2 draws 10% IS mismatch for each instance, which tilts ΔVBE. That is listed too. Cold,
-in the 0.8 V range, VREF rises towards the supply at power-up for about 7 us, while the start-up
-holds PB low until the bias flows. No row of the specification bounds it.
+so the headroom is 78.3 mV at slow, 125 C, short of the 80 mV aimed for. MC5's extra width, which
+gives the reference one regulating state, costs PSRR hot at 1.08 V (`doc/core.md`). The tempco is
+at most 53.1 ppm/C at the five corners on the schematics, against a goal of 48; what is left is
+the spread of VBE over the passive and npn corners, as the runs with swapped corners show. Both
+are listed in `signoff/pending` with their attempts. The npn13G2 draws 10% of IS mismatch for
+each instance, so the core's Q1 and Q2 are 25 and 200 units, spread over a 15 x 15 array: over
+40 mismatch samples on the extracted core the tempco's worst is 58.8 ppm/C (SEED=1), none over
+60, and the accuracy's sigma is 0.68-0.70%. The mismatch budget in `doc/core.md` names the
+terms that are left. Cold, in the 0.8 V range, VREF rises towards the supply at power-up for
+about 7 us, while the start-up holds PB low until the bias flows. No row of the specification
+bounds it.
 
 VREF against temperature and against supply at each corner, drawn by `make plots`
 (`meegap/plots.py`) from run A:

@@ -36,7 +36,7 @@ are in `doc/characterisation.md`), and the sum VBE1 + (R2/R1) ΔVBE, and with it
 within 0.5% of the old value.
 
 The array costs area and simulation time. It is drawn as 17 x 17 units with its dummy ring, and
-the cell grows from 184.6 x 270.4 um to 184.6 x 358.2 um (66300 um², 33% more). Each unit brings
+the cell grows from 184.6 x 270.4 um to 184.6 x 359.1 um (66300 um², 33% more). Each unit brings
 about eight internal nodes to the netlist, so a run on the extracted core takes about 1.65 times
 as long as with 81 units. 36:288 would have halved the npn term again but doubled the run time
 and put CI over its 30 minutes.
@@ -181,7 +181,7 @@ that crosses a tap strip of its own net is tied to it with a Via1.
 
 ![mg_core layout](mg_core_layout.png)
 
-From the bottom up (the cell is 184.6 x 358.2 um):
+From the bottom up (the cell is 184.6 x 359.1 um):
 
 | Group | Placement |
 |---|---|
@@ -211,20 +211,21 @@ A column pitch and a row pitch count alike in the last column, although a row pi
 Both groups are symmetric in rows and columns, so half of each figure lies along each axis.
 
 The script prints the resistor groups' figures below, with x from the rows' left edge and the
-rows numbered 0 and 1. The centre of all resistor units is at x 81.76 um, row 0.495. The table
-gives each group's mean squared distance from it along the rows. Across the rows it is 0.250 or
-0.251 row² for every group, since every unit sits half a row from the line between the rows.
+rows numbered 0 and 1 (`make layout` inside `.ci/run`, 2026-12-26 21:50 UTC, commit 5aaffe7).
+The centre of all resistor units is at x 75.76 um, row 0.495. The table gives each group's mean
+squared distance from it along the rows. Across the rows it is 0.250 or 0.251 row² for every
+group, since every unit sits half a row from the line between the rows.
 
 | Group | Units | x (um) | Row | Mean squared distance along x (um²) |
 |---|---|---|---|---|
-| R1 | 13 | 81.69 | 0.538 | 1995.4 |
-| R2a | 35 | 81.77 | 0.486 | 2036.2 |
-| R2b | 35 | 81.77 | 0.486 | 1939.0 |
-| RS, VTOP to rs_4 | 5 | 81.60 | 0.600 | 1999.5 |
-| RS, rs_4 to VSS | 15 | 81.80 | 0.467 | 1990.2 |
+| R1 | 21 | 75.71 | 0.476 | 1695.3 |
+| R2a | 27 | 75.78 | 0.481 | 1748.4 |
+| R2b | 27 | 75.78 | 0.481 | 1636.4 |
+| RS, VTOP to rs_4 | 5 | 75.60 | 0.600 | 1668.3 |
+| RS, rs_4 to VSS | 15 | 75.80 | 0.533 | 1697.4 |
 
-R1 (13 units) and the upper part of RS (5 units) can't split evenly over two rows, so their row
-centroids sit 0.04 and 0.1 of a row from the others.
+R1, R2a, R2b and the two parts of RS have odd unit counts, which can't split evenly over two
+rows, so their row centroids sit 0.02 to 0.1 of a row from the centre.
 
 The mirror's centre is at x 76.56 um, row 0.500, and every mirror group has its centroid there.
 Their mean squared distances from it along the rows are printed as follows.
@@ -252,19 +253,19 @@ judges the rules. From `make layout` on 2026-12-26:
 `signoff/mg_core.toml` runs DRC, LVS, C-only extraction and one row, `core_tc`: the tempco
 bench (`benches/tempco.sp`) at 1.2 V in both ranges, on the extracted core with the schematics
 of mg_amp, mg_bias and mg_start. Results of `signoff run signoff/mg_core.toml` inside `.ci/run`
-on a clean clone, started 2026-12-26 17:08 UTC (commit 3de8f4a), verdict SIGNOFF PASS:
+on a clean clone, started 2026-12-26 21:50 UTC (commit 5aaffe7), verdict SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | DRC | clean in the kit's main, maximal and extra decks |
-| LVS | the circuits match uniquely: 40 devices and 25 nets once netgen has merged parallel devices and series resistors, 8 ports |
-| Extraction | 1741 fF and 112 resistors of wiring |
-| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS: 26 nets in the layout against 25, the open emitter on a net of its own |
+| LVS | 344 devices and 8 ports match |
+| Extraction | 2219 fF and 104 resistors of wiring |
+| Layout fault (`tests/faults/q2_emitter_open.patch`) | caught by LVS |
 
 | core_tc (limit 60 ppm/C) | tt | slow | fast |
 |---|---|---|---|
-| RSEL 0 | 12.39 | 50.39 | 51.64 |
-| RSEL 1 | 12.43 | 50.23 | 51.90 |
+| RSEL 0 | 15.25 | 53.03 | 51.91 |
+| RSEL 1 | 15.27 | 52.88 | 52.05 |
 
 Magic's extraction writes the npn13G2 without `selft`, so the kit's self-heating network comes
 back in every extracted unit, the 64 dummies included, while the schematic sets `selft=0`. The
