@@ -46,32 +46,32 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone started 2026-12-26 17:08 UTC (commit 3de8f4a). Each run's
+inside `.ci/run` on a clean clone started 2026-12-26 21:50 UTC (commit 5aaffe7). Each run's
 `spec/table.md` holds every value. The full table, with the curves and what was and wasn't run,
 is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 
 | Row | Limit | Unit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A |
-| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 12.73 | 50.66 | 52.29 | extracted core | A |
+| Tempco, box method, -40 to 125 C | ≤ 60 | ppm/C | 15.52 | 53.27 | 52.26 | extracted core | A |
+| Tempco, box method, -40 to 125 C (stretch) | ≤ 30 | ppm/C | 15.52 | 53.27 | 52.26 | extracted core | A |
 | Accuracy: share of 40 samples within 4% of typical, 1.08 V, slow, -40 C | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
 | Accuracy at 1.0 V, slow, -40 C (stretch) | ≥ 0.95 | share of samples | — | 1 | — | extracted core | A |
-| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.6017 | — | — | extracted core | A |
-| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.8022 | — | — | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.6011 | 0.6096 | 0.5915 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.6024 | 0.6146 | 0.5967 | extracted core | A |
-| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.8015 | 0.8128 | 0.7887 | extracted core | A |
-| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.8032 | 0.8195 | 0.7956 | extracted core | A |
-| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.05102 | 0.03046 | 0.05086 | extracted core | A |
-| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 59.48 | 61.14 | 59.16 | extracted core | A |
-| Supply current, settled after power-up | ≤ 30 | uA | 12.69 | — | — | extracted core | A |
-| Phase margin of the whole reference loop | ≥ 50 | deg | 63.3 | 64.66 | 61.98 | extracted core | A |
-| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 15.59 | 13.39 | 25.56 | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 0 | 0.595 .. 0.605 | V | 0.5986 | — | — | extracted core | A |
+| VREF at tt, 27 C, 1.2 V, RSEL = 1 | 0.795 .. 0.805 | V | 0.7982 | — | — | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 0 (0.600 V less 4%) | ≥ 0.576 | V | 0.5979 | 0.6067 | 0.5887 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 0 (0.600 V plus 4%) | ≤ 0.624 | V | 0.5995 | 0.6119 | 0.5938 | extracted core | A |
+| Lowest VREF over -40 to 125 C, RSEL = 1 (0.800 V less 4%) | ≥ 0.768 | V | 0.7973 | 0.8089 | 0.7849 | extracted core | A |
+| Highest VREF over -40 to 125 C, RSEL = 1 (0.800 V plus 4%) | ≤ 0.832 | V | 0.7993 | 0.8159 | 0.7918 | extracted core | A |
+| Line regulation, 1.08 to 1.32 V | ≤ 1 | %/V | 0.04971 | 0.03049 | 0.04334 | extracted core | A |
+| PSRR at 1 kHz, 10 pF load | ≥ 45 | dB | 59.89 | 61.77 | 59.84 | extracted core | A |
+| Supply current, settled after power-up | ≤ 30 | uA | 12.85 | — | — | extracted core | A |
+| Phase margin of the whole reference loop | ≥ 50 | deg | 63.21 | 64.62 | 61.87 | extracted core | A |
+| Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 14.81 | 12.95 | 26.76 | extracted core | A |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A |
-| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.2962 | 0.3304 | 0.3978 | model against extracted core | A |
-| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 2.571 | 1.815 | 3.428 | schematic (bias generator alone) | A |
-| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005383 | 0.002426 | 0.01274 | extracted core | A |
-| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 0.7952 | 0.5925 | 1.024 | extracted core | A |
+| Model against transistors, Vref over temperature | ≤ 2 | mV | 0.8096 | 0.6805 | 0.8236 | model against extracted core | A |
+| Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 5.051 | 3.444 | 6.945 | schematic (bias generator alone) | A |
+| Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005427 | 0.00244 | 0.01289 | extracted core | A |
+| Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 1.224 | 0.8962 | 1.595 | extracted core | A |
 | Amplifier DC gain, OUT at a core mirror unit's gate (where the loop holds PB) | ≥ 60 | dB | 65.64 | 67.3 | 62 | schematic (amplifier alone) | A |
 | Amplifier DC gain, OUT at VDD - 0.295 V (PB's highest point, fast and hot) | ≥ 60 | dB | 60.71 | 60.97 | 60.19 | schematic (amplifier alone) | A |
 | Amplifier Gm over CM 0.05-0.8 V against CM 0.6 V (review F3) | ≤ 30 | % | 11.2 | 10.84 | 11.41 | schematic (amplifier alone) | A |
@@ -81,15 +81,15 @@ is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 | Every mismatch sample regulates after power-up, 1.08 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A |
 | Every mismatch sample regulates after power-up, 1.0 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A |
 | Forced start from the cascode-held state, MR 4 mV strong: regulates | ≥ 1 | count | 1 | 1 | 1 | extracted core | A |
-| Forced start from the cascode-held state, MR 4 mV strong: settling within 1% | ≤ 50 | us | 22.27 | 23.93 | 25.31 | extracted core | A |
-| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 12.43 | 50.39 | 51.9 | extracted core | B |
+| Forced start from the cascode-held state, MR 4 mV strong: settling within 1% | ≤ 50 | us | 22.09 | 23.42 | 25.09 | extracted core | A |
+| Tempco, box method, -40 to 125 C, whole reference on the extracted core | ≤ 60 | ppm/C | 15.27 | 53.03 | 52.05 | extracted core | B |
 
 Every binding row is met, on the extracted core, and so is the stretch accuracy row at 1.0 V.
 Every one of the 160 mismatch power-ups of the accuracy rows regulates (at 1.08 and 1.0 V), and
 the forced start from the state in which the cascodes hold the current, with MR's threshold
 4 mV nearer zero, regulates within 26 us at every corner; the circuit before, with MC5 as wide
 as MR, stayed in that state at all three (`doc/characterisation.md`). The Verilog-A model
-(`model/meegap.va`, `doc/model.md`) agrees with the transistors within 0.40 mV at every corner.
+(`model/meegap.va`, `doc/model.md`) agrees with the transistors within 0.83 mV at every corner.
 The stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
 schematic", because three blocks are not drawn. PSRR and phase margin come from Newton's
 operating point, from gmin or source stepping, or else from a settled transient operating point,
@@ -97,8 +97,8 @@ whose largest step is printed as `op_step_us` (`doc/benches.md`). The planted fa
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-66 deg at 35 of 36 points, no value at the 36th; a listed miss |
-| MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` |
+| Compensation capacitor ten times too small | `tests/faults/cc_tenth.patch` | not caught: phase margin still 58-65 deg at all 36 points; a listed miss |
+| MSC's gate on VSS, so the start-up never lets go | `tests/faults/msc_gate_vss.patch` | row `degenerate` at 23 of 24 points; the 24th stopped on 'timestep too small', so signoff counts no catch; a listed miss |
 | One Q2 unit's emitter left unconnected in the layout | `tests/faults/q2_emitter_open.patch` | LVS of `signoff/mg_core.toml` |
 | One of R1's nine parallel branches left out, schematic and layout alike | `tests/faults/r1_branch_open.patch` | row `tempco` |
 | MC5 drawn as wide as MR, schematic and layout alike | `tests/faults/mc5_as_mr.patch` | row `cascode_state` |
@@ -108,13 +108,12 @@ whose runs are in `doc/characterisation.md`):
 
 | Figure | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|
-| Peak VREF at power-up, 10 us ramp (0.8 V range) | 1.277 V | 1.280 V | 1.207 V | extracted core | A |
-| Time above 1.1 × nominal after the ramp starts (0.8 V range) | 7.17 us | 7.29 us | 5.77 us | extracted core | A |
-| Least VSD - VDsat of M1-M3 at 1.08 V | 105.0 mV | 74.4 mV | 126.2 mV | schematic | `make corners`, 2026-12-26, commit 22d9fdd |
-| Worst PSRR at the crossings slow_mos and fast_mos | | 61.10 dB (slow_mos) | 54.88 dB (fast_mos) | schematic | `make corners`, 2026-12-26, commit 22d9fdd |
-| Accuracy, 40 samples at 1.08 V, -40 C: mean, sigma, worst error (RSEL 0 / 1) | | +1.11 / +1.13%, 0.79 / 0.79%, +2.75 / +2.72% | | extracted core | A |
-| Power-ups of 40 samples at slow_mos, -40 C, 1.08 and 1.0 V, both ranges: regulating, longest settling | | 160 of 160, 25.4 us (SEED=1); 160 of 160, 25.2 us (SEED=2) | | extracted core | `make mc`, 2026-12-26 |
-| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst (SEED=1; SEED=2) | 31.2, 22.4, 94.9; 22.9, 14.4, 55.8 ppm/C | | | schematic | `make mc`, 2026-12-26 |
+| Peak VREF at power-up, 10 us ramp (0.8 V range) | 1.267 V | 1.273 V | 1.142 V | extracted core | A |
+| Time above 1.1 × nominal after the ramp starts (0.8 V range) | 6.10 us | 6.90 us | 4.51 us | extracted core | A |
+| Least VSD - VDsat of M1-M3 at 1.08 V | 108.4 mV | 78.3 mV | 129.1 mV | schematic | `signoff sim char/corners.toml headroom`, 2026-12-26, on commit 2241764 |
+| Accuracy, 40 samples at 1.08 V, -40 C: mean, sigma, worst error (RSEL 0 / 1) | | +1.42 / +1.40%, 0.78 / 0.79%, +2.85 / +2.96% | | extracted core | A |
+| Power-ups of 40 samples at slow_mos, -40 C, 1.08 and 1.0 V, both ranges: regulating, longest settling | | 160 of 160, 22.0 us (SEED=1); 160 of 160, 22.1 us (SEED=2) | | extracted core | `make mc`, 2026-12-26 |
+| Tempco of 40 samples at tt, 1.08 V: mean, sigma, worst (SEED=1; SEED=2, 79 of 80 runs) | 23.5, 12.9, 58.8; 26.5, 12.4, 57.8 ppm/C | | | extracted core | `make mc`, 2026-12-26 |
 
 The mirror is sized between two bounds: its headroom at 1.08 V and 125 C, and PB's distance
 from VDD at 1.32 V and 125 C, where the amplifier must keep 60 dB. The bounds do not overlap,
@@ -124,8 +123,8 @@ at most 53.1 ppm/C at the five corners on the schematics, against a goal of 48; 
 the spread of VBE over the passive and npn corners, as the runs with swapped corners show. Both
 are listed in `signoff/pending` with their attempts. The npn13G2 draws 10% of IS mismatch for
 each instance, so the core's Q1 and Q2 are 25 and 200 units, spread over a 15 x 15 array: over
-40 mismatch samples on the extracted core the tempco's worst is 58.8 ppm/C (SEED=1), none over
-60, and the accuracy's sigma is 0.68-0.70%. The mismatch budget in `doc/core.md` names the
+40 mismatch samples on the extracted core the tempco's worst is 58.8 ppm/C (SEED=1) and 57.8
+ppm/C (SEED=2), none over 60, and the accuracy's sigma is 0.68-0.82% over the draws. The mismatch budget in `doc/core.md` names the
 terms that are left. Cold, in the 0.8 V range, VREF rises towards the supply at power-up for
 about 7 us, while the start-up holds PB low until the bias flows. No row of the specification
 bounds it.
@@ -159,10 +158,12 @@ for the datasheet), `make budget` (the mismatch budget, `doc/core.md`) and `make
 results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it uses, builds the
 core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it made, and prints
 `signoff/pending`, with the time of each stage (`== pytest took N s`, one line for each signoff
-configuration) and the total. On a clean clone with an empty HOME, on an idle machine with 8
-cores, it took 1564 s (26.1 min; pytest 16 s, signoff/meegap.toml 1536 s and
-signoff/mg_core.toml 309 s side by side), started 2026-12-26 17:08 UTC (commit 3de8f4a), the run
-that the figures above come from.
+configuration) and the total. On a clean clone with an empty HOME, on a machine with 8 cores, the
+run started 2026-12-26 21:50 UTC (commit 5aaffe7) took 1731 s (28.9 min; pytest 20 s,
+signoff/meegap.toml 1697 s and signoff/mg_core.toml 290 s side by side). Its spec stage had the
+machine to itself (916 s); its faults stage shared it with a mismatch run. That run is the one
+the figures above come from. Its faults check failed on the start-up fault's one errored point,
+which `signoff/pending` now lists; the run of the next commit is in the closing line below.
 
 ## Sign-off
 

@@ -192,13 +192,41 @@ UTC, working tree on commit e44df54 (25:200 array). Tempco in ppm/C, the worse o
 | 3.25 | 25.4 | 7.82 | 32.1 | 34.1 | 70.1 (1.32 V) | 67.5 | 24.5 (1.32 V) | 0.7969 |
 | 3.2 | 25.4 | 7.94 | 12.3 | 57.9 | 47.8 (1.32 V) | 45.5 | 49.1 (1.32 V) | 0.8025 |
 | 3.17 | 25.4 | 8.02 | 18.0 | 74.2 | 33.1 (1.32 V) | 30.9 | 66.0 (1.32 V) | 0.8063 |
-| 3.22 | 25.5 | 7.91 | 15.6 | 53.1 | 52.4 | 49.7 | 43.9 | |
+| 3.22 | 25.5 | 7.91 | 15.6 | 53.1 | 52.4 | 49.7 | 43.9 | 0.7982 (extracted, CI) |
 
 In the first three the bias copied BUP one to one from a three-unit Q3, and at fast and fast_mos,
 125 C, 1.08 V the power-on op ended before VREF settled (`doc/failures.md`, entry 51), so only
 1.32 V is given there. The last row has the bias as built. The slope at slow rises by about 190
 ppm/C for each unit of R2/R1 and falls at fast and slow_mos by about 180, so the two cross near
 7.91. Nine pairs in R1 (21 units) also match better than five.
+
+### The 25:200 core at the crossings
+
+`make corners CORNER=slow_mos` and `CORNER=fast_mos` on the schematics, 2026-12-26 20:05-20:40
+UTC, working tree on commit 2241764 with the final circuit (25:200, R2/R1 7.91, the bias as
+built). PSRR and phase margin failed there at every point with KLU (`doc/failures.md`, entry 53).
+The rerun with the sparse solver in that deck (`signoff sim char/corners.toml psrr loop`, 22:22
+UTC) was stopped at 22:41 to free the machine, after 21 of the 24 PSRR points and before any
+loop point, so the phase margin at the crossings is not shown on this core. The mirror's headroom
+at tt, slow and fast came from `signoff sim char/corners.toml headroom` (20:47 UTC). Every row
+that ran was met at both crossings:
+
+| Row | Limit | Unit | slow_mos | fast_mos |
+|---|---|---|---|---|
+| Start-up node S with bias flowing | at most 10 | mV | 6.88 | 3.66 |
+| Start-up settling, 10 us ramp | at most 50 | us | 20.3 | 24.3 |
+| Degenerate end state | at most 0 | count | 0 | 0 |
+| Tempco at 1.2 V (core_tc) | at most 60 | ppm/C | 49.51 | 43.86 |
+| Tempco, 1.08 and 1.32 V | at most 60 | ppm/C | 49.74 | 44.11 |
+| Line regulation | at most 1 | %/V | 0.047 | 0.072 |
+| PSRR at 1 kHz, 10 pF (11 and 10 of 12 points) | at least 45 | dB | 61.36 | 58.45 |
+| Phase margin | at least 50 | deg | not run | not run |
+| Model against transistors | at most 2 | mV | 1.060 | 0.445 |
+| Least VSD - VDsat of M1-M3, 1.08 V | at least 0.080 | V | 0.126 | 0.0842 |
+| VDD - PB, 1.32 V | at least 0.295 | V | 0.396 | 0.339 |
+
+The amplifier's own rows repeat those of slow and fast, as its bench feeds an ideal bias. At
+slow, 125 C, 1.08 V the mirror's headroom is 78.3 mV, against 74.4 mV on the 9:72 core.
 
 ## The cascode-held state
 
@@ -295,6 +323,29 @@ on its run folders, which also wrote `doc/mc_seed1.csv`.
 | Tempco (ppm/C) | tt, 1.08 V, RSEL 1 | 1 | 23.5 | 12.9 | 11.2 | 58.8 | at most 60 | 0 |
 | Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 0 | 1 | 0.022 | 0.013 | 0.004 | 0.052 | at most 1 | 0 |
 | Line regulation (%/V) | tt, 1.08-1.32 V, 27 C, RSEL 1 | 1 | 0.022 | 0.013 | 0.004 | 0.052 | at most 1 | 0 |
+
+`make mc SEED=2` was started on a copy of the same tree at 20:19 UTC. Its accuracy and power-up
+runs finished, and its tempco stage was run again by its own command at 22:10 and stopped at
+22:41 to free the machine for CI, after 79 of its 80 tempco runs and before its line runs. Its
+figures below come from the run folders (the run's own `meegap.mc` table needs the line runs, so
+there is no `doc/mc_seed2.csv`):
+
+| Figure | Conditions | SEED | Mean | Sigma | Least | Greatest | Limit | Outside |
+|---|---|---|---|---|---|---|---|---|
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 0 | 2 | 1.32 | 0.82 | 0.03 | 2.91 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.08 V, RSEL 1 | 2 | 1.31 | 0.80 | 0.06 | 2.92 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 0 (stretch) | 2 | 1.33 | 0.82 | 0.03 | 2.92 | within 4% | 0 |
+| Accuracy error (%) | slow, -40 C, 1.0 V, RSEL 1 (stretch) | 2 | 1.31 | 0.81 | 0.05 | 2.92 | within 4% | 0 |
+| Tempco (ppm/C) | tt, 1.08 V, RSEL 0 | 2 | 26.4 | 12.2 | 12.8 | 57.8 | at most 60 | 0 |
+| Tempco (ppm/C), 39 of 40 samples | tt, 1.08 V, RSEL 1 | 2 | 26.5 | 12.4 | 12.6 | 57.6 | at most 60 | 0 |
+
+With SEED=2 every power-up regulated too: 40 of 40 at slow and at slow_mos, at 1.08 and 1.0 V,
+both ranges, the longest at 22.1 us (slow_mos, 1.0 V, RSEL 1). No tempco sample of either seed
+exceeds 60 ppm/C, which meets the goal of 38 of 40 with both seeds (one sample of SEED=2 at RSEL 1
+unrun). The accuracy's worst sample is within the goal of 3.5% with both seeds, but its sigma
+with SEED=2 is 0.80-0.82%, just over the goal of 0.80%; with SEED=1 it is 0.68-0.70%, and CI's own
+draw gives 0.78-0.79%. A sigma of 40 samples is uncertain by about 11%, and the budget's 0.69%
+lies between the draws.
 
 Every one of the 320 power-ups regulated with SEED=1, and the longest settled 22.0 us after the
 ramp (slow_mos, 1.0 V, RSEL 1), within the goal of 35 us:

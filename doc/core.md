@@ -21,8 +21,8 @@ own instance, so VREF rests on unit ratios:
 | RS (VTOP to VSS) | 20 | 20 in series, 0.6 V tap (rs_4) 15 units above VSS |
 
 R2/R1 = 7.91 centres the output's slope between the slow and fast corners, and RS/R2 = 0.784
-puts VTOP at 0.799 V at 27 C, tt. The branch current is about 2.4 uA at 27 C, tt, and about
-4.7 uA at slow, 125 C.
+puts VTOP at 0.798 V at 27 C, tt. R1 is 5% smaller than on the 9:72 core, so the PTAT part of
+the branch current is 5% larger.
 
 ### The npn array
 
@@ -37,9 +37,9 @@ within 0.5% of the old value.
 
 The array costs area and simulation time. It is drawn as 17 x 17 units with its dummy ring, and
 the cell grows from 184.6 x 270.4 um to 184.6 x 359.1 um (66300 um², 33% more). Each unit brings
-about eight internal nodes to the netlist, so a run on the extracted core takes about 1.65 times
-as long as with 81 units. 36:288 would have halved the npn term again but doubled the run time
-and put CI over its 30 minutes.
+about eight internal nodes to the netlist. A tempco run of the extracted 9:72 core with every unit
+copied four times took 2.1 times as long, so 36:288, which would have halved the npn term again,
+would have pushed CI past its 30 minutes.
 
 ### Mismatch budget
 

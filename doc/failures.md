@@ -380,3 +380,10 @@ while the transistor amplifier was being designed.
    rows there had no value and signoff ended FAIL. The same tempco deck ran all 34 ops with the
    sparse solver at 1 us (209 s), with KLU at 500 ns (166 s) and at 100 ns (258 s), the four runs
    side by side. Fix: the power-on transient at 500 ns steps, with KLU.
+55. **The start-up fault lost its catch at one point.** `.ci/run` on a clean clone, 2026-12-26
+   21:50 UTC, commit 5aaffe7: with MSC's gate on VSS the degenerate row was 1 at 23 of its 24
+   points, but at slow, -40 C, 1.32 V, RSEL 0 the startup bench's transient on the patched copy
+   stopped at 10.4 us on "timestep too small" at an npn13G2 unit, so signoff judged the row an
+   error and counted no catch, and CI failed. The product's own run of that point met the row.
+   Not fixed: the startup bench is a plain deck with no retry at finer steps. The fault is listed
+   in `signoff/pending` until it is.
