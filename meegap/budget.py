@@ -10,11 +10,11 @@ from pathlib import Path
 
 from . import ngspice, post
 from .measure import Unjudgeable, check_plausible, nominal_vref
+from .poweron import POWER_ON
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPS_C = (-40, 27, 125)
 COLD, ROOM, HOT = TEMPS_C
-POWER_ON = "optran 0 0 0 500n 60u 0"
 LOAD_F = 10e-12
 # A device one sigma off that moves VREF by more than 1% has not moved the operating point but
 # put the loop into another state.
