@@ -244,12 +244,13 @@ def model_card(params, name="meegap_fit"):
     return f".model {name} meegap ({words})"
 
 
-def model_deck(osdi, card, vdd, rsel, temps=TEMPS_C, name="model"):
+def model_deck(osdi, card, vdd, rsel, temps=TEMPS_C, name="model", model="meegap_fit"):
+    """The model over temperature; card is the .model line, or an .include of a card file that defines model."""
     return _deck("* meegap model: the Verilog-A model over temperature",
                  [card,
                   f"vdd vdd 0 {vdd:g}",
                   f"vrs rsel 0 {rsel * vdd:g}",
-                  "n1 vdd 0 rsel vref meegap_fit"],
+                  f"n1 vdd 0 rsel vref {model}"],
                  [f"pre_osdi {osdi}",
                   *_temps_loop(["op", f"write {name}.raw v(vref) i(vdd)"], temps)])
 
@@ -426,6 +427,29 @@ def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=
     return vref, vmodel, idd, reference
 
 
+def card_name(text, path="card"):
+    """The name of the one meegap .model in a card file."""
+    names = re.findall(r"(?im)^\s*\.model\s+(\S+)\s+meegap\b", text)
+    if len(names) != 1:
+        raise Unjudgeable(f"{path} defines {len(names)} meegap models, not one")
+    return names[0]
+
+
+def card_compare(folder, card, vdd, rsel, vref, environment, temps=TEMPS_C):
+    """VREF of a committed card file over temps, and its largest difference from vref in mV."""
+    card = Path(card).resolve()
+    try:
+        name = card_name(card.read_text(), card)
+    except OSError as error:
+        raise Unjudgeable(f"the model card {card} can't be read: {error}") from None
+    osdi = compile_model(folder)
+    points = read_points(_plots(folder, "card", model_deck(osdi.name, f'.include "{card}"', vdd, rsel, temps, "card", name),
+                                environment, len(temps)), temps, f"the card {card.name}")
+    vcard = np.array([points[t]["vref"] for t in temps])
+    _finite(f"VREF of the card {card.name}", vcard)
+    return vcard, float(np.max(np.abs(vcard - np.asarray(vref)))) * 1e3
+
+
 def powered(folder, name, deck, points, environment, chunk=len(TEMPS_C)):
     """One plot a point of the whole reference, in runs of chunk points.
 
@@ -466,6 +490,8 @@ def read_points(plots, temps, what):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meegap.model", description=__doc__.split("\n")[0])
     parser.add_argument("--top", default="spice/meegap.spice")
+    parser.add_argument("--cards", help="folder of the committed cards: meegap_CORNER.mod of the run's corner is "
+                        "compared with the same transistor runs (card_err_mv)")
     args = parser.parse_args(argv)
     try:
         top = Path(args.top).resolve()
@@ -475,6 +501,13 @@ def main(argv=None):
         environment = ngspice.environment(folder)
         params, terms = blocks(folder, header, netlist, vdd, environment)
         vref, vmodel, idd, reference = compare(folder, header, netlist, top, vdd, rsel, params, environment)
+        card = None
+        if args.cards:
+            corner = os.environ.get("SIGNOFF_CORNER")
+            if not corner:
+                raise Unjudgeable("SIGNOFF_CORNER is not set, so no card can be chosen")
+            card_path = Path(args.cards) / f"meegap_{corner}.mod"
+            card = card_compare(folder, card_path, vdd, rsel, vref, environment)
     except (Unjudgeable, RawError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -485,9 +518,21 @@ def main(argv=None):
     print(f"err_mv = {np.max(np.abs(error)):.6g}")
     print(f"err_mean_mv = {np.mean(error):.6g}")
     print(f"vref_25c_v = {vref[TEMPS_C.index(ROOM_C)]:.6g}")
+    if card is not None:
+        write_card_curve(folder, card_path, vref, card[0])
+        print(f"card_err_mv = {card[1]:.6g}")
+        print(f"card_vref_25c_v = {card[0][TEMPS_C.index(ROOM_C)]:.6g}")
     print(f"r21 = {params['r21']:.6g}")
     print(f"rs2 = {params['rs2']:.6g}")
     return 0
+
+
+def write_card_curve(folder, card, vref, vcard):
+    with open(folder / "card_curve.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["temp_c", "vref_transistors_v", f"vref_{Path(card).stem}_v"])
+        for temp, a, b in zip(TEMPS_C, vref, vcard):
+            writer.writerow([temp, f"{a:.9g}", f"{b:.9g}"])
 
 
 def write_outputs(folder, params, terms, vref, vmodel, reference):

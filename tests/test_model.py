@@ -175,3 +175,40 @@ def test_r1_fault_moves_the_models_ratio(tmp_path):
     groups = model.core_groups((tmp_path / "spice" / "mg_core.spice").read_text())
     r21 = model.parallel_units(groups["r2b"], "VB", "VSS") / model.parallel_units(groups["r1"], "VB", "e2")
     assert r21 == pytest.approx(7.846, abs=1e-3)
+
+
+# the committed card against the transistors (row model_card)
+
+def test_card_name_of_the_committed_cards():
+    for corner in ("tt", "slow", "fast"):
+        path = ROOT / "model" / f"meegap_{corner}.mod"
+        assert model.card_name(path.read_text(), path) == f"meegap_{corner}"
+
+
+def test_card_without_a_meegap_model_fails():
+    with pytest.raises(Unjudgeable, match="0 meegap models"):
+        model.card_name("* nothing here\n.model q npn\n")
+    with pytest.raises(Unjudgeable, match="2 meegap models"):
+        model.card_name(".model a meegap\n.model b meegap (r21=7)\n")
+
+
+def test_missing_card_fails(tmp_path):
+    with pytest.raises(Unjudgeable, match="can't be read"):
+        model.card_compare(tmp_path, tmp_path / "meegap_nokit.mod", 1.2, 1, np.zeros(3), {}, (-40, 27, 125))
+
+
+def test_card_compare_reads_the_card_file(tmp_path):
+    """A card written as make model writes it, run through .include: its VREF is the equation's, and the
+    error is the distance from the transistors' curve."""
+    assert shutil.which("openvaf") and shutil.which("ngspice"), "openvaf or ngspice is missing: this test can't run, and fails"
+    params = {"t0": 300.15, "vg0": 1.006, "vbe0": 0.582, "eta_x": 1.54, "dv0": 2.127, "dv1": 3.6e-4, "dv2": 4.9e-7,
+              "k0": 1.0001, "k1": -3.4e-7, "k2": 5.9e-9, "vos0": -4.6e-5, "vos1": -6.2e-8, "vos2": -5.5e-11,
+              "r21": 7.9138, "rs2": 0.7843, "tap0": 0.75, "rs": 3.1e5, "ron": 2e4, "idd": 1.28e-5}
+    card = tmp_path / "meegap_tt.mod"
+    card.write_text(model.card_text("tt", params, [], "a test card"))
+    temps = (-40, 27, 125)
+    expected = model.vtop_model(np.array(temps) + model.KELVIN, params)
+    transistors = expected + np.array([0.0, 3e-3, -1e-3])
+    vcard, error_mv = model.card_compare(tmp_path, card, 1.2, 1, transistors, model.ngspice.environment(tmp_path), temps)
+    assert vcard == pytest.approx(expected, abs=2e-6)
+    assert error_mv == pytest.approx(3.0, abs=2e-3)
