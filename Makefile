@@ -104,11 +104,14 @@ plots:
 
 # The Verilog-A model at one corner: the model bench in both ranges (block simulations, fit,
 # model against the transistors), then model/meegap_$(CORNER).mod with the dense sweeps' figures
-# (1 C steps; 10 mV supply steps at -40, 27 and 125 C).
+# (1 C steps; 10 mV supply steps at -40, 27 and 125 C). The card is written when row model is met
+# in both ranges; row model_card judges the card being replaced, so its verdict is printed and
+# not waited for here.
 MODEL = build/model/$(CORNER)
 
 model: $(EXTRACTED)
-	$(SIM) model --corner $(CORNER) --at rsel=0,1 -j 2 --out $(MODEL)
+	@mkdir -p build/model; $(SIM) model --corner $(CORNER) --at rsel=0,1 -j 2 --out $(MODEL) | tee $(MODEL).log; \
+	  grep -q '^row model, met' $(MODEL).log || { echo "make model: row model is not met at $(CORNER); no card written" >&2; exit 1; }
 	$(PYTHON) -m meegap.model card $(MODEL)/spec/model $(CORNER) model/meegap_$(CORNER).mod -j 4
 
 # The datasheet (doc/datasheet.md, doc/datasheet_*.png) from the last runs of signoff/meegap.toml
