@@ -386,3 +386,8 @@ wrong without a row changing, and *low* for the project's form. Rows are those o
      - Goal set at 0.80%; the budget names what a lower sigma would cut (the amplifier's offset and
        the M1/M2 pair, about 0.3% each) and its cost
      - ``make budget``; ``make mc``, two seeds
+   * - C1
+     - Committed model cards from the 9:72 core missed 2 mV by 3.3-4.6 mV, unchecked
+     - high
+     - Cards rewritten by ``make model``; the model bench runs each corner's committed card
+     - row ``model_card`` at tt, slow and fast, both ranges

@@ -32,6 +32,7 @@ PENDING = "signoff/pending"
 LAYOUT_PNG = "doc/mg_core_layout.png"
 LISTED_MISS = "meegap:faults:cc_tenth"
 MODEL_CURVE = "model_curve.csv"
+CARD_ROW = "model_card"             # the committed cards against the transistors
 MODEL_PARAMS = "model_params.json"
 MODEL_HEADER = ["temp_c", "vref_transistors_v", "vref_model_v"]
 BLOCK_BENCHES = {"amp": "amplifier", "bias": "bias generator"}
@@ -781,6 +782,7 @@ class Sheet:
     cards: list
     model_runs: dict
     model_row: Row
+    card_row: Row
     pending: list
     faults: list
     notes: list
@@ -826,9 +828,12 @@ def load(args, root):
     startup = bench_runs(meegap_run, "startup")
     accuracy_row = next((row for row in locked if row.name == "accuracy"), None)
     model_row = next((row for row in locked + own if row.bench == "model"), None)
+    card_row = next((row for row in own if row.name == CARD_ROW), None)
     tempco_row = next((row for row in locked if row.name == "tempco"), None)
     if accuracy_row is None or model_row is None or tempco_row is None or tempco_row.high is None:
         raise DatasheetError(f"{LIMITS} has no accuracy row, no model row or no tempco row with a max")
+    if card_row is None:
+        raise DatasheetError(f"{CONFIG} has no row {CARD_ROW}, which judges the committed model cards")
     accuracy = accuracy_samples(bench_runs(meegap_run, "accuracy"), accuracy_row)
     cards = read_cards(Path(args.models))
     model_runs = read_model_runs(meegap_run / "spec")
@@ -838,7 +843,7 @@ def load(args, root):
     notes = runs["A"].report.get("checks", {}).get("spec", {}).get("notes", [])
     draws = read_mismatch(mismatch)
     sheet = Sheet(runs, corners, locked, own, drawn, undrawn, overshoot_rows(startup), accuracy, accuracy_row,
-                  cards, model_runs, model_row, read_pending(root / PENDING), faults, notes, draws, tempco_row)
+                  cards, model_runs, model_row, card_row, read_pending(root / PENDING), faults, notes, draws, tempco_row)
 
     # curves, drawn before anything is written
     spec = meegap_run / "spec"
@@ -1010,9 +1015,13 @@ def write_sheet(sheet, root, meegap_run, core_run, models, allow_dirty):
 
     lines += ["", "## Model", ""]
     model = sheet.model_row
-    lines += [f"The model cards `{models}/meegap_<corner>.mod` hold the fitted model of each corner. Row `{model.name}` "
-              f"({model.about}, {model.limit} {model.unit}) compares it with the transistors in the model bench of {a}. "
-              "The cards' own dense sweeps give:", ""]
+    card_row = sheet.card_row
+    lines += [f"The model cards `{models}/meegap_<corner>.mod` are the model as shipped, one a corner, each written by "
+              f"`make model` from that corner's fit. In the model bench of {a}, row `{model.name}` ({model.about}, "
+              f"{model.limit} {model.unit}) compares the run's own fit with the transistors, and row `{card_row.name}` "
+              f"({card_row.about}, {card_row.limit} {card_row.unit}) compares each committed card with the same transistor "
+              f"runs: {card_row.cells[3]}, {card_row.cells[4]} and {card_row.cells[5]} {card_row.unit} at tt, slow and "
+              "fast, the worst of both ranges. The cards' own dense sweeps give:", ""]
     first = sheet.cards[0]
     supply = {corner["name"]: f"{corner['vdd']:g} V" for corner in sheet.corners}
     lines += table(["Figure", *(f"{card.corner} ({supply.get(card.corner, '?')})" for card in sheet.cards), "Unit", "About"],

@@ -7,7 +7,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 from meegap import model
 from meegap.measure import Unjudgeable
 
@@ -212,3 +212,23 @@ def test_card_compare_reads_the_card_file(tmp_path):
     vcard, error_mv = model.card_compare(tmp_path, card, 1.2, 1, transistors, model.ngspice.environment(tmp_path), temps)
     assert vcard == pytest.approx(expected, abs=2e-6)
     assert error_mv == pytest.approx(3.0, abs=2e-3)
+
+
+def read_card_case(rsel):
+    """(temps, transistors' VREF, the 9:72 card's VREF) of tests/cases/model_card/tt_rsel_N.csv."""
+    lines = [line for line in (CASES / "model_card" / f"tt_rsel_{rsel}.csv").read_text().splitlines() if not line.startswith("#")]
+    rows = [line.split(",") for line in lines[1:]]
+    return tuple(int(row[0]) for row in rows), np.array([float(row[1]) for row in rows]), np.array([float(row[2]) for row in rows])
+
+
+@pytest.mark.parametrize("rsel, low_mv", [(0, 3.3), (1, 4.4)])
+def test_the_card_of_the_9to72_core_misses_the_card_row(tmp_path, rsel, low_mv):
+    """The card written on the 9:72 core, against the transistors of the 25:200 core at tt: 3.35 and
+    4.46 mV in the model bench, over the row's 2 mV."""
+    assert shutil.which("openvaf") and shutil.which("ngspice"), "openvaf or ngspice is missing: this test can't run, and fails"
+    temps, transistors, in_bench = read_card_case(rsel)
+    assert temps == model.TEMPS_C
+    vcard, error_mv = model.card_compare(tmp_path, CASES / "model_card" / "meegap_tt_9to72.mod", 1.2, rsel, transistors,
+                                         model.ngspice.environment(tmp_path))
+    assert vcard == pytest.approx(in_bench, abs=1e-8)
+    assert low_mv < error_mv < low_mv + 0.2

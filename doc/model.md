@@ -13,7 +13,7 @@ equation, so each parameter is a term of the circuit that can be simulated on it
 | ΔVBE | VA less Q2's emitter node, across R1 | VT · (dv0 + dv1·ΔT + dv2·ΔT²) | `dv0`, `dv1`, `dv2` |
 | k31 | the string's current over M1's | k0 · (1 + k1·ΔT + k2·ΔT²) | `k0`, `k1`, `k2` |
 | Vos | VB - VA held by the amplifier in the loop | vos0 + vos1·ΔT + vos2·ΔT² | `vos0`, `vos1`, `vos2` |
-| R2/R1, RS/R2 | resistor ratios, from the unit counts (25.4/3.4 and 20/25.4) | constants | `r21`, `rs2` |
+| R2/R1, RS/R2 | resistor ratios, from the unit counts (25.5/3.22 and 20/25.5) | constants | `r21`, `rs2` |
 | tap | the 0.6 V tap's share of the string (15 of 20 units), or 1 | set by RSEL at VDD/2 | `tap0` |
 
 ΔT is T - T0. The derivation is short. With VB = VA + Vos and equal mirror currents I into
@@ -52,20 +52,34 @@ extracted core with the other blocks' schematics, one power-on operating point a
 as the `tempco` bench does) over the same temperatures, and prints `err_mv`, the largest
 difference. The `model` row holds it to 2 mV at tt, slow and fast in both ranges.
 
+`signoff/meegap.toml` runs the bench as `python3 -m meegap.model --cards model`: it then also
+runs the committed card of the corner, `model/meegap_CORNER.mod`, included in a deck as a user
+includes it, over the same temperatures, and prints `card_err_mv`, its largest difference from
+the same transistor runs (`card_curve.csv` in the run folder holds both curves). The project row
+`model_card` holds it to 2 mV at tt, slow and fast in both ranges, so a card that no longer
+matches the circuit fails CI.
+
 ## Results
 
-The `model` row in `.ci/run` on a clean clone (started 2026-12-26 17:08 UTC, commit 3de8f4a)
-gave 0.296, 0.330 and 0.398 mV at tt, slow and fast in the 0.8 V range, and 0.245, 0.263 and
-0.286 mV in the 0.6 V range. The dense sweeps of the cards (`make model`, 2026-12-26, on the circuit of commit
-22d9fdd, with MC5 1.25 times MR; the cards name commit 07b275c-dirty, made while documents were
-uncommitted) found 0.245, 0.263 and 0.286 mV (0.6 V range) and 0.296, 0.331 and 0.398 mV
-(0.8 V range) at 1 C steps, and at most 0.39 mV over the supply. The model's tempco differs from
-the transistors' by up to 3.5 ppm/C (slow: 46.5 against 49.9 ppm/C; fast: 53.5 against 51.9),
-most of it from the hot end, where the amplifier's offset and the leakage grow faster than a
-quadratic.
+The committed cards (`make model CORNER=tt`, `slow` and `fast`, 2026-12-27, on the 25:200 core;
+each card's `* run:` line names its commit) give, at the corner's supply over -40 to 125 C, a
+largest error of 0.630, 0.525 and 0.656 mV at tt, slow and fast in the 0.6 V range and 0.810,
+0.681 and 0.824 mV in the 0.8 V range, the same at 1 C steps as at 5 C, and at most 0.85 mV
+over the supply (1.08 to 1.32 V in 10 mV steps at -40, 27 and 125 C). Up to 105 C the error
+stays under 0.4 mV (0.63 mV at fast); its largest part lies at 125 C, where the transistors'
+VREF turns up more steeply than the model's quadratic terms follow and the model reads 0.7 to
+0.8 mV low. The model's tempco differs from the transistors' by up to 6.9 ppm/C (slow: 45.8
+against 52.6 ppm/C; tt: 14.3 against 15.3; fast: 52.5 against 52.2).
+
+Rows `model` and `model_card` (`signoff sim signoff/meegap.toml model --corner tt,slow,fast
+--at rsel=0,1`, 2026-12-27, on commit 2835a13, which holds these cards' parameters) gave the same
+figures, as each card holds its corner's fit: 0.630, 0.525 and 0.656 mV in the 0.6 V range and
+0.810, 0.681 and 0.824 mV in the 0.8 V range, at tt, slow and fast.
 
 Left out: the model has no mismatch, so it carries no Monte Carlo yield; the accuracy row's 40
-samples and `make mc` on the transistors stand for it (`doc/characterisation.md`).
+samples and `make mc` on the transistors stand for it (`doc/characterisation.md`). There are
+cards for tt, slow and fast only, the lock's corners; the crossings slow_mos and fast_mos of
+`make corners` run the fit (row `model`) but have no card, so row `model_card` is not run there.
 
 ## Model cards
 
@@ -74,7 +88,10 @@ samples and `make mc` on the transistors stand for it (`doc/characterisation.md`
 card also carries what is too long for CI, a dense sweep of the transistors and the model at
 that corner: -40 to 125 C in 1 C steps at the corner's supply, and 1.08 to 1.32 V in 10 mV
 steps at -40, 27 and 125 C, both ranges. Its `* figure` lines hold the results, and its
-`* run:` line names the command, date and commit that made it.
+`* run:` line names the command, date and commit that made it; that commit is marked `-dirty`
+when any tracked file differs from it, another corner's fresh card included, so commit each card
+before the next corner's is written. A change of the circuit that moves VREF more than 2 mV from
+a card fails row `model_card` until that card is written again.
 
 Use in a deck:
 

@@ -47,6 +47,13 @@ Also here, written by hand:
 - `accuracy_standin/`: a stand-in `meegap` (a string of kit rhigh units behind the top's four
   ports) for `tests/test_accuracy.py`; it is not the IP.
 
+`model_card/` holds the model card of tt that `make model` wrote on the 9:72 core
+(`meegap_tt_9to72.mod`, as committed before the 25:200 core, with a first line that says so)
+and two `card_curve.csv` files that the model bench wrote at tt, 1.2 V on the 25:200 core with
+that card in place (`tt_rsel_0.csv`, `tt_rsel_1.csv`, each with a first line naming its run):
+the whole reference's VREF and the card's. `tests/test_model.py` runs the card again against
+the transistors' curve and expects the model_card row's miss (3.35 and 4.46 mV).
+
 `poweron/psrr_standin.sp` is a deck, not a run folder: the accuracy stand-in's string fed from a
 rail that moves 10 mV per volt of VDD, so that `meegap.poweron` has a PSRR of known value to
 find (44.437 dB; `tests/test_poweron.py`). It is written by hand, not by `make_cases.py`.
