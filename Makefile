@@ -22,14 +22,16 @@ pytest:
 	@start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
 	  echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# The configurations run side by side (the core's DRC is single-threaded), each into its own log,
+# The configurations run side by side (the core's DRC is single-threaded), each into its own log
+# and with its own temp folder (the KLayout runs of the two must not share one, see DRAW below),
 # printed in turn; any verdict that fails fails the target.
 signoff: $(EXTRACTED)
 	@mkdir -p build/logs; jobs=""; start=$$(date +%s); \
 	for c in signoff/*.toml; do \
 	  case $$c in *.limits.toml) continue;; esac; \
 	  log=build/logs/$$(basename $$c .toml).log; \
-	  (signoff run $$c > $$log 2>&1; code=$$?; echo "== signoff run $$c took $$(( $$(date +%s) - start )) s" >> $$log; exit $$code) & \
+	  (export TMPDIR=$$(mktemp -d); signoff run $$c > $$log 2>&1; code=$$?; rm -rf $$TMPDIR; \
+	   echo "== signoff run $$c took $$(( $$(date +%s) - start )) s" >> $$log; exit $$code) & \
 	  jobs="$$jobs $$!:$$c:$$log"; \
 	done; \
 	status=0; for job in $$jobs; do \
@@ -128,10 +130,15 @@ clean:
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
+# The kit's PCell library writes its preprocessed modules into the temp folder under fixed names
+# and deletes them after loading, so two KLayout runs that start together break each other: each
+# run of the layout script gets a temp folder of its own.
+DRAW = tmp=$$(mktemp -d) && TMPDIR=$$tmp klayout -zz -r layout/mg_core.py; status=$$?; rm -rf $$tmp; exit $$status
+
 .PHONY: layout lvs pex
 
 layout:
-	klayout -zz -r layout/mg_core.py
+	@$(DRAW)
 
 lvs: layout
 	signoff run signoff/mg_core.toml --only drc,lvs
@@ -148,7 +155,7 @@ $(EXTRACTED): build/gds/mg_core.gds spice/mg_core.spice
 	  -e '/^X.* npn13g2( |$$)/I{/selft=/!s/$$/ selft=0/}' build/extracted/mg_core.spice > $@
 
 build/gds/mg_core.gds: layout/mg_core.py
-	klayout -zz -r layout/mg_core.py
+	@$(DRAW)
 
 pex: $(EXTRACTED)
 	$(SIM) idd tempco line psrr loop startup --corner $(CORNER) --out build/pex/$(CORNER)

@@ -387,3 +387,11 @@ while the transistor amplifier was being designed.
    error and counted no catch, and CI failed. The product's own run of that point met the row.
    Not fixed: the startup bench is a plain deck with no retry at finer steps. The fault is listed
    in `signoff/pending` until it is.
+56. **Two KLayout runs that started together broke each other.** `.ci/run` on a clean clone,
+   2026-12-27 05:20 UTC, commit f6c06f7: the R1 fault's build (`make -B`, which draws the core
+   again) stopped on "FileNotFoundError: /tmp/bondpad_code_pre.py", so signoff counted no catch
+   and CI failed. The kit's PCell library writes each preprocessed PCell module into the temp
+   folder under a fixed name and deletes it after loading; a second KLayout loading the library
+   at that moment loses the file. Six KLayout starts side by side, three times: 3 of 18 failed
+   with the shared /tmp, none with a temp folder each. Fix: every run of the layout script in the
+   Makefile, and each `signoff run` of `make signoff`, gets a temp folder of its own.
