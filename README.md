@@ -46,7 +46,7 @@ them; slow: ss, res bcs, cap wcs, hbt wcs, 1.08 V, -40 C; fast: ff, res wcs, cap
 means the drawn `mg_core` extracted by Magic (C only, npn13G2 with `selft=0`) with the other
 three blocks as schematics; *schematic (... alone)* means a block's own bench on its schematic.
 Run A is `signoff run signoff/meegap.toml` and run B `signoff run signoff/mg_core.toml`, both
-inside `.ci/run` on a clean clone started 2026-12-26 21:50 UTC (commit 5aaffe7). Each run's
+inside `.ci/run` on a clean clone started 2026-12-27 05:52 UTC (commit 448e5d8). Each run's
 `spec/table.md` holds every value. The full table, with the curves and what was and wasn't run,
 is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 
@@ -69,6 +69,7 @@ is in the datasheet, [`doc/datasheet.md`](doc/datasheet.md).
 | Start-up: settling within 1% after a 10 us supply ramp, 10 pF load | ≤ 50 | us | 14.81 | 12.95 | 26.76 | extracted core | A |
 | Start-up ends in a degenerate state | ≤ 0 | count | 0 | 0 | 0 | extracted core | A |
 | Model against transistors, Vref over temperature | ≤ 2 | mV | 0.8096 | 0.6805 | 0.8236 | model against extracted core | A |
+| Committed model card against transistors, Vref over temperature | ≤ 2 | mV | 0.8096 | 0.6805 | 0.8236 | model card against extracted core | A |
 | Start-up node S with bias flowing, highest over -40 to 125 C | ≤ 10 | mV | 5.051 | 3.444 | 6.945 | schematic (bias generator alone) | A |
 | Start-up pull-down MSB's current into PB at 125 C (review F9) | ≤ 0.5 | nA | 0.005427 | 0.00244 | 0.01289 | extracted core | A |
 | Start-up node S in regulation at 125 C (review F9) | ≤ 10 | mV | 1.224 | 0.8962 | 1.595 | extracted core | A |
@@ -89,7 +90,9 @@ Every one of the 160 mismatch power-ups of the accuracy rows regulates (at 1.08 
 the forced start from the state in which the cascodes hold the current, with MR's threshold
 4 mV nearer zero, regulates within 26 us at every corner; the circuit before, with MC5 as wide
 as MR, stayed in that state at all three (`doc/characterisation.md`). The Verilog-A model
-(`model/meegap.va`, `doc/model.md`) agrees with the transistors within 0.83 mV at every corner.
+(`model/meegap.va`, `doc/model.md`) and the cards that ship it (`model/meegap_tt.mod`,
+`meegap_slow.mod`, `meegap_fast.mod`) agree with the transistors within 0.83 mV at every corner
+over temperature, and within 0.85 mV over the supply in the cards' own sweeps.
 The stretch tempco (30 ppm/C) is missed at slow and fast. signoff prints these rows "on the
 schematic", because three blocks are not drawn. PSRR and phase margin come from Newton's
 operating point, from gmin or source stepping, or else from a settled transient operating point,
@@ -159,19 +162,18 @@ results are in `doc/characterisation.md`. CI is `.ci/run`: it installs what it u
 core's GDS and netlist, runs `make test`, then `make datasheet` on the runs it made, and prints
 `signoff/pending`, with the time of each stage (`== pytest took N s`, one line for each signoff
 configuration) and the total. On a clean clone with an empty HOME, on a machine with 8 cores, the
-run started 2026-12-26 21:50 UTC (commit 5aaffe7) took 1731 s (28.9 min; pytest 20 s,
-signoff/meegap.toml 1697 s and signoff/mg_core.toml 290 s side by side). Its spec stage had the
-machine to itself (916 s); its faults stage shared it with a mismatch run. That run is the one
-the figures above come from. Its faults check failed on the start-up fault's one errored point,
-which `signoff/pending` now lists; the run of the next commit is in the closing line below.
+run started 2026-12-27 05:52 UTC (commit 448e5d8), with the machine to itself, took 1501 s
+(25.0 min; pytest 15 s, signoff/meegap.toml 1472 s, of which spec 834 s and faults 637 s, and
+signoff/mg_core.toml 251 s side by side). That run is the one the figures above come from.
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off command (on this machine; it is not part
 of this repository), and KLayout, Magic and netgen for the drawn core. Every figure above comes
 from a `signoff` run, and only its last line SIGNOFF PASS is a sign-off. The run of
-`signoff/meegap.toml` ends SIGNOFF OPEN, because the compensation fault is a listed miss; what
-fails is on `signoff/pending`, each row with its reason. `signoff/mg_core.toml` ends SIGNOFF PASS.
+`signoff/meegap.toml` ends SIGNOFF OPEN, because the compensation and start-up faults are listed
+misses; what fails is on `signoff/pending`, each row with its reason. `signoff/mg_core.toml` ends
+SIGNOFF PASS.
 
 Also needed: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (its OSDI models),
 OpenVAF for the Verilog-A model, Python 3 with the packages of `requirements.txt`.

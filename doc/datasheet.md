@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-26 22:18 UTC | 5aaffe7 | SIGNOFF FAIL |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-26 21:55 UTC | 5aaffe7 | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-27 06:17 UTC | 448e5d8 | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-27 05:56 UTC | 448e5d8 | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -78,6 +78,7 @@ Source *extracted core* means the whole reference with the drawn `mg_core` as ex
 | CM above which the nMOS pair carries 95% of the tail (review F3) | ≤ 0.32 | V | 0.255 | 0.2866 | 0.2248 | schematic (amplifier alone) | A | met |
 | Amplifier systematic offset: within +-30 uV, so its change over the box is at most 60 uV | -30 .. 30 | uV | -17.83 .. 0.6837 | -16.95 .. -0.3311 | -21.94 .. 3.89 | schematic (amplifier alone) | A | met |
 | Amplifier supply current besides Ibias, 27 C (the budget's share) | ≤ 5 | uA | 3.061 | — | — | schematic (amplifier alone) | A | met |
+| Committed model card against transistors, Vref over temperature | ≤ 2 | mV | 0.8096 | 0.6805 | 0.8236 | model against extracted core | A | met |
 | Every mismatch sample regulates after power-up, 1.08 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A | met |
 | Every mismatch sample regulates after power-up, 1.0 V, slow, -40 C | ≥ 1 | count | — | 1 | — | extracted core | A | met |
 | Forced start from the cascode-held state, MR 4 mV strong: regulates | ≥ 1 | count | 1 | 1 | 1 | extracted core | A | met |
@@ -88,7 +89,7 @@ signoff calls every row of run A "on the schematic" because mg_amp, mg_bias and 
 
 ### Start-up overshoot
 
-At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC), from their figures vref_peak_v and over_us.
+At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC), from their figures vref_peak_v and over_us.
 
 | Corner | RSEL | Peak VREF (V) | At | Time above 1.1 × nominal (us) | At |
 |---|---|---|---|---|---|
@@ -101,7 +102,7 @@ At power-up VREF rises above its final value before the loop takes over. No row 
 
 ### Accuracy spread
 
-The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.
+The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.
 
 | RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) | Regulate | Longest settling (us) |
 |---|---|---|---|---|---|---|---|
@@ -125,27 +126,27 @@ The mismatch samples in this table come from `make mc` on the extracted core and
 
 ![VREF against temperature](datasheet_vref_temp.png)
 
-VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC.
+VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC.
 
 ![VREF against supply](datasheet_vref_vdd.png)
 
-VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC.
+VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
+PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
 
 ![Loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC. Each curve is the run with the smallest phase margin at its corner and range.
+Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. Each curve is the run with the smallest phase margin at its corner and range.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC. This is the run that settles last (fast, RSEL 1, 125 C, 1.08 V).
+Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. This is the run that settles last (fast, RSEL 1, 125 C, 1.08 V).
 
 ![Mismatch](datasheet_mismatch.png)
 
-Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
+Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
 
 ![Tempco over mismatch](datasheet_mismatch_tempco.png)
 
@@ -153,7 +154,7 @@ Tempco over mismatch: the mismatch samples of `make mc SEED=1` of 2026-12-26 21:
 
 ![Model against transistors](datasheet_model.png)
 
-Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC. The model is dashed, the transistors solid.
+Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. The model is dashed, the transistors solid.
 
 ![mg_core layout](mg_core_layout.png)
 
@@ -164,7 +165,7 @@ Layout: the drawn core, from `make layout` (layout/mg_core.py), as committed in 
 The rows by what they simulate:
 
 - extracted core: `tempco`, `tempco_30`, `accuracy`, `accuracy_1v0`, `vref_0v6`, `vref_0v8`, `vref_band_0v6_low`, `vref_band_0v6_high`, `vref_band_0v8_low`, `vref_band_0v8_high`, `line`, `psrr`, `idd`, `pm`, `startup`, `degenerate`, `msb_leak`, `start_node`, `regulates`, `regulates_1v0`, `cascode_state`, `cascode_state_settle`, `core_tc`
-- model against extracted core: `model`
+- model against extracted core: `model`, `model_card`
 - schematic (bias generator alone): `bias_start_node`
 - schematic (amplifier alone): `amp_gain`, `amp_gain_top`, `amp_gm_spread`, `amp_handover`, `amp_offset`, `amp_current`
 
@@ -177,7 +178,7 @@ The planted faults, each a patch that signoff applies to a copy of the project:
 | Fault | What it plants | Meant to fail | Result | signoff's words |
 |---|---|---|---|---|
 | `tests/faults/cc_tenth.patch` | the error amplifier's compensation capacitor written ten times too small (cc=0.5p in place of 5p), a slip a designer could make in a unit. | `spec:pm` | not caught | no item of spec:pm went from pass to fail; see build/signoff/meegap/faults/cc_tenth |
-| `tests/faults/msc_gate_vss.patch` | the start-up's MSC has its gate on VSS instead of BUP, a slip a designer could make when wiring mg_start. | `spec:degenerate` | not caught | no item of spec:degenerate went from pass to fail (error degenerate: 1 of 24 runs gave no value: at slow rsel=0 temp=-40 vdd=1.32, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.04169e-05, timestep = 6.25e-20: trouble with x1.xcore.x208:npn13g2_nx_vbic-instance q.x1.xcore.x208.qnpn13g2, tran simulation(s) aborted and 1 more; see /tmp/ci9/build/signoff/meegap/faults/msc_gate_vss/run/spec/startup/slow_rsel_0_temp_-40_vdd_1.32/run.log); see build/signoff/meegap/faults/msc_gate_vss |
+| `tests/faults/msc_gate_vss.patch` | the start-up's MSC has its gate on VSS instead of BUP, a slip a designer could make when wiring mg_start. | `spec:degenerate` | not caught | no item of spec:degenerate went from pass to fail (error degenerate: 1 of 24 runs gave no value: at slow rsel=0 temp=-40 vdd=1.32, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.04169e-05, timestep = 6.25e-20: trouble with x1.xcore.x208:npn13g2_nx_vbic-instance q.x1.xcore.x208.qnpn13g2, tran simulation(s) aborted and 1 more; see /tmp/ci/build/signoff/meegap/faults/msc_gate_vss/run/spec/startup/slow_rsel_0_temp_-40_vdd_1.32/run.log); see build/signoff/meegap/faults/msc_gate_vss |
 | `tests/faults/r1_branch_open.patch` | one of R1's nine parallel 2-unit branches (XR1_g8a, XR1_g8b) left out of spice/mg_core.spice, a slip a designer could make when counting the branches. | `spec:tempco` | caught | caught by spec:tempco: 64.5823 ppm/C (at most 60) at fast rsel=1 vdd=1.08; 12 values from 26.468 to 64.582, 4 outside |
 | `tests/faults/mc5_as_mr.patch` | the cascode MC5 drawn like MR, 4/2 um in place of 5/2 um, in the schematic and the layout alike (with the dummy finger that shares its drain), a slip a designer could make by copying MR's line. | `spec:cascode_state` | caught | caught by spec:cascode_state: 0 count (at least 1) at tt rsel=0 temp=-40 vdd=1.08; 6 values from 0 to 0, 6 outside |
 | `tests/faults/q2_emitter_open.patch` | the first Q2 unit of the npn array is drawn with its emitter left unconnected (no stub to VSS). | `lvs` | caught | caught by lvs:mg_core: npn13g2: 3 in the layout, 2 in the schematic (parallel ones as one); 26 nets in the layout, 25 in the schematic; in the layout, port VSS also has 1 npn13g2 substrate; unmatched nets of the layout: well@(32.225,16.4) (2 npn13g2 base, 2 npn13g2 collector, 1 rhigh end), (emitter)@(33.24,18.87) (1 npn13g2 emitter); unmatched nets of the schematic: e2 (1 npn13g2 base, 1 npn13g2 collector, 1 rhigh end) |
@@ -218,30 +219,30 @@ signoff's notes on run A's rows:
 
 ## Model
 
-The model cards `model/meegap_<corner>.mod` hold the fitted model of each corner. Row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares it with the transistors in the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-26 22:18 UTC. The cards' own dense sweeps give:
+The model cards `model/meegap_<corner>.mod` are the model as shipped, one a corner, each written by `make model` from that corner's fit. In the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC, row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares the run's own fit with the transistors, and row `model_card` (Committed model card against transistors, Vref over temperature, ≤ 2 mV) compares each committed card with the same transistor runs: 0.8096, 0.6805 and 0.8236 mV at tt, slow and fast, the worst of both ranges. The cards' own dense sweeps give:
 
 | Figure | tt (1.2 V) | slow (1.08 V) | fast (1.32 V) | Unit | About |
 |---|---|---|---|---|---|
-| `err_mv_rsel0` | 0.2448 | 0.2628 | 0.2856 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
-| `err_mv_rsel1` | 0.2962 | 0.3305 | 0.3978 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
-| `err_mv_dense_rsel0` | 0.2448 | 0.2628 | 0.286 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
-| `tc_ppm_transistors_rsel0` | 12.39 | 49.92 | 51.69 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
-| `tc_ppm_model_rsel0` | 12.11 | 46.47 | 53.46 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
-| `err_mv_supply_rsel0` | 0.2727 | 0.3067 | 0.1468 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
-| `line_pct_per_v_transistors_rsel0` | 0.05102 | 0.03047 | 0.05085 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
-| `err_mv_dense_rsel1` | 0.2962 | 0.3305 | 0.3978 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
-| `tc_ppm_transistors_rsel1` | 12.43 | 49.77 | 51.9 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
-| `tc_ppm_model_rsel1` | 12.11 | 46.47 | 53.46 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
-| `err_mv_supply_rsel1` | 0.3328 | 0.3882 | 0.2011 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
-| `line_pct_per_v_transistors_rsel1` | 0.05035 | 0.03006 | 0.04744 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
+| `err_mv_rsel0` | 0.6297 | 0.5254 | 0.6555 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.6 V range |
+| `err_mv_rsel1` | 0.8096 | 0.6805 | 0.8236 | mV | the model row's figure, 5 C steps, at the corner's supply, 0.8 V range |
+| `err_mv_dense_rsel0` | 0.6297 | 0.5254 | 0.6555 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.6 V range |
+| `tc_ppm_transistors_rsel0` | 15.25 | 52.63 | 52.07 | ppm/C | tempco of the transistors, 1 C steps, 0.6 V range |
+| `tc_ppm_model_rsel0` | 14.26 | 45.78 | 52.5 | ppm/C | tempco of the model, 1 C steps, 0.6 V range |
+| `err_mv_supply_rsel0` | 0.6573 | 0.5693 | 0.6555 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.6 V range |
+| `line_pct_per_v_transistors_rsel0` | 0.04971 | 0.03044 | 0.04334 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.6 V range |
+| `err_mv_dense_rsel1` | 0.8096 | 0.6805 | 0.8236 | mV | largest model error, -40..125 C in 1 C steps, at the corner's supply, 0.8 V range |
+| `tc_ppm_transistors_rsel1` | 15.27 | 52.48 | 52.22 | ppm/C | tempco of the transistors, 1 C steps, 0.8 V range |
+| `tc_ppm_model_rsel1` | 14.26 | 45.78 | 52.5 | ppm/C | tempco of the model, 1 C steps, 0.8 V range |
+| `err_mv_supply_rsel1` | 0.8456 | 0.7391 | 0.8236 | mV | largest model error, 1.08..1.32 V in 10 mV steps at -40, 27 and 125 C, 0.8 V range |
+| `line_pct_per_v_transistors_rsel1` | 0.049 | 0.03049 | 0.04 | %/V | line regulation of the transistors, 10 mV steps, worst of -40, 27, 125 C, 0.8 V range |
 
 Each card names the run that wrote it:
 
 | Card | Command | Date | Commit |
 |---|---|---|---|
-| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-26 | 07b275c-dirty |
-| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-26 | 07b275c-dirty |
-| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-26 | 07b275c-dirty |
+| `meegap_tt.mod` | `make model CORNER=tt (signoff sim signoff/meegap.toml model --corner tt)` | 2026-12-27 | 54f345f |
+| `meegap_slow.mod` | `make model CORNER=slow (signoff sim signoff/meegap.toml model --corner slow)` | 2026-12-27 | 2835a13 |
+| `meegap_fast.mod` | `make model CORNER=fast (signoff sim signoff/meegap.toml model --corner fast)` | 2026-12-27 | 2835a13 |
 
 The fitted parameters of each model run (model_params.json):
 

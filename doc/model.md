@@ -71,10 +71,10 @@ VREF turns up more steeply than the model's quadratic terms follow and the model
 0.8 mV low. The model's tempco differs from the transistors' by up to 6.9 ppm/C (slow: 45.8
 against 52.6 ppm/C; tt: 14.3 against 15.3; fast: 52.5 against 52.2).
 
-Rows `model` and `model_card` (`signoff sim signoff/meegap.toml model --corner tt,slow,fast
---at rsel=0,1`, 2026-12-27, on commit 2835a13, which holds these cards' parameters) gave the same
-figures, as each card holds its corner's fit: 0.630, 0.525 and 0.656 mV in the 0.6 V range and
-0.810, 0.681 and 0.824 mV in the 0.8 V range, at tt, slow and fast.
+Rows `model` and `model_card` in `.ci/run` on a clean clone (started 2026-12-27 05:52 UTC,
+commit 448e5d8) gave the same figures, as each card holds its corner's fit: 0.630, 0.525 and
+0.656 mV in the 0.6 V range and 0.810, 0.681 and 0.824 mV in the 0.8 V range, at tt, slow and
+fast.
 
 Left out: the model has no mismatch, so it carries no Monte Carlo yield; the accuracy row's 40
 samples and `make mc` on the transistors stand for it (`doc/characterisation.md`). There are
