@@ -416,15 +416,19 @@ def compare(folder, header, netlist, top, vdd, rsel, params, environment, temps=
     """VREF of the whole reference and of the model over temps: (reference, model, supply current)."""
     reference = read_points(powered(folder, "reference", lambda points, name, power_on: reference_deck(
         header, netlist, top, vdd, rsel, points, name, power_on), temps, environment), temps, "the whole reference")
-    osdi = compile_model(folder)
-    card = model_card(params)
-    model = read_points(_plots(folder, "model", model_deck(osdi.name, card, vdd, rsel, temps, "model"), environment, len(temps)),
-                        temps, "the model")
+    vmodel = model_vref(folder, model_card(params), vdd, rsel, environment, temps, "model")
     vref = np.array([reference[t]["vref"] for t in temps])
-    vmodel = np.array([model[t]["vref"] for t in temps])
     idd = np.array([-reference[t]["vdd#branch"] for t in temps])
     _finite("VREF", vref, vmodel, idd)
     return vref, vmodel, idd, reference
+
+
+def model_vref(folder, card, vdd, rsel, environment, temps, name, model="meegap_fit", what="the model"):
+    """VREF of the Verilog-A model over temps: card is a .model line, or an .include of a card file defining model."""
+    osdi = compile_model(folder)
+    points = read_points(_plots(folder, name, model_deck(osdi.name, card, vdd, rsel, temps, name, model), environment, len(temps)),
+                         temps, what)
+    return np.array([points[t]["vref"] for t in temps])
 
 
 def card_name(text, path="card"):
@@ -442,10 +446,7 @@ def card_compare(folder, card, vdd, rsel, vref, environment, temps=TEMPS_C):
         name = card_name(card.read_text(), card)
     except OSError as error:
         raise Unjudgeable(f"the model card {card} can't be read: {error}") from None
-    osdi = compile_model(folder)
-    points = read_points(_plots(folder, "card", model_deck(osdi.name, f'.include "{card}"', vdd, rsel, temps, "card", name),
-                                environment, len(temps)), temps, f"the card {card.name}")
-    vcard = np.array([points[t]["vref"] for t in temps])
+    vcard = model_vref(folder, f'.include "{card}"', vdd, rsel, environment, temps, "card", name, f"the card {card.name}")
     _finite(f"VREF of the card {card.name}", vcard)
     return vcard, float(np.max(np.abs(vcard - np.asarray(vref)))) * 1e3
 
@@ -519,7 +520,7 @@ def main(argv=None):
     print(f"err_mean_mv = {np.mean(error):.6g}")
     print(f"vref_25c_v = {vref[TEMPS_C.index(ROOM_C)]:.6g}")
     if card is not None:
-        write_card_curve(folder, card_path, vref, card[0])
+        write_curve(folder / "card_curve.csv", f"vref_{card_path.stem}_v", vref, card[0])
         print(f"card_err_mv = {card[1]:.6g}")
         print(f"card_vref_25c_v = {card[0][TEMPS_C.index(ROOM_C)]:.6g}")
     print(f"r21 = {params['r21']:.6g}")
@@ -527,21 +528,18 @@ def main(argv=None):
     return 0
 
 
-def write_card_curve(folder, card, vref, vcard):
-    with open(folder / "card_curve.csv", "w", newline="") as stream:
+def write_curve(path, label, vref, other):
+    """VREF of the transistors and of the model (column label) over TEMPS_C, as CSV."""
+    with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["temp_c", "vref_transistors_v", f"vref_{Path(card).stem}_v"])
-        for temp, a, b in zip(TEMPS_C, vref, vcard):
+        writer.writerow(["temp_c", "vref_transistors_v", label])
+        for temp, a, b in zip(TEMPS_C, vref, other):
             writer.writerow([temp, f"{a:.9g}", f"{b:.9g}"])
 
 
 def write_outputs(folder, params, terms, vref, vmodel, reference):
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
-    with open(folder / "model_curve.csv", "w", newline="") as stream:
-        writer = csv.writer(stream)
-        writer.writerow(["temp_c", "vref_transistors_v", "vref_model_v"])
-        for temp, a, b in zip(TEMPS_C, vref, vmodel):
-            writer.writerow([temp, f"{a:.9g}", f"{b:.9g}"])
+    write_curve(folder / "model_curve.csv", "vref_model_v", vref, vmodel)
     with open(folder / "model_terms.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
         names = ["temp_c", "vbe1", "dvbe", "current", "pb", "k31", "vtop", "vos", "gate_current", "va_loop", "vb_loop", "pb_loop"]
