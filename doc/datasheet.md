@@ -36,8 +36,8 @@ The figures come from two signoff runs:
 
 | Run | Command | Date | Commit | Verdict |
 |---|---|---|---|---|
-| A | `signoff run signoff/meegap.toml` | 2026-12-27 06:17 UTC | 448e5d8 | SIGNOFF OPEN |
-| B | `signoff run signoff/mg_core.toml` | 2026-12-27 05:56 UTC | 448e5d8 | SIGNOFF PASS |
+| A | `signoff run signoff/meegap.toml` | 2026-12-27 06:50 UTC | 0995851 | SIGNOFF OPEN |
+| B | `signoff run signoff/mg_core.toml` | 2026-12-27 06:29 UTC | 0995851 | SIGNOFF PASS |
 
 Each value is the worst over the row's points at that corner (its supplies, temperatures and ranges), from the run's `spec/values.csv`. For a window both ends are given. A dash marks a corner at which the row is not judged. Stretch rows gate nothing. The last column is signoff's status of the row.
 
@@ -89,7 +89,7 @@ signoff calls every row of run A "on the schematic" because mg_amp, mg_bias and 
 
 ### Start-up overshoot
 
-At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC), from their figures vref_peak_v and over_us.
+At power-up VREF rises above its final value before the loop takes over. No row bounds it. The table gives the worst of each corner and range over the startup bench's runs (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC), from their figures vref_peak_v and over_us.
 
 | Corner | RSEL | Peak VREF (V) | At | Time above 1.1 × nominal (us) | At |
 |---|---|---|---|---|---|
@@ -102,7 +102,7 @@ At power-up VREF rises above its final value before the loop takes over. No row 
 
 ### Accuracy spread
 
-The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.
+The accuracy row takes 40 mismatch samples a range at slow, -40 C, 1.08 V (run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC). The error is each sample's VREF against the typical VREF (tt without mismatch, 27 C, 1.2 V). Each sample is powered up from 0 V and must also regulate: settle within 1% by 50 us after the ramp and end with |VB - VA| under 3 mV, VDD - VTOP of 0.1 V or more and the start-up node under 50 mV.
 
 | RSEL | Samples | Mean error (%) | Sigma (%) | Worst error (%) | In band (in_band = 1) | Regulate | Longest settling (us) |
 |---|---|---|---|---|---|---|---|
@@ -126,27 +126,27 @@ The mismatch samples in this table come from `make mc` on the extracted core and
 
 ![VREF against temperature](datasheet_vref_temp.png)
 
-VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC.
+VREF against temperature: the tempco bench at 1.08 V, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC.
 
 ![VREF against supply](datasheet_vref_vdd.png)
 
-VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC.
+VREF against supply: the line bench at 27 C, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC.
 
 ![PSRR against frequency](datasheet_psrr.png)
 
-PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
+PSRR against frequency: the psrr bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC. Each curve is the run with the lowest PSRR at 1 kHz at its corner and range.
 
 ![Loop gain and phase](datasheet_loop.png)
 
-Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. Each curve is the run with the smallest phase margin at its corner and range.
+Loop gain and phase: the loop bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC. Each curve is the run with the smallest phase margin at its corner and range.
 
 ![Start-up](datasheet_startup.png)
 
-Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. This is the run that settles last (fast, RSEL 1, 125 C, 1.08 V).
+Start-up: the startup bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC. This is the run that settles last (fast, RSEL 1, 125 C, 1.08 V).
 
 ![Mismatch](datasheet_mismatch.png)
 
-Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
+Mismatch: the accuracy bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC, 40 samples a range at slow, -40 C, 1.08 V. The red lines are the row's ±4% band.
 
 ![Tempco over mismatch](datasheet_mismatch_tempco.png)
 
@@ -154,7 +154,7 @@ Tempco over mismatch: the mismatch samples of `make mc SEED=1` of 2026-12-26 21:
 
 ![Model against transistors](datasheet_model.png)
 
-Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC. The model is dashed, the transistors solid.
+Model against transistors: the model bench, run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC. The model is dashed, the transistors solid.
 
 ![mg_core layout](mg_core_layout.png)
 
@@ -193,6 +193,12 @@ Open items in signoff/pending besides the listed miss:
 | `tempco-goal` | the goal of 48 ppm/C at every one of the five corners: on the 25:200 core worst 53.27 ppm/C at slow, 1.32 V, RSEL 0 and 52.26 at fast (extracted, .ci/run started 2026-12-26 21:50 UTC, commit 5aaffe7); on the schematics 53.1 slow, 52.4 fast, 49.7 slow_mos, 44.1 fast_mos, 15.6 tt (2026-12-26); R2/R1 balances slow against fast and slow_mos (three recorded trials, doc/characterisation.md); on the 9:72 core the worst was 52.37; the MOS term is down from 10.8 to 2.4 ppm/C (make swaps, commit ff9461c); three attempts on the amplifier's share (MT1/MT2 of 16/8, 24/8 and 12/8 um) gave 51.7, 53.8 and 50.8 ppm/C at fast; what is left is the spread of VBE over the passive and npn corners; the specification's 60 ppm/C is met everywhere |
 | `meegap:faults:msc_gate_vss` | a listed miss since the 25:200 core: with MSC's gate on VSS the degenerate row failed at every point it judged, but at slow, -40 C, 1.32 V, RSEL 0 the startup bench's transient on the patched copy's extracted core stopped at 10.4 us on 'timestep too small' at an npn13G2 unit, so the row had no value there and signoff counts no catch (faults check of .ci/run on a clean clone started 2026-12-26 21:50 UTC, commit 5aaffe7); the same point of the product ran and met the row; not yet fixed, as a deck bench has no retry with finer steps; the design is not weakened to catch it |
 | `mc-accuracy-sigma` | the goal of an accuracy sigma of at most 0.80% over 40 samples at slow, -40 C: 0.68-0.70% with make mc SEED=1 and 0.78-0.79% in CI's draw, but 0.80-0.82% with SEED=2 (worst 2.92%, within the 3.5% goal), on the extracted 25:200 core, 2026-12-26; one attempt (the array); the budget's 0.69% lies between the draws, and a lower sigma needs the amplifier's offset and the M1/M2 pair cut (doc/core.md) |
+| `review-D1` | design review case D1 (VREF sits at the supply after power-up and after a supply dip): not built yet; no dip bench or row, and no entry in doc/design_review.rst; the startup bench prints the power-up overshoot (vref_peak_v, over_us) without a limit |
+| `review-D5` | design review case D5 (VREF is the bare tapped string, some hundreds of kOhm): not built yet; no recovery bench for RSEL switching or a charged load, and no output resistance in the datasheet |
+| `review-N1` | design review case N1 (output noise not characterised): not built yet; no .noise bench or datasheet figure |
+| `review-P3` | design review case P3 (an enable pin fights the start-up when off and leaks when on): not built yet; the IP has no enable or power-down mode |
+| `review-P4` | design review case P4 (drawing the other blocks breaks the device probes of the benches, and a listed parent hides its children): not built yet; only mg_core is drawn |
+| `review-W5` | design review case W5 (a kit resistor to limit the start-up kick clashes with the specification): not in doc/design_review.rst yet; the kick is limited by MSB's size, judged by the startup rows, with no review entry naming it |
 
 signoff's notes on run A's rows:
 
@@ -219,7 +225,7 @@ signoff's notes on run A's rows:
 
 ## Model
 
-The model cards `model/meegap_<corner>.mod` are the model as shipped, one a corner, each written by `make model` from that corner's fit. In the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:17 UTC, row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares the run's own fit with the transistors, and row `model_card` (Committed model card against transistors, Vref over temperature, ≤ 2 mV) compares each committed card with the same transistor runs: 0.8096, 0.6805 and 0.8236 mV at tt, slow and fast, the worst of both ranges. The cards' own dense sweeps give:
+The model cards `model/meegap_<corner>.mod` are the model as shipped, one a corner, each written by `make model` from that corner's fit. In the model bench of run A, `signoff run signoff/meegap.toml` of 2026-12-27 06:50 UTC, row `model` (Model against transistors, Vref over temperature, ≤ 2 mV) compares the run's own fit with the transistors, and row `model_card` (Committed model card against transistors, Vref over temperature, ≤ 2 mV) compares each committed card with the same transistor runs: 0.8096, 0.6805 and 0.8236 mV at tt, slow and fast, the worst of both ranges. The cards' own dense sweeps give:
 
 | Figure | tt (1.2 V) | slow (1.08 V) | fast (1.32 V) | Unit | About |
 |---|---|---|---|---|---|
